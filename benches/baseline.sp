@@ -1,0 +1,36 @@
+* NORSA output baseline at rest, 1 nA leakage
+.include spice/norsa.spice
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 0
+vrst rstin 0 0
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNEL
+xdet vin detector il=1n q1=0 q2=0
+xdut vdda 0 vin vout pd rst norsa
+cload vout 0 2p
+
+.control
+save v(vout) v(vin) v(xdut.vrep) v(xdut.x) v(xdut.o)
+tran 5n 30u 0 5n
+meas tran baseline avg v(vout) from=28u to=30u
+meas tran vin_vrep avg v(vin) from=28u to=30u
+meas tran vrep_v avg v(xdut.vrep) from=28u to=30u
+meas tran x_v avg v(xdut.x) from=28u to=30u
+meas tran o_v avg v(xdut.o) from=28u to=30u
+let vout_mv = baseline * 1e3
+let vin_vrep_mv = (vin_vrep - vrep_v) * 1e3
+let x_vrep_mv = (x_v - vrep_v) * 1e3
+echo "vout_mv = $&vout_mv"
+echo "vin_vrep_mv = $&vin_vrep_mv"
+echo "x_vrep_mv = $&x_vrep_mv"
+echo "o_v = $&o_v"
+.endc
+.end

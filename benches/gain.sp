@@ -1,0 +1,65 @@
+* NORSA peak gain at 2 fC and 15 fC and peaking time, 1 nA leakage
+.include spice/norsa.spice
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 0
+vrst rstin 0 0
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNEL
+xdet vin detector il=1n q1=2f t1=30u q2=15f t2=50u
+xdut vdda 0 vin vout pd rst norsa
+cload vout 0 2p
+
+.control
+save v(vout) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
+tran 2n 56u 0 2n
+
+* REST LEVELS
+meas tran vin_v find v(vin) at=29u
+meas tran csa_v find v(xdut.csa) at=29u
+meas tran x_v find v(xdut.x) at=29u
+meas tran vgf_v find v(xdut.vgf) at=29u
+meas tran o_v find v(xdut.o) at=29u
+meas tran vout_v find v(vout) at=29u
+
+* 2 FC PULSE
+meas tran base2 avg v(vout) from=28u to=30u
+meas tran peak2 max v(vout) from=30u to=34u
+let slope = deriv(v(vout))
+meas tran tpeak2 when slope=0 fall=1 from=30.1u to=34u
+let gain_2fc = (peak2 - base2) / 2e-15 * 1e-12
+let peak_ns = (tpeak2 - 30.011e-6) * 1e9
+
+* 15 FC PULSE
+meas tran base15 avg v(vout) from=48u to=50u
+meas tran peak15 max v(vout) from=50u to=54u
+let gain_15fc = (peak15 - base15) / 15e-15 * 1e-12
+meas tran csa_min_v min v(xdut.csa) from=50u to=54u
+meas tran o_max_v max v(xdut.o) from=50u to=54u
+meas tran vout_max_v max v(vout) from=50u to=54u
+meas tran x_hi max v(xdut.x) from=50u to=52u
+meas tran x_lo min v(xdut.x) from=50u to=52u
+let x_swing_mv = (x_hi - x_lo) * 1e3
+
+echo "gain_2fc = $&gain_2fc"
+echo "gain_15fc = $&gain_15fc"
+echo "peak_ns = $&peak_ns"
+echo "vin_v = $&vin_v"
+echo "csa_v = $&csa_v"
+echo "x_v = $&x_v"
+echo "vgf_v = $&vgf_v"
+echo "o_v = $&o_v"
+echo "vout_v = $&vout_v"
+echo "csa_min_v = $&csa_min_v"
+echo "o_max_v = $&o_max_v"
+echo "vout_max_v = $&vout_max_v"
+echo "x_swing_mv = $&x_swing_mv"
+.endc
+.end

@@ -1,0 +1,40 @@
+* NORSA equivalent noise charge at 1 nA, an estimate from .noise and a 2 fC transient
+.include spice/norsa.spice
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 0
+vrst rstin 0 0
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNEL
+xdet vin detector il=1n q1=2f t1=30u q2=0
+xdut vdda 0 vin vout pd rst norsa
+cload vout 0 2p
+
+* NOISE REFERENCE
+* .noise needs an input source with an AC value; this one drives nothing of the channel
+vreference reference 0 dc 0 ac 1
+rreference reference 0 1k
+
+.control
+* OUTPUT NOISE
+noise v(vout) vreference dec 20 10 1g 1
+setplot noise2
+let output_rms = onoise_total
+
+* GAIN FOR 2 FC
+save v(vout)
+tran 2n 34u 0 2n
+meas tran base avg v(vout) from=28u to=30u
+meas tran peak max v(vout) from=30u to=34u
+let volts_per_electron = (peak - base) / 2e-15 * 1.602177e-19
+let enc_e = noise2.output_rms / volts_per_electron
+echo "enc_e = $&enc_e"
+.endc
+.end

@@ -1,0 +1,31 @@
+* NORSA analog supply current in power-down
+.include spice/norsa.spice
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 {vddd}
+vrst rstin 0 {vddd}
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNEL
+xdet vin detector il=10n q1=0 q2=0
+xdut vdda 0 vin vout pd rst norsa
+cload vout 0 2p
+
+.control
+save v(vout) v(vin) i(vdda)
+tran 10n 20u 0 10n
+meas tran idda avg i(vdda) from=18u to=20u
+meas tran vout_pd_v max v(vout) from=18u to=20u
+meas tran vin_pd_v max v(vin) from=18u to=20u
+let ipd_na = -idda * 1e9
+echo "ipd_na = $&ipd_na"
+echo "vout_pd_v = $&vout_pd_v"
+echo "vin_pd_v = $&vin_pd_v"
+.endc
+.end

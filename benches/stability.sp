@@ -1,0 +1,64 @@
+* NORSA loop gain of the charge amplifier and of the shaper amplifier, 1 nA leakage
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 0
+vrst rstin 0 0
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNEL
+* The top level is wired here block by block, so that each loop can be opened at a probe.
+xdet vin detector il=1n q1=0 q2=0
+xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
+xcore vdda 0 vin vfb csa x vgf rst pd_a pdb_a boost_a boost_b vbn vbp gsink gload vcn vcp norsa_core
+xreplica vdda 0 vrep vgf x rst pd_a pdb_a vbn vbp gsink gload vcn vcp norsa_replica
+xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
+xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
+cload vout 0 2p
+
+* LOOP PROBES
+* Each probe is a 0 V source from the forward input to the returning node and a current into
+* the returning node. Charge amplifier: the gate of M1 against the feedback pair. Shaper: the
+* inverting input of the op amp against the x network.
+vpcsa vin vfb dc 0 ac 1
+ipcsa 0 vfb dc 0 ac 0
+vpshaper xin x dc 0 ac 0
+ipshaper 0 x dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+
+* CHARGE AMPLIFIER
+ac dec 40 100 1g
+let va1 = v(vfb)
+let vb1 = v(vin)
+alter vpcsa ac = 0
+alter ipcsa ac = 1
+ac dec 40 100 1g
+let ip2 = i(vpcsa)
+let va1 = ac1.va1
+let vb1 = ac1.vb1
+wrdata csa_loop.txt va1 vb1 ip2
+
+* SHAPER
+alter ipcsa ac = 0
+alter vpshaper ac = 1
+ac dec 40 100 1g
+let va1 = v(x)
+let vb1 = v(xin)
+alter vpshaper ac = 0
+alter ipshaper ac = 1
+ac dec 40 100 1g
+let ip2 = i(vpshaper)
+let va1 = ac3.va1
+let vb1 = ac3.vb1
+wrdata shaper_loop.txt va1 vb1 ip2
+.endc
+.end

@@ -1,0 +1,67 @@
+* NORSA undershoot after a 15 fC pulse at 10 nA leakage, and at 1 nA where the reset pole is slowest
+.include spice/norsa.spice
+.include benches/detector.spice
+.include benches/driver.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vpd pdin 0 0
+vrst rstin 0 0
+xpd pdin pd vddd driver
+xrst rstin rst vddd driver
+
+* CHANNELS
+xdet vin detector il=10n q1=15f t1=40u q2=0
+xdut vdda 0 vin vout pd rst norsa
+cload vout 0 2p
+xdet1 vin1 detector il=1n q1=15f t1=40u q2=0
+xdut1 vdda 0 vin1 vout1 pd rst norsa
+cload1 vout1 0 2p
+
+.control
+save v(vout) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(vout1)
+tran 2n 60u 0 2n
+
+* REST LEVELS AT 10 NA
+meas tran vin_10n_v find v(vin) at=39u
+meas tran csa_10n_v find v(xdut.csa) at=39u
+meas tran vgf_10n_v find v(xdut.vgf) at=39u
+meas tran o_10n_v find v(xdut.o) at=39u
+
+* PULSE
+meas tran base avg v(vout) from=38u to=40u
+meas tran peak max v(vout) from=40u to=43u
+meas tran tail_min min v(vout) from=40.5u to=60u
+let height = peak - base
+let depth = base - tail_min
+if depth < 0
+  let depth = 0
+end
+let undershoot_pct = 100 * depth / height
+meas tran csa_min_10n_v min v(xdut.csa) from=40u to=43u
+meas tran o_max_10n_v max v(xdut.o) from=40u to=43u
+let vout_peak_v = peak
+
+* 1 NA
+meas tran base1 avg v(vout1) from=38u to=40u
+meas tran peak1 max v(vout1) from=40u to=43u
+meas tran tail1_min min v(vout1) from=40.5u to=60u
+let depth1 = base1 - tail1_min
+if depth1 < 0
+  let depth1 = 0
+end
+let undershoot_1na_pct = 100 * depth1 / (peak1 - base1)
+
+echo "undershoot_pct = $&undershoot_pct"
+echo "vin_10n_v = $&vin_10n_v"
+echo "csa_10n_v = $&csa_10n_v"
+echo "vgf_10n_v = $&vgf_10n_v"
+echo "o_10n_v = $&o_10n_v"
+echo "csa_min_10n_v = $&csa_min_10n_v"
+echo "o_max_10n_v = $&o_max_10n_v"
+echo "vout_peak_v = $&vout_peak_v"
+echo "undershoot_1na_pct = $&undershoot_1na_pct"
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by working
+concrete cases through it at the worst corner. Every case below was shown with numbers. The
+table keeps the failing case, how bad it was, what the design does about it, and the bench or
+run that covers it now. Items marked pending stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The pfet_01v8 input device needs about 1.0 V of V_SG, so ``vin`` rests near 0.6 V at
+       ss_cold. A pfet feedback device would then need its gate below ground and carries almost
+       nothing at tt.
+     - blocks every row at tt and ss_cold
+     - Mf and Mc are nfet_01v8_lvt with their sources at ``csa``. ``vgf`` comes from a diode of
+       twelve Mf units whose source sits at ``vrep``, buffered by a native follower, and goes
+       to VDDA in power-down.
+     - gain and undershoot benches print ``vgf_v``, the wake bench prints it at ready; it stays
+       inside the rails at every corner in ``signoff run``
+   * - R2
+     - A triode feedback device with a fixed gate voltage sized for 10 nA makes four to five
+       times the detector's shot noise at 1 nA, and a long stack of it is a distributed RC in
+       the shaping band.
+     - costs the ENC margin and the stretch row
+     - Mf runs in weak inversion with its V_GS following its V_DS through the replica, so it
+       carries 10 nA near 0.1 V. Its length is 5 um.
+     - noise bench at every corner; Mf's share from .noise is in the design notes
+   * - R3
+     - With Cf = 40 fF a 15 fC step on ``csa`` does not fit above the cascode floor at ss_cold,
+       and the gain at 15 fC drops by a fifth.
+     - blocks gain_15fc and undershoot at ss_cold
+     - Cf = 100 fF and Cc = 16 units of it.
+     - gain and undershoot benches print ``csa`` at the 15 fC peak
+   * - R4
+     - An nfet input pair in the shaper op amp has no tail headroom with ``x`` near 0.6 V.
+     - blocks every shaper row at ss_cold
+     - pfet_01v8_lvt input pair. It is 198 um² a device rather than 330 um², because the larger
+       pair cost phase margin at ff_hot.
+     - stability bench and gain bench at ss_cold
+   * - R5
+     - A pfet_01v8 follower clips ``vout`` against the supply at ss_cold.
+     - blocks gain_15fc or undershoot at ss_cold
+     - pfet_01v8_lvt follower of 100/0.5 um in its own n-well, with the op amp output resting
+       at a quarter of ``vrep``.
+     - undershoot bench prints the ``vout`` peak at 10 nA
+   * - R6
+     - The pole plan left out the amplifier's rise and the op amp's loop, so the peaking time
+       came out long at tt and far too long at ss_cold.
+     - blocks peaking_tt and peaking
+     - The shaper's time constants are set with the whole channel in the loop. The amplifier
+       rise turned out near 110 ns, so tau1 and the ladder are 0.75 of the plan.
+     - gain bench, ``peak_ns`` at every corner
+   * - R7
+     - The gain formula left out the follower and the amplifier's charge transfer, so the design
+       point gave too little gain at ss_cold.
+     - blocks gain_2fc and gain_15fc at ss_cold
+     - C1 is set with the whole channel at tt, for about 29 mV/fC there.
+     - gain bench at ss_cold
+   * - R8
+     - A small copy of M1 for ``vrep`` gives several mV of offset between ``vin`` and ``vrep``,
+       and the output sees it about three times over.
+     - blocks baseline_sigma
+     - The replica is two fingers in ten of every branch device of the core (M1 copy of
+       40 um²), biased from the core's own gate levels.
+     - baseline bench, 40 samples at ss_cold
+   * - R9
+     - An 8 uA op amp cannot hold ``x`` during the charge edge at 60 degrees of margin.
+     - costs gain margin
+     - 11 uA in the shaper, loop crossover near 9 MHz.
+     - stability bench; gain bench prints the ``x`` excursion
+   * - R10
+     - ``rst`` taken from VDDD straight to the nfet switches leaves them weak at fast-hot, and
+       the wake-up slows with VDDD 0.2 V low.
+     - blocks wake inside the VDDD window
+     - The switches are driven rail to rail by a NOR and an inverter on VDDA.
+     - wake bench; the run with VDDD = VDDA - 0.2 V is pending with the crossings
+   * - R11
+     - The start-up was left out of the power-down list and would inject into the clamped bias
+       lines.
+     - blocks powerdown_current
+     - ``pd`` opens the start-up injector, and nothing of the start-up conducts in power-down.
+     - powerdown bench at ff_hot
+   * - R12
+     - With ``vin``, ``csa`` and ``x`` at VDDA and ``o`` at VSSA, R1 carries about a microampere
+       in power-down.
+     - blocks powerdown_current
+     - Both ends of every megaohm resistor go to VSSA in power-down.
+     - powerdown bench at ff_hot
+   * - R13
+     - With the rails ramping while ``pd`` is low, the sequencer is never reset.
+     - wrong in the field, no row
+     - The datasheet states that ``pd`` stays high until both rails are in range.
+     - the sequencer's reset test, pending
+   * - R14
+     - Coupling from ``csa`` to ``vin`` outside Cf gives a positive tail, not an undershoot.
+       Only coupling from ``csa`` to ``x`` outside Cc adds to the zero.
+     - wrong layout budget
+     - The layout budget is 16 fF from ``csa`` to ``x`` outside Cc.
+     - the drawn core, pending
+   * - S1
+     - At wake-up ``vgf`` starts at VDDA and the replica diode has only nA to charge its node,
+       so ``vgf`` could settle from below. With Mf then off, ``csa`` runs down at 10 nA, while a
+       wake bench at 1 nA alone hides it.
+     - blocks wake at 10 nA
+     - During reset the replica diode gets about forty times its current, so ``vgf`` settles
+       from above and comes down once reset ends. The wake bench runs a 1 nA and a 10 nA channel
+       and counts the last time ``vout`` leaves its 5 mV band, so a drift after ready counts.
+     - wake bench at every corner, with ``csa`` after reset printed at 10 nA

@@ -1,0 +1,152 @@
+# NORSA design notes
+
+These notes record how the first cut of the channel was sized, what failed on the way and how
+it was fixed. Unless a note says otherwise, a figure comes from `signoff sim signoff/norsa.toml
+BENCH --corner CORNER` on the schematic netlists, or from the whole `signoff run` that the
+README's table quotes.
+
+## The channel at typical
+
+| node | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| vin at rest, 1 nA | 0.876 V | 0.637 V | 1.142 V | gain |
+| vgf at rest | 1.225 V | 1.003 V | 1.462 V | gain |
+| csa at the 15 fC peak, 10 nA | 0.701 V | 0.482 V | 0.942 V | undershoot |
+| vout at the 15 fC peak, 10 nA | 1.262 V | 1.303 V | 1.211 V | undershoot |
+| fold node of the cascode | 0.33 V | 0.28 V | 0.42 V | operating point of a scratch deck |
+| M1 current | 39.5 uA | 30.5 uA | 53.7 uA | operating point of a scratch deck |
+| VDDA current | 81 uA | | | power |
+
+- The channel draws 81 uA at tt (power bench, 145.8 uW). The core takes 49 uA, the replica
+  12.7 uA, the shaper 10.9 uA, the buffer 6 uA and the bias 2.5 uA (a scratch copy of the power deck
+  with one supply source a block, not kept). This is 10 uA over the plan, mostly because the replica
+  runs at two fingers in ten and the core's gate levels come from 1 uA diodes.
+- The bias currents follow the beta multiplier, 0.79 uA a unit at ss_cold and 1.34 uA at
+  ff_hot against 1.0 uA at tt.
+
+## Input device
+
+M1 is a pfet_01v8 of 400/0.5 um in 20 fingers, at 40 uA. A sweep of single devices at 40 uA
+(tt, V_SD = 1.5 V, a scratch deck that is not kept) gave these points.
+
+| W at L = 0.5 um | gm | C_gg | V_SG |
+|---|---|---|---|
+| 100 um | 0.631 mS | 0.22 pF | 1.010 V |
+| 200 um | 0.673 mS | 0.41 pF | 0.968 V |
+| 400 um | 0.688 mS | 0.75 pF | 0.927 V |
+| 800 um | 0.694 mS | 1.37 pF | 0.887 V |
+
+- gm/I_D saturates at 17.3 /V, which puts n·kT/q at 58 mV for this device. With a low-field
+  hole mobility of 120 cm²/Vs (a textbook value, not extracted), the boundary of Region III in
+  Prospects for Charge Sensitive Amplifiers in Scaled CMOS, section V.A, is
+  6L²/(μ(nkT/q)²) = 37 ns/V. C_det/I_D is 50 ns/V, so M1 is in Region III, where the device
+  should sit at the boundary of weak and strong inversion.
+- The Region III optimum, with the mobility that the paper's formula leaves out, is
+  C_gs = 2L²I_D/(μ(nkT/q)²) = 0.50 pF. The kit model reaches that C_gg near W = 250 um.
+- The series-noise figure (C_det + C_gg + 0.4 pF)/√gm is 11% higher at 400 um than at 200 um.
+  We took 400 um anyway, because it lowers V_SG by 40 mV against 200 um, which is headroom for
+  `csa` at ss_cold, and because its flicker share is then only 31 e- (noise bench at tt).
+- L = 0.5 um was kept. Shorter devices raise `vin` (V_SG 0.80 V at L = 0.25 um), but at ff_hot
+  `vin` then reaches 1.29 V and the replica diode and its follower no longer fit under 1.98 V.
+
+## Noise
+
+The ENC estimate is 231 e- rms at tt, 233 at ss_cold and 235 at ff_hot. The largest shares at
+tt, from a scratch copy of the noise bench that wrote out the per-device totals of .noise,
+are:
+
+| source | e- rms |
+|---|---|
+| M1 | 105 |
+| Mf at 1 nA | 83 |
+| degenerated fold sink (device 76, resistors 59) | 96 |
+| cascode gate level vcn (feed 62, diode 52) | 80 |
+| level-shift amplifier and its pfet pairs in the replica | 88 |
+| detector shot noise, 2qI_L | 60 |
+| shaper | 51 |
+| bias block, after its line filters | 51 |
+| pfet load of the amplifier | 31 |
+
+- The poly resistors make noise in .noise. Each res_high_po body has its own entry in the
+  noise summary (for example R1's six segments at 9.1 e- each and the sink degeneration
+  resistors at 18.7 e- each at tt), and the shaper's block bench found each body's density
+  within 0.3% of sqrt(4kTR) at 10 kHz.
+- The detector's shot noise is a 1 kohm resistor held at 27 C whose noise a transconductor
+  scales to 2qI_L, so it is independent of the corner temperature.
+
+## Design failures and fixes
+
+- **Replica offset.** The first replica was one tenth of the core, with 0.8 um load fingers. It
+  put `vrep` 8 mV above `vin` at tt, because narrow pfets carry more current than their width
+  says. Every branch device of the core is now made of equal fingers, the replica copies whole
+  fingers, and it takes the core's own gate levels. `vin - vrep` is 0.02 mV (baseline bench).
+- **vgf rang after each pulse.** The pulse on `csa` reached `vgf` through the gates of the
+  seventeen triode devices, and the diode loop rang for several microseconds. `vgf` got 2 pF of
+  decoupling, the follower two units and the diode node 0.2 pF, which damps the loop.
+- **Low amplifier gain.** The fold node sat at 0.15 V, at the sink's saturation voltage, so
+  only 83% of the charge reached Cf. The cascode gate was raised to put the fold node near
+  0.33 V and the cascode got L = 1 um.
+- **Peaking time 659 ns at tt.** The amplifier's rise is about 110 ns, not 48 ns, because gm1
+  is 0.66 to 0.75 mS and the load at `csa` is near 2.5 pF. tau1 and the ladder were scaled to
+  0.75 of the plan and C1 set to 0.223 pF, for 495 ns and 29.1 mV/fC at tt.
+- **Supply power at the limit.** The first channel drew 150 uW. Sharing the core's gate levels
+  with the replica and trimming the two mirror diodes took it to 132 uW. The later two-finger
+  replica brought it back to 146 uW.
+- **ENC of 428 e- at tt.** The reference runs at 0.25 uA a branch, and its noise reached every
+  mirror. The fold sink, an nfet whose kit thermal noise is about three times the long-channel
+  value, was the largest single source at 188 e-. The sink got 0.1 V of resistor degeneration,
+  and the bias block filters both lines near 10 kHz with a bypass during reset. The ENC came to
+  201 e-. Filters on the cascode gates saved only 13 e- once the lines were filtered, so they
+  were taken out for the wake-up.
+- **48 uA in power-down.** Pulling the level-shift amplifier's output to VDDA fed a loop back
+  through its input pair into its mirror. The pfet stacks are now cut at their sources instead.
+- **Wake-up of 55 to 72 us.** The filter capacitors of the bias lines and of the sink and load
+  gates were charged by 1 uA diodes. The replica slewed `vrep` with 0.45 uA, and the level-shift
+  amplifier slewed its gates with 0.12 uA. During the first 2 us after `pd` falls, extra diode
+  copies now take about nine times the current at the same density, and the bypass holds until
+  `rst` falls. The replica runs at two fingers in ten, and the level-shift amplifier has a full
+  unit in its tail with 300 kohm of degeneration. The wake-up is now set by `ready` at 15.9 us.
+- **Kick when the boost switched out.** Copies made as multi-finger devices did not match the
+  single-finger originals in the kit model, so the lines stepped by 6 mV. Feed devices on the
+  shared lines also dropped into triode as their switches opened, and their gate charge kicked
+  the lines. The copies are now separate single-finger instances, and the boost feeds are
+  resistors off the shared lines.
+- **459 nA in power-down at ff_hot.** A short boost switch leaked 13 nA into the sink's diode
+  node, which the sink multiplies by 22. The switches are now 1 um long and the node is clamped
+  in power-down, for 56 nA in all.
+- **The first noise bench gave no result.** Its operating point failed after the transient,
+  and a `save` line had removed the noise vectors. The bench now runs .noise first, with its own
+  AC reference source.
+- **A pole-zero fault that the undershoot row cannot see.** One Mc too few is a 6% error of the
+  zero, but at 10 nA the reset pole is near 0.3 us, as fast as the shaping, so its tail merges
+  into the pulse. The undershoot stays at 0.0007%, and at 1 nA it rises only from 0.14% to
+  0.46%. The fault stays in as a listed miss. The project adds its own row, undershoot at 1 nA,
+  and a second fault that it catches: Mc drawn at L = 10 um while Mf stays at 5 um.
+
+## Block notes
+
+- **Bias.** The first start-up fed its start node from vp and took 8 us at ss_cold, because
+  the sense tripped while vp was still near the rail. A second, with an nfet off-detector, drew
+  3.7 nA at ff_hot, or with a stacked detector started in 11 us on the ss_cold ramp. The final
+  start-up senses vp - vn with a pfet and injects from vp, and nothing of it conducts once the
+  reference runs. Transients of the bias use 5 ns steps, because trapezoidal integration with
+  20 ns steps made the unit current alternate by 2.5%. The unit current has about 10% sigma
+  in a 12-sample mismatch run of the block; three larger mirror sizes slowed the start-up and
+  were reverted.
+- **Shaper.** A single wide pfet on vbp gave 3.15 uA instead of 4, so the tail and pull-up are
+  separate units. Cm = 0.25 pF gave a 2 MHz crossover and a 55 mV dip at `x`, so Cm is 65 fF.
+  Degeneration of 150 to 200 kohm in the mirror moved it into triode at ss_cold; 70 kohm with
+  8 um loads keeps the systematic offset near -1 mV. The op amp's input noise is 29 to 40
+  nV/rtHz against a block target of 15, which costs about 35 e- at tt; three attempts (long
+  loads, a degenerated mirror, more current in the first stage) did not reach the target
+  within the current budget. The 15 fC gain is 5% above the 2 fC gain, because the `o` pulse
+  is narrower at 15 fC; raising R2 by half did not change it, so it is not slewing of the pull-up.
+- **Sequencer.** Icarus 13 returned 1 from `$isunknown` on a concatenation of known values,
+  so the reset check uses a reduction XOR against x instead.
+
+## Open
+
+- The ENC shares of `vcn` (80 e-) and of the level-shift amplifier (88 e-) can be filtered or
+  degenerated, once the wake-up keeps its margin at ss_cold.
+- baseline_sigma is 9.1 mV against 10 mV, which leaves little room for extraction.
+- The items of `signoff/pending` are open.
