@@ -35,7 +35,7 @@ resistors and capacitors low).
 | peaking (ns) | 325 to 675 | 494.8 | 607.3 | 393.9 |
 | undershoot at 10 nA (% of peak) | at most 1 | 0.0007 | 0.0007 | 0.0006 |
 | undershoot_1na, the project's own row (% of peak) | at most 1 | 0.137 | 0.091 | 0.223 |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 230.6 | 232.5 | 234.9 |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 229.9 | 231.7 | 234.4 |
 | baseline_sigma, 40 samples (mV rms) | at most 10 | | 9.11 | |
 | active_power (uW) | at most 150 | 145.8 | | |
 | powerdown_current (nA) | at most 200 | | | 56.2 |

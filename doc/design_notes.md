@@ -51,7 +51,7 @@ M1 is a pfet_01v8 of 400/0.5 um in 20 fingers, at 40 uA. A sweep of single devic
 
 ## Noise
 
-The ENC estimate is 231 e- rms at tt, 233 at ss_cold and 235 at ff_hot. The largest shares at
+The ENC estimate is 230 e- rms at tt, 232 at ss_cold and 234 at ff_hot. The largest shares at
 tt, from a scratch copy of the noise bench that wrote out the per-device totals of .noise,
 are:
 
@@ -62,7 +62,7 @@ are:
 | degenerated fold sink (device 76, resistors 59) | 96 |
 | cascode gate level vcn (feed 62, diode 52) | 80 |
 | level-shift amplifier and its pfet pairs in the replica | 88 |
-| detector shot noise, 2qI_L | 60 |
+| detector shot noise, 2qI_L | 57 |
 | shaper | 51 |
 | bias block, after its line filters | 51 |
 | pfet load of the amplifier | 31 |
@@ -72,7 +72,8 @@ are:
   resistors at 18.7 e- each at tt), and the shaper's block bench found each body's density
   within 0.3% of sqrt(4kTR) at 10 kHz.
 - The detector's shot noise is a 1 kohm resistor held at 27 C whose noise a transconductor
-  scales to 2qI_L, so it is independent of the corner temperature.
+  scales to 2qI_L, so it is independent of the corner temperature. A pytest case checks it at
+  0, 27 and 70 C against sqrt(2qI_L) on the diode's 2 pF.
 
 ## Design failures and fixes
 
@@ -114,6 +115,9 @@ are:
 - **459 nA in power-down at ff_hot.** A short boost switch leaked 13 nA into the sink's diode
   node, which the sink multiplies by 22. The switches are now 1 um long and the node is clamped
   in power-down, for 56 nA in all.
+- **Shot noise 4.4% high.** The noise resistor of the first detector model had temp=27, which
+  this ngspice counts from 27 C, so it ran at 54 C. A deck of known answer showed it, and the
+  model now uses temp=0.
 - **The first noise bench gave no result.** Its operating point failed after the transient,
   and a `save` line had removed the noise vectors. The bench now runs .noise first, with its own
   AC reference source.
