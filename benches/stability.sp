@@ -15,7 +15,8 @@ xrst rstin rst vddd driver
 * The top level is wired here block by block, so that each loop can be opened at a probe.
 xdet vin detector il=1n q1=0 q2=0
 xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
-xcore vdda 0 vin vfb csa x vgf rst pd_a pdb_a boost_a boost_b vbn vbp gsink gload vcn vcp norsa_core
+xcorebias vdda 0 csa rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
+xcore vdda 0 vin vfb csa x vgf rsw gsink gload vcn vcp norsa_core
 xreplica vdda 0 vrep vgf x rst pd_a pdb_a vbn vbp gsink gload vcn vcp norsa_replica
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
