@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= gain
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq channel bench test pytest signoff clean
+.PHONY: all seq channel bench crossings test pytest signoff clean
 
 all: seq
 
@@ -20,6 +21,12 @@ channel: seq
 
 bench: seq
 	signoff sim signoff/norsa.toml $(BENCH) --corner $(CORNER)
+
+# Every bench but the mismatch runs, at the crossings of the specified ranges; outside CI
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_low,ff_hot_rc_high
+crossings: seq
+	signoff sim signoff/crossings/norsa_crossings.toml startup stability gain undershoot power \
+	  powerdown wake noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # CI
 test: pytest signoff

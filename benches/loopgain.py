@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-LOOPS = ("csa", "shaper")
+LOOPS = ("csa", "shaper", "vrep", "vgf", "shift")
 
 
 class ProbeError(Exception):
@@ -87,6 +87,8 @@ def phase_margin(frequencies, gains):
             log_f = math.log10(frequencies[index]) + share * (
                 math.log10(frequencies[index + 1]) - math.log10(frequencies[index]))
             phase = phases[index] + share * (phases[index + 1] - phases[index])
+            # A loop whose phase leads first can cross a whole turn above the usual range
+            phase -= 360 * math.ceil(phase / 360)
             crossings.append((180 + phase, 10 ** log_f))
     if not crossings:
         raise ProbeError("loop gain never crosses unity in the sweep")

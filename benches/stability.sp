@@ -17,7 +17,7 @@ xdet vin detector il=1n q1=0 q2=0
 xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
 xcorebias vdda 0 csa rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
 xcore vdda 0 vin vfb csa x vgf rsw gsink gload vcn vcp norsa_core
-xreplica vdda 0 vrep vgf x rst pd_a pdb_a vbn vbp gsink gload vcn vcp norsa_replica
+xreplica vdda 0 vrep vgf x rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd vt vtg norsa_replica
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
 cload vout 0 2p
@@ -25,11 +25,18 @@ cload vout 0 2p
 * LOOP PROBES
 * Each probe is a 0 V source from the forward input to the returning node and a current into
 * the returning node. Charge amplifier: the gate of M1 against the feedback pair. Shaper: the
-* inverting input of the op amp against the x network.
+* inverting input of the op amp against the x network. Replica: the gate of the M1 copy against
+* vrep, the gates of the diode against the follower's vgf, and the level-shift input against vt.
 vpcsa vin vfb dc 0 ac 1
 ipcsa 0 vfb dc 0 ac 0
 vpshaper xin x dc 0 ac 0
 ipshaper 0 x dc 0 ac 0
+vpvrep vrepg vrep dc 0 ac 0
+ipvrep 0 vrep dc 0 ac 0
+vpvgf vgfd vgf dc 0 ac 0
+ipvgf 0 vgf dc 0 ac 0
+vpshift vtg vt dc 0 ac 0
+ipshift 0 vt dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -61,5 +68,47 @@ let ip2 = i(vpshaper)
 let va1 = ac3.va1
 let vb1 = ac3.vb1
 wrdata shaper_loop.txt va1 vb1 ip2
+
+* REPLICA COPY OF THE INPUT BRANCH
+alter ipshaper ac = 0
+alter vpvrep ac = 1
+ac dec 40 100 1g
+let va1 = v(vrep)
+let vb1 = v(vrepg)
+alter vpvrep ac = 0
+alter ipvrep ac = 1
+ac dec 40 100 1g
+let ip2 = i(vpvrep)
+let va1 = ac5.va1
+let vb1 = ac5.vb1
+wrdata vrep_loop.txt va1 vb1 ip2
+
+* GATE BIAS DIODE AND FOLLOWER
+alter ipvrep ac = 0
+alter vpvgf ac = 1
+ac dec 40 100 1g
+let va1 = v(vgf)
+let vb1 = v(vgfd)
+alter vpvgf ac = 0
+alter ipvgf ac = 1
+ac dec 40 100 1g
+let ip2 = i(vpvgf)
+let va1 = ac7.va1
+let vb1 = ac7.vb1
+wrdata vgf_loop.txt va1 vb1 ip2
+
+* LEVEL SHIFT
+alter ipvgf ac = 0
+alter vpshift ac = 1
+ac dec 40 100 1g
+let va1 = v(vt)
+let vb1 = v(vtg)
+alter vpshift ac = 0
+alter ipshift ac = 1
+ac dec 40 100 1g
+let ip2 = i(vpshift)
+let va1 = ac9.va1
+let vb1 = ac9.vb1
+wrdata shift_loop.txt va1 vb1 ip2
 .endc
 .end

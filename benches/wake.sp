@@ -69,12 +69,18 @@ end
 meas tran vgf10_v find v(xdut10.vgf) at=ready_rise
 meas tran csa10_min_v min v(xdut10.csa) from=16u to=90u
 
+* READY AFTER SETTLING
+let margin1_us = ready_us - settle1_us
+let margin10_us = ready_us - settle10_us
+
 echo "wake_us = $&wake1_us"
 echo "wake_us = $&wake10_us"
 echo "ready_us = $&ready_us"
 echo "rst_us = $&rst_us"
 echo "settle_1na_us = $&settle1_us"
 echo "settle_10na_us = $&settle10_us"
+echo "ready_margin_us = $&margin1_us"
+echo "ready_margin_us = $&margin10_us"
 echo "vgf_ready_1na_v = $&vgf1_v"
 echo "vgf_ready_10na_v = $&vgf10_v"
 echo "csa_min_10na_v = $&csa10_min_v"

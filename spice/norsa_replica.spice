@@ -1,9 +1,11 @@
-.subckt norsa_replica vdda vssa vrep vgf xls rst pd_a pdb_a vbn vbp gsink gload vcn vcp
+.subckt norsa_replica vdda vssa vrep vgf xls rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd vt vtg
+* vrepg, vgfd and vtg are the gates of the three loops, joined to vrep, vgf and vt at the top level;
+* the stability testbench opens the loops there
 
 * INPUT BRANCH COPY
 * Two fingers in ten of every core branch device, on the core's own gate levels, so the copy
 * holds M1's current density and drain level. Two fingers give 0.9 uA to slew vrep at wake-up.
-xmr foldr vrep vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=84 ps=126 $ M1 copy of 40 um2
+xmr foldr vrepg vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=84 ps=126 $ M1 copy of 40 um2
 xmrsink foldr gsink nrsource vssa sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 xrrsink1 nrsource vssa vssa sky130_fd_pr__res_high_po w=0.35 l=22
 xrrsink2 nrsource vssa vssa sky130_fd_pr__res_high_po w=0.35 l=22
@@ -15,18 +17,18 @@ xcrep vrep vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * GATE BIAS DIODE
 * twelve Mf units, about 0.25 nA each at the replica gate drive
-xmd1 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd2 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd3 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd4 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd5 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd6 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd7 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd8 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd9 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd10 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd11 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmd12 gd vgf vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd1 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd2 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd3 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd4 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd5 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd6 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd7 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd8 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd9 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd10 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd11 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmd12 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * 3 nA from a stack of ten long pfets on the unit line
 xmdi1 gd vbp ndi1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdi2 ndi1 vbp ndi2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,13 +68,16 @@ xrls7 nls6 nls7 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
 xrls8 nls7 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
 * A full unit in the tail slews the loop pfet gates at wake-up. The 300 kohm of degeneration brings
 * the transconductance down to about 3 uS by hand estimate, near what a 0.12 uA tail gave.
-xmlsa nota vt nsa vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmlsa nota vtg nsa vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmlsb ota vrep nsb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrlsa ntail nsa vssa sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kohm
 xrlsb ntail nsb vssa sky130_fd_pr__res_high_po w=0.35 l=322
 xmlst ntail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmlsma nota nota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmlsmb ota nota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* The copy gates at ota set the dominant pole and the Rt node the second, near 1 MHz. This
+* capacitor brings the crossing well under it and filters the loop's noise in the shaping band.
+xcota ota vdda sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
 * long pfet pair for a 0.3% copy into x
 * The stacks are cut at their sources in power-down. Pulling ota high instead fed a current
 * loop back through the input pair into the mirror.
@@ -84,8 +89,8 @@ xmlsc1 nlsc ota nlctop vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=
 xmlsc2 xls ota nlsc vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=7.6 ps=7.6
 
 * RESET AND POWER-DOWN
-xrstp rstb_a rst vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrstn rstb_a rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrstp rstb_a rst vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ long, rst from VDDD may sit 0.2 V below VDDA
+xrstn rstb_a rst vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ overrides the weak pfet
 xmvgfup vgf pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmrepdn vrep pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -91,6 +91,18 @@ def test_smallest_margin_of_two_crossings_in_either_order():
     assert loopgain.phase_margin(frequencies, gains(70, 40))[0] == pytest.approx(40, abs=0.5)
 
 
+def test_leading_phase_is_read_at_the_crossing():
+    ratio = two_pole(1000, 2 * math.pi * 1e4, 2 * math.pi * 2e6)
+    pole = 2 * math.pi * 3e3
+    turn = lambda s: ((1 + s / pole) / (1 - s / pole)) ** 2
+    frequencies = sweep()
+    plain = loopgain.phase_margin(frequencies, [ratio(2j * math.pi * f) for f in frequencies])
+    leading = [ratio(2j * math.pi * f) * turn(2j * math.pi * f) for f in frequencies]
+    margin, crossing = loopgain.phase_margin(frequencies, leading)
+    assert margin == pytest.approx(plain[0], abs=0.3)
+    assert crossing == pytest.approx(plain[1], rel=0.01)
+
+
 def test_positive_feedback_is_refused():
     frequencies = sweep()
     ratio = two_pole(1000, 2 * math.pi * 1e4, 2 * math.pi * 2e6)
@@ -156,7 +168,8 @@ def test_known_loops_through_ngspice(tmp_path):
         s_load = lambda s: 1 / (1 / 2e5 + s * 5e-12)
         return lambda s: gm * 1e5 / (1 + s * 1e-6) * s_load(s) / (5e4 + s_load(s))
 
-    for loop, gm in (("csa", 1e-3), ("shaper", 2e-3)):
+    for loop, gm in (("csa", 1e-3), ("shaper", 2e-3), ("vrep", 0.5e-3), ("vgf", 1.5e-3),
+                     ("shift", 3e-3)):
         margin, crossing = exact_margin(known(gm))
         assert float(figures[f"{loop}_pm_deg"]) == pytest.approx(margin, abs=0.3)
         assert float(figures[f"{loop}_crossing_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
