@@ -88,12 +88,4 @@ xsc14 x rsw csa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xsc15 x rsw csa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsc16 x rsw csa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-* They go once the drawn core is extracted.
-cwvin vin vssa 40f
-cwcsa csa vssa 40f
-cwx x vssa 40f
-cwvgf vgf vssa 30f
-cwbot csa vssa 20f
-
 .ends norsa_core

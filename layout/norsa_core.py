@@ -1,0 +1,535 @@
+"""Draw the NORSA charge-amplifier core, norsa_core, from the kit's plain GDS layers.
+
+Run as `$PYTHON_EXE layout/norsa_core.py`; it writes build/gds/norsa_core.gds. Every size of the
+schematic (spice/norsa_core.spice) is a named constant below; lengths are in micrometres.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# DEVICE SIZES (the schematic's)
+M1_W, M1_L, M1_NF = 400.0, 0.5, 20          # input pfet_01v8
+SINK_W, SINK_L, SINK_NF = 60.0, 4.0, 10     # fold sink nfet_01v8
+RSINK_W, RSINK_L, RSINK_N = 0.35, 22.0, 10  # res_high_po degeneration, one per sink finger
+CASN_W, CASN_L, CASN_NF = 10.0, 1.0, 10     # n cascode nfet_01v8
+CASP_W, CASP_L, CASP_NF = 10.0, 1.0, 10     # p cascode pfet_01v8
+LOAD_W, LOAD_L, LOAD_NF = 10.0, 5.0, 10     # load pfet_01v8
+MF_W, MF_L = 4.0, 5.0                       # Mf and each Mc, nfet_01v8_lvt
+MC_N = 16                                   # copies Mc (and Cc, and their switches)
+MIM_SIDE = 6.92                             # Cf and each Cc, cap_mim_m3_1
+SW_W, SW_L = 0.42, 0.15                     # reset switches, nfet_01v8
+
+GRID = 0.005
+
+# GDS LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44),
+}
+PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("norsa_core")
+_index = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
+_pin = {name: layout.layer(*gds) for name, gds in PIN.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def nm(value):
+    units = round(value * 1000)
+    if units % 5:
+        raise ValueError(f"{value} um is off the 5 nm grid")
+    return units
+
+
+def rect(layer, x1, y1, x2, y2):
+    """One box; corners in either order."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    top.shapes(_index[layer]).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    return (x1, y1, x2, y2)
+
+
+def grow(box, d, dy=None):
+    dy = d if dy is None else dy
+    return (box[0] - d, box[1] - dy, box[2] + d, box[3] + dy)
+
+
+def cuts(layer, size, space, box, enc=0.0, ency=None):
+    """Fill box (shrunk by enc) with square cuts of size at the given spacing, centred."""
+    ency = enc if ency is None else ency
+    x1, y1, x2, y2 = box[0] + enc, box[1] + ency, box[2] - enc, box[3] - ency
+    pitch = size + space
+    nx = int((x2 - x1 - size + 1e-9) // pitch) + 1
+    ny = int((y2 - y1 - size + 1e-9) // pitch) + 1
+    if nx < 1 or ny < 1 or x2 - x1 < size - 1e-9 or y2 - y1 < size - 1e-9:
+        raise ValueError(f"no room for a {layer} cut in {box}")
+    ox = x1 + int((x2 - x1 - (nx * size + (nx - 1) * space)) / 2 / GRID + 1e-6) * GRID
+    oy = y1 + int((y2 - y1 - (ny * size + (ny - 1) * space)) / 2 / GRID + 1e-6) * GRID
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * pitch, oy + j * pitch
+            rect(layer, x, y, x + size, y + size)
+
+
+# CUT RULES: (cut, size, spacing, enclosure by the layer below, by the layer above)
+CUTS = {
+    "mcon": ("mcon", 0.17, 0.19, 0.0, 0.06),
+    "via": ("via", 0.15, 0.17, 0.085, 0.085),
+    "via2": ("via2", 0.20, 0.20, 0.085, 0.065),
+    "via3": ("via3", 0.20, 0.20, 0.09, 0.065),
+}
+STACK = ["li", "m1", "m2", "m3", "m4"]
+VIA_OF = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
+
+
+def via_stack(box, low, high):
+    """Metal on every layer from low to high over box, with cuts between them."""
+    lo, hi = STACK.index(low), STACK.index(high)
+    for name in STACK[lo:hi + 1]:
+        rect(name, *box)
+    for name in STACK[lo:hi]:
+        cut, size, space, enc_lo, enc_hi = CUTS[VIA_OF[name]]
+        cuts(cut, size, space, box, max(enc_lo, enc_hi))
+
+
+def label(layer, text, box):
+    """A port: pin shape and text on the pin datatype, inside the drawn metal."""
+    x1, y1, x2, y2 = box
+    top.shapes(_pin[layer]).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    top.shapes(_pin[layer]).insert(db.Text(text, db.Trans(nm(snap((x1 + x2) / 2)),
+                                                          nm(snap((y1 + y2) / 2)))))
+
+
+# DEVICES
+SD = 0.48          # source/drain strip between gates
+ENDCAP = 0.15      # poly past diff
+BAR_GAP = 0.25     # diff to the gate bar
+BAR_H = 0.37       # gate bar height
+STRIP_W = 0.26     # li1 and met1 strip over a source/drain
+
+
+def mos(x0, y0, w, l, nf, kind, bar="top", implant=True):
+    """A row of nf gate fingers of width w and length l on one diffusion.
+
+    kind is "n", "nlvt" or "p". Returns the x centres of the nf + 1 source/drain strips, the
+    diffusion box and the gate bar box. The li1/met1 strips cover the diffusion only; the
+    caller extends the met1 where it routes. The gate bar, contacted along its length to li1
+    and met1, sits above the diffusion (bar="top") or below it ("bottom").
+    """
+    pitch = l + SD
+    width = nf * l + (nf + 1) * SD
+    diff = rect("diff", x0, y0, x0 + width, y0 + w)
+    if bar == "top":
+        by0 = y0 + w + BAR_GAP
+        py0, py1 = y0 - ENDCAP, by0 + BAR_H
+    else:
+        by0 = y0 - BAR_GAP - BAR_H
+        py0, py1 = by0, y0 + w + ENDCAP
+    bx0, bx1 = x0 + SD - 0.11, x0 + width - SD + 0.11
+    gate_bar = rect("poly", bx0, by0, bx1, by0 + BAR_H)
+    for i in range(nf):
+        gx = x0 + SD + i * pitch
+        rect("poly", gx, py0, gx + l, py1)
+    cuts("licon", 0.17, 0.17, gate_bar, 0.1)
+    rect("npc", *grow(gate_bar, 0.05))
+    bar_li = rect("li", bx0, by0 + 0.02, bx1, by0 + BAR_H - 0.02)
+    cuts("mcon", 0.17, 0.19, bar_li, 0.06, 0.08)
+    rect("m1", *bar_li)
+    centres = []
+    for i in range(nf + 1):
+        cx = snap(x0 + SD / 2 + i * pitch)
+        centres.append(cx)
+        cuts("licon", 0.17, 0.17, (cx - 0.085, y0 + 0.1, cx + 0.085, y0 + w - 0.1))
+        strip = rect("li", cx - STRIP_W / 2, y0, cx + STRIP_W / 2, y0 + w)
+        cuts("mcon", 0.17, 0.19, strip, 0.045, 0.08)
+        rect("m1", *strip)
+    if implant:
+        rect("psdm" if kind == "p" else "nsdm", *grow(diff, 0.13))
+    if implant and kind == "nlvt":
+        rect("lvtn", *grow((x0 + SD, y0, x0 + width - SD, y0 + w), 0.18))
+    return centres, diff, gate_bar, bar_li
+
+
+def tap(box, kind):
+    """A contacted tap strip with li1 and met1 over its length; kind "p" (substrate) or "n"."""
+    rect("tap", *box)
+    rect("psdm" if kind == "p" else "nsdm", *grow(box, 0.13))
+    w, h = box[2] - box[0], box[3] - box[1]
+    if w >= h:
+        cuts("licon", 0.17, 0.17, box, 0.12, 0.12)
+        inner = (box[0] + 0.04, box[1] + 0.02, box[2] - 0.04, box[3] - 0.02)
+        rect("li", *inner)
+        cuts("mcon", 0.17, 0.19, inner, 0.08, 0.06)
+    else:
+        cuts("licon", 0.17, 0.17, box, 0.12, 0.12)
+        inner = (box[0] + 0.02, box[1] + 0.04, box[2] - 0.02, box[3] - 0.04)
+        rect("li", *inner)
+        cuts("mcon", 0.17, 0.19, inner, 0.06, 0.08)
+    rect("m1", *inner)
+    return inner
+
+
+def mim(x0, y0, side):
+    """One MIM unit: capm of side x side at (x0, y0) and its top-plate via3 array on met4.
+
+    The met3 bottom plate is the caller's. Returns the capm box and the met4 pad box."""
+    capm = rect("capm", x0, y0, x0 + side, y0 + side)
+    c = snap(side / 2)
+    pad = (x0 + c - 1.0, y0 + c - 1.0, x0 + c + 1.0, y0 + c + 1.0)
+    cuts("via3", 0.2, 0.2, pad, 0.065)
+    rect("m4", *pad)
+    return capm, pad
+
+
+HEAD = 2.08        # head poly past the 66/13 marker
+
+
+def poly_res(x0, y0, w, length):
+    """A horizontal res_high_po, marker length from x0, width w from y0.
+
+    Each head carries one 0.19 x 2.0 licon slot. rpm, psdm and npc are the caller's (one region
+    over the whole array). Returns the li1 boxes of the left and the right head, with their mcons."""
+    rect("poly", x0 - HEAD, y0, x0 + length + HEAD, y0 + w)
+    rect("polyres", x0, y0, x0 + length, y0 + w)
+    heads = []
+    for lo in (x0 - 2.0, x0 + length):
+        rect("licon", lo, y0 + 0.08, lo + 2.0, y0 + w - 0.08)
+        li = rect("li", lo - 0.08, y0, lo + 2.08, y0 + w)
+        cuts("mcon", 0.17, 0.19, li, 0.08, 0.09)
+        heads.append(li)
+    return heads
+
+
+# ROUTING
+TRACK_W = 0.32     # met2 track, one via1 or via2 high
+TRACK_P = 0.55
+TRUNK_W = 0.40     # met3 line
+
+
+def via(name, x, y):
+    """One cut centred on (x, y)."""
+    half = {"via": 0.075, "via2": 0.1, "via3": 0.1}[name]
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+class Channel:
+    """Horizontal met2 tracks below a device row. tracks maps each name to its track index
+    (0 is the top one, at y_top); names that share an index are pieces of one track."""
+
+    def __init__(self, y_top, tracks):
+        self.y = {name: (y_top - i * TRACK_P - TRACK_W, y_top - i * TRACK_P)
+                  for name, i in tracks.items()}
+        self.span = {name: [] for name in tracks}
+
+    def centre(self, name):
+        return sum(self.y[name]) / 2
+
+    def drop(self, x, name, y_from):
+        """A met1 strip at x from y_from to the track of name, and a via1 onto it."""
+        y1, y2 = self.y[name]
+        rect("m1", x - STRIP_W / 2, min(y1, y_from), x + STRIP_W / 2, max(y2, y_from))
+        via("via", x, self.centre(name))
+        self.reach(name, x)
+
+    def reach(self, name, x):
+        self.span[name] += [snap(x - 0.2), snap(x + 0.2)]
+
+    def up(self, name, x, y2):
+        """A met3 line at x from this track up (or down) to y2, with a via2 onto the track."""
+        via("via2", x, self.centre(name))
+        self.reach(name, x)
+        return rect("m3", x - TRUNK_W / 2, self.centre(name) - 0.2, x + TRUNK_W / 2, y2)
+
+    def draw(self):
+        for name, xs in self.span.items():
+            if xs:
+                y1, y2 = self.y[name]
+                rect("m2", min(xs), y1, max(xs), y2)
+
+    def box(self, name):
+        y1, y2 = self.y[name]
+        return (min(self.span[name]), y1, max(self.span[name]), y2)
+
+
+def device(x0, y0, w, l, nf, kind, s_net, d_net, channel, gate=None, implant=True):
+    """A multi-finger MOSFET whose strips run down into channel, sources on even strips."""
+    centres, diff, bar, bar_li = mos(x0, y0, w, l, nf, kind, implant=implant)
+    for i, x in enumerate(centres):
+        channel.drop(x, d_net if i % 2 else s_net, y0 + w)
+    if gate:
+        label("m1", gate, bar_li)
+    return centres, diff, bar_li
+
+
+TAP_W = 0.41
+TAP_GAP = 0.40     # diffusion to tap, so that the two implants do not overlap
+TOP_TAP = 0.30     # gate bar to the tap above it
+
+
+def band(x0, y0, devices, body, channel, body_net):
+    """Devices side by side on one diffusion baseline, each in a ring of taps (a column
+    between neighbours, a strip above its gate bar), the columns strapped to body_net."""
+    columns = [x0]
+    tops = []
+    x = x0 + TAP_W + TAP_GAP
+    for w, l, nf, kind, s_net, d_net, gate in devices:
+        device(x, y0, w, l, nf, kind, s_net, d_net, channel, gate)
+        width = nf * l + (nf + 1) * SD
+        tops.append(y0 + w + BAR_GAP + BAR_H + TOP_TAP)
+        x += width + TAP_GAP
+        columns.append(x)
+        x += TAP_W + TAP_GAP
+    for i, top_y in enumerate(tops):
+        inner = tap((columns[i] + TAP_W, top_y, columns[i + 1], top_y + TAP_W), body)
+        for name in ("li", "m1"):
+            rect(name, columns[i] + 0.02, inner[1], columns[i + 1] + TAP_W - 0.02, inner[3])
+    for i, cx in enumerate(columns):
+        high = max(tops[max(i - 1, 0)], tops[min(i, len(tops) - 1)]) + TAP_W
+        inner = tap((cx, y0 - 0.1, cx + TAP_W, high), body)
+        channel.drop(cx + TAP_W / 2, body_net, inner[1] + 0.1)
+    return columns, max(tops) + TAP_W
+
+
+def write(path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+
+
+# FLOOR PLAN
+#   band A (bottom): M1, Mcasp and Mload in one n-well, their tracks below them
+#   resistors: right of M1, above Mcasp and Mload, their heads strapped up to band B's tracks
+#   band B: the fold sink and Mcasn, their tracks below them
+#   band C: the reset switches and the Mf/Mc array, rows of units over tracks and p-taps
+#   band D (top): the MIM array on one csa met3 sheet
+YA = 3.0           # band A diffusion baseline
+YB = 27.5          # band B diffusion baseline
+RES_X, RES_Y, RES_PITCH = 27.0, 7.5, 1.0
+XA = 18.0          # left edge of the Mf/Mc array
+UNIT_P = 6.5       # Mf/Mc column pitch
+SW_P = 3.25        # reset switch pitch
+YC = 35.5          # base of the switch row (its tap strip)
+ROW_TAP, ROW_CSA, ROW_X, ROW_DIFF = 0.0, 1.07, 1.62, 2.0   # offsets within a band-C row
+MIM_GAP = 1.2      # capm to capm
+MIM_MARGIN = 1.0   # csa sheet past the outer capm edges
+
+
+def array_roles():
+    """Role of each unit of the 5 x 9 arrays (row 0 at the bottom): Mf/Cf at the centre, the
+    sixteen copies in rows of 5, 7 and 5 around it, and dummies on the ring and the corners."""
+    roles = {}
+    for r in range(5):
+        for c in range(9):
+            active = (r in (1, 3) and 2 <= c <= 6) or (r == 2 and 1 <= c <= 7)
+            roles[r, c] = "f" if (r, c) == (2, 4) else "c" if active else "dummy"
+    assert sum(role == "c" for role in roles.values()) == MC_N
+    return roles
+
+
+def main():
+    roles = array_roles()
+
+    # BAND A: pfets
+    chan_a = Channel(YA - 0.4, {"vdda": 0, "fold": 1, "load": 2, "csa": 3})
+    cols_a, top_a = band(0.0, YA, [
+        (M1_W / M1_NF, M1_L, M1_NF, "p", "vdda", "fold", "vin"),
+        (CASP_W / CASP_NF, CASP_L, CASP_NF, "p", "load", "csa", "vcp"),
+        (LOAD_W / LOAD_NF, LOAD_L, LOAD_NF, "p", "vdda", "load", "gload"),
+    ], "n", chan_a, "vdda")
+    right_a = cols_a[-1] + TAP_W
+    m1_top = YA + M1_W / M1_NF + BAR_GAP + BAR_H + TOP_TAP + TAP_W
+    low_top = YA + LOAD_W / LOAD_NF + BAR_GAP + BAR_H + TOP_TAP + TAP_W
+    rect("nwell", -0.3, YA - 0.5, cols_a[1] + TAP_W + 0.3, m1_top + 0.3)
+    rect("nwell", -0.3, YA - 0.5, right_a + 0.3, low_top + 0.3)
+
+    # BAND B: nfets
+    chan_b = Channel(YB - 0.4, {"nsource": 0, "fold": 1, "csa": 2, "vssa": 3})
+    cols_b, top_b = band(0.0, YB, [
+        (SINK_W / SINK_NF, SINK_L, SINK_NF, "n", "nsource", "fold", "gsink"),
+        (CASN_W / CASN_NF, CASN_L, CASN_NF, "n", "fold", "csa", "vcn"),
+    ], "p", chan_b, "vssa")
+
+    # SINK RESISTORS: nsource on the left heads, vssa on the right ones
+    lefts, rights = [], []
+    for i in range(RSINK_N):
+        left, right = poly_res(RES_X, RES_Y + i * RES_PITCH, RSINK_W, RSINK_L)
+        lefts.append(left)
+        rights.append(right)
+    y_last = RES_Y + (RSINK_N - 1) * RES_PITCH + RSINK_W
+    rect("rpm", RES_X - HEAD - 0.2, RES_Y - 0.2, RES_X + RSINK_L + HEAD + 0.2, y_last + 0.2)
+    rect("psdm", RES_X - HEAD - 0.11, RES_Y - 0.11, RES_X + RSINK_L + HEAD + 0.11, y_last + 0.11)
+    rect("npc", RES_X - HEAD - 0.095, RES_Y - 0.095, RES_X + RSINK_L + HEAD + 0.095,
+         y_last + 0.095)
+    for heads, net in ((lefts, "nsource"), (rights, "vssa")):
+        rect("m1", heads[0][0], heads[0][1], heads[0][2], heads[-1][3])
+        chan_b.drop(snap((heads[0][0] + heads[0][2]) / 2), net, heads[-1][3])
+
+    # BAND C: reset switches and the Mf/Mc array
+    col_x = [XA + c * UNIT_P for c in range(9)]
+    unit_w = MF_L + 2 * SD
+    centre = col_x[4] + unit_w / 2
+    gap_x = [x + unit_w + (UNIT_P - unit_w) / 2 for x in col_x]
+    jumper = {"xl": snap(gap_x[2]), "csa": snap(gap_x[3]), "vfb": col_x[4] + unit_w - SD / 2 - 0.5,
+              "vgf": snap(col_x[5] + unit_w / 2), "xr": snap(gap_x[5])}
+    row_left, row_right = XA - 0.6, XA + 8 * UNIT_P + unit_w + 0.6
+    spine = row_right + 1.0
+    rows = []
+    y = YC
+    for r in range(-1, 5):
+        w = SW_W if r < 0 else MF_W
+        rows.append((r, y, w))
+        y += ROW_DIFF + w + BAR_GAP + BAR_H + TOP_TAP
+    y_top_c = y
+    taps = [tap((row_left, yb, spine + 0.2, yb + TAP_W), "p") for _, yb, _ in rows]
+    taps.append(tap((row_left, y_top_c, spine + 0.2, y_top_c + TAP_W), "p"))
+    rect("m1", spine - 0.2, chan_b.y["vssa"][0], spine + 0.2, y_top_c + TAP_W - 0.02)
+    chan_b.drop(spine, "vssa", chan_b.y["vssa"][1])
+    chans = {}
+    for r, yb, w in rows:
+        chan = Channel(yb + ROW_X, {"xl": 0, "vfb": 0, "xr": 0, "csa": 1})
+        chans[r] = chan
+        y0 = yb + ROW_DIFF
+        if r < 0:
+            first = last = None
+            for k in range(-MC_N // 2, MC_N // 2 + 1):
+                x0 = snap(centre + k * SW_P - (SW_L + 2 * SD) / 2)
+                d_net = "vfb" if k == 0 else "xl" if k < 0 else "xr"
+                c_, diff, bar_li = device(x0, y0, SW_W, SW_L, 1, "n", "csa", d_net, chan,
+                                          implant=False)
+                first = first or bar_li
+                last = bar_li
+            rect("nsdm", first[0] - 0.4, y0 - 0.13, last[2] + 0.4, y0 + w + 0.13)
+            rsw = rect("m1", first[0], first[1], last[2], first[3])
+            label("m1", "rsw", rsw)
+            continue
+        gate_line = []
+        for c in range(9):
+            role = roles[r, c]
+            x0 = col_x[c]
+            centres, diff, bar, bar_li = mos(x0, y0, w, MF_L, 1, "nlvt", implant=False)
+            if role == "dummy":
+                for x in centres:
+                    rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, y0 + w)
+                rect("m1", centres[0] - STRIP_W / 2, y0 + w - 0.5, bar_li[0] + 0.2, bar_li[3])
+                continue
+            d_net = "vfb" if role == "f" else "xl" if c < 4 else "xr"
+            if r != 2:
+                d_net = "xl"
+            chan.drop(centres[0], "csa", y0 + w)
+            chan.drop(centres[1], d_net, y0 + w)
+            gate_line.append(bar_li)
+        rect("nsdm", col_x[0] - 0.13, y0 - 0.13, col_x[8] + unit_w + 0.13, y0 + w + 0.13)
+        rect("lvtn", col_x[0] + SD - 0.18, y0 - 0.18, col_x[8] + unit_w - SD + 0.18, y0 + w + 0.18)
+        if gate_line:
+            line = rect("m1", gate_line[0][0], gate_line[0][1], gate_line[-1][2], gate_line[0][3])
+            if r == 2:
+                label("m1", "vgf", line)
+            if r in (1, 2, 3):
+                gy = (line[1] + line[3]) / 2
+                x = jumper["vgf"]
+                via("via", x, gy)
+                rect("m2", x - 0.2, line[1], x + 0.2, line[3])
+                via("via2", x, gy)
+    # rows 1 and 3 hold x on one track; the switch row and row 2 split it around vfb
+    for r in (1, 3):
+        chans[r].span["xl"] += chans[r].span.pop("xr")
+    gy = {r: (yb + ROW_DIFF + w + BAR_GAP + 0.02 + (BAR_H - 0.04) / 2) for r, yb, w in rows}
+    rect("m3", jumper["vgf"] - TRUNK_W / 2, gy[1] - 0.2, jumper["vgf"] + TRUNK_W / 2, gy[3] + 0.2)
+
+    # MIM ARRAY
+    pitch = MIM_SIDE + MIM_GAP
+    mx0 = snap(centre - 4 * pitch - MIM_SIDE / 2)
+    my0 = snap(y_top_c + TAP_W + 3.0)
+    sheet = rect("m3", mx0 - MIM_MARGIN, my0 - MIM_MARGIN, mx0 + 8 * pitch + MIM_SIDE + MIM_MARGIN,
+                 my0 + 4 * pitch + MIM_SIDE + MIM_MARGIN)
+    pads = {}
+    for (r, c), role in roles.items():
+        pads[r, c] = mim(mx0 + c * pitch, my0 + r * pitch, MIM_SIDE)[1]
+
+    def pad_centre(r, c):
+        p = pads[r, c]
+        return snap((p[0] + p[2]) / 2), snap((p[1] + p[3]) / 2)
+
+    def m4_line(x1, y1, x2, y2):
+        """A met4 line 0.4 wide between two points on one axis."""
+        h = 0.2
+        return rect("m4", min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+    for (r, c), role in roles.items():
+        if role != "dummy":
+            continue
+        cx, cy = pad_centre(r, c)
+        capm = (mx0 + c * pitch, my0 + r * pitch)
+        if r == 0:
+            tx, ty = cx, capm[1] - 0.5
+        elif r == 4:
+            tx, ty = cx, capm[1] + MIM_SIDE + 0.5
+        elif c <= 1:
+            tx, ty = capm[0] - 0.5 if c == 0 else capm[0] - MIM_GAP / 2, cy
+        else:
+            tx, ty = capm[0] + MIM_SIDE + (0.5 if c == 8 else MIM_GAP / 2), cy
+        m4_line(cx, cy, tx, ty)
+        via("via3", tx, ty)
+    # x: rows of Cc tops, split where vfb leaves, joined by columns 2 and 6
+    for r, c1, c2 in ((1, 2, 4), (1, 5, 6), (2, 1, 3), (2, 5, 7), (3, 2, 6)):
+        m4_line(*pad_centre(r, c1), *pad_centre(r, c2))
+    for c in (2, 6):
+        m4_line(*pad_centre(1, c), *pad_centre(3, c))
+    land_y = my0 - MIM_MARGIN - 2.0      # x and vfb come up from the array in met3 to here
+    gap12 = snap(mx0 + pitch + MIM_SIDE + MIM_GAP / 2)
+    gap45 = snap(mx0 + 4 * pitch + MIM_SIDE + MIM_GAP / 2)
+    xr1, yr1 = pad_centre(1, 2)
+    m4_line(xr1, yr1, gap12, yr1)
+    m4_line(gap12, yr1, gap12, land_y)
+    m4_line(gap12, land_y, jumper["xl"], land_y)
+    xf, yf = pad_centre(2, 4)
+    m4_line(xf, yf, gap45, yf)
+    m4_line(gap45, yf, gap45, land_y)
+    m4_line(gap45, land_y, jumper["vfb"], land_y)
+
+    # BAND C JUMPERS: met3 between the tracks of the switch row and the array rows
+    xl = chans[-1].up("xl", jumper["xl"], land_y + 0.2)
+    for r in (1, 2, 3):
+        via("via2", jumper["xl"], chans[r].centre("xl"))
+        chans[r].reach("xl", jumper["xl"])
+    xr = chans[-1].up("xr", jumper["xr"], chans[3].centre("xl") + 0.2)
+    for r in (1, 2, 3):
+        name = "xr" if r == 2 else "xl"
+        via("via2", jumper["xr"], chans[r].centre(name))
+        chans[r].reach(name, jumper["xr"])
+    vfb = chans[-1].up("vfb", jumper["vfb"], land_y + 0.2)
+    via("via2", jumper["vfb"], chans[2].centre("vfb"))
+    chans[2].reach("vfb", jumper["vfb"])
+    for name, x in (("xl", jumper["xl"]), ("vfb", jumper["vfb"])):
+        via("via3", x, land_y)
+    csa = chan_a.up("csa", jumper["csa"], sheet[1] + 0.5)
+    for chan in [chan_b, chans[-1]] + [chans[r] for r in (1, 2, 3)]:
+        via("via2", jumper["csa"], chan.centre("csa"))
+        chan.reach("csa", jumper["csa"])
+    fold_x = snap(cols_a[1] + TAP_W / 2)
+    chan_a.up("fold", fold_x, chan_b.centre("fold") + 0.2)
+    via("via2", fold_x, chan_b.centre("fold"))
+    chan_b.reach("fold", fold_x)
+
+    for chan in [chan_a, chan_b] + list(chans.values()):
+        chan.draw()
+    label("m3", "x", xl)
+    label("m3", "vfb", vfb)
+    label("m3", "csa", csa)
+    label("m2", "vdda", chan_a.box("vdda"))
+    label("m2", "vssa", chan_b.box("vssa"))
+    write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(
+        os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "norsa_core.gds"))
+
+
+if __name__ == "__main__":
+    main()
