@@ -226,8 +226,8 @@ class Channel:
     """Horizontal met2 tracks below a device row. tracks maps each name to its track index
     (0 is the top one, at y_top); names that share an index are pieces of one track."""
 
-    def __init__(self, y_top, tracks):
-        self.y = {name: (y_top - i * TRACK_P - TRACK_W, y_top - i * TRACK_P)
+    def __init__(self, y_top, tracks, pitch=TRACK_P):
+        self.y = {name: (y_top - i * pitch - TRACK_W, y_top - i * pitch)
                   for name, i in tracks.items()}
         self.span = {name: [] for name in tracks}
 
@@ -318,9 +318,10 @@ XA = 18.0          # left edge of the Mf/Mc array
 UNIT_P = 6.5       # Mf/Mc column pitch
 SW_P = 3.25        # reset switch pitch
 YC = 35.5          # base of the switch row (its tap strip)
-ROW_TAP, ROW_CSA, ROW_X, ROW_DIFF = 0.0, 1.07, 1.62, 2.0   # offsets within a band-C row
-MIM_GAP = 1.2      # capm to capm
-MIM_MARGIN = 1.0   # csa sheet past the outer capm edges
+ROW_X, ROW_DIFF = 2.39, 2.7   # band-C row: x track top and diffusion above the row's tap strip
+MIM_GAP = 1.6      # capm to capm: plates (capm + 0.14) 1.32 apart, over the 1.2 of capm.2b
+MIM_WIDE = 3.6     # the gaps where x runs in met4, away from the csa plates
+PAD_DEPTH = 0.25   # top-plate via3 centre inside the capm edge (0.14 + half a via3)
 
 
 def array_roles():
@@ -377,9 +378,12 @@ def main():
     col_x = [XA + c * UNIT_P for c in range(9)]
     unit_w = MF_L + 2 * SD
     centre = col_x[4] + unit_w / 2
-    gap_x = [x + unit_w + (UNIT_P - unit_w) / 2 for x in col_x]
-    jumper = {"xl": snap(gap_x[2]), "csa": snap(gap_x[3]), "vfb": col_x[4] + unit_w - SD / 2 - 0.5,
-              "vgf": snap(col_x[5] + unit_w / 2), "xr": snap(gap_x[5])}
+    # Odd columns are mirrored, so that neighbouring strips carry the same net: x-x in the gaps
+    # right of even columns, csa-csa right of odd ones. The met3 jumpers between the rows
+    # run in such gaps.
+    between = [x + unit_w + (UNIT_P - unit_w) / 2 for x in col_x]
+    jumper = {"xl": snap(between[2]), "csa": snap(between[3]), "xr": snap(between[6]),
+              "vfb": col_x[4] + unit_w - SD / 2 - 0.5, "vgf": snap(col_x[5] + unit_w / 2)}
     row_left, row_right = XA - 0.6, XA + 8 * UNIT_P + unit_w + 0.6
     spine = row_right + 1.0
     rows = []
@@ -395,7 +399,8 @@ def main():
     chan_b.drop(spine, "vssa", chan_b.y["vssa"][1])
     chans = {}
     for r, yb, w in rows:
-        chan = Channel(yb + ROW_X, {"xl": 0, "vfb": 0, "xr": 0, "csa": 1})
+        # a vssa track between the x and the csa tracks shields one from the other
+        chan = Channel(yb + ROW_X, {"xl": 0, "vfb": 0, "xr": 0, "shield": 1, "csa": 2})
         chans[r] = chan
         y0 = yb + ROW_DIFF
         if r < 0:
@@ -408,6 +413,10 @@ def main():
                 first = first or bar_li
                 last = bar_li
             rect("nsdm", first[0] - 0.4, y0 - 0.13, last[2] + 0.4, y0 + w + 0.13)
+            for x in (first[0] - 1.0, last[2] + 1.0):
+                rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, chan.y["shield"][1])
+                via("via", x, chan.centre("shield"))
+                chan.reach("shield", x)
             rsw = rect("m1", first[0], first[1], last[2], first[3])
             label("m1", "rsw", rsw)
             continue
@@ -419,13 +428,17 @@ def main():
             if role == "dummy":
                 for x in centres:
                     rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, y0 + w)
+                    if c in (0, 8) and r in (1, 2, 3):
+                        via("via", x, chan.centre("shield"))
+                        chan.reach("shield", x)
                 rect("m1", centres[0] - STRIP_W / 2, y0 + w - 0.5, bar_li[0] + 0.2, bar_li[3])
                 continue
             d_net = "vfb" if role == "f" else "xl" if c < 4 else "xr"
             if r != 2:
                 d_net = "xl"
-            chan.drop(centres[0], "csa", y0 + w)
-            chan.drop(centres[1], d_net, y0 + w)
+            s_x, d_x = centres[::-1] if c % 2 else centres
+            chan.drop(s_x, "csa", y0 + w)
+            chan.drop(d_x, d_net, y0 + w)
             gate_line.append(bar_li)
         rect("nsdm", col_x[0] - 0.13, y0 - 0.13, col_x[8] + unit_w + 0.13, y0 + w + 0.13)
         rect("lvtn", col_x[0] + SD - 0.18, y0 - 0.18, col_x[8] + unit_w - SD + 0.18, y0 + w + 0.18)
@@ -446,55 +459,84 @@ def main():
     rect("m3", jumper["vgf"] - TRUNK_W / 2, gy[1] - 0.2, jumper["vgf"] + TRUNK_W / 2, gy[3] + 0.2)
 
     # MIM ARRAY
-    pitch = MIM_SIDE + MIM_GAP
-    mx0 = snap(centre - 4 * pitch - MIM_SIDE / 2)
+    # Each unit has its own met3 plate (capm + 0.14); straps join the plates of a row across
+    # the column gaps, and spines at columns 0 and 8 join the rows. The x and vfb lines run in
+    # met4 in the gaps, where there is no met3 under them, and reach each top plate by a short
+    # stub from a two-via3 pad at its capm edge.
+    col_gaps = [MIM_WIDE] + [MIM_GAP] * 6 + [MIM_WIDE]     # x runs right of column 0
+    row_gaps = [MIM_WIDE] * 4                              # x and vfb run above rows 1, 2, 3
+    width = 9 * MIM_SIDE + sum(col_gaps)
+    mx0 = snap(centre - width / 2)
     my0 = snap(y_top_c + TAP_W + 3.0)
-    sheet = rect("m3", mx0 - MIM_MARGIN, my0 - MIM_MARGIN, mx0 + 8 * pitch + MIM_SIDE + MIM_MARGIN,
-                 my0 + 4 * pitch + MIM_SIDE + MIM_MARGIN)
-    pads = {}
-    for (r, c), role in roles.items():
-        pads[r, c] = mim(mx0 + c * pitch, my0 + r * pitch, MIM_SIDE)[1]
+    cx0 = [mx0 + c * MIM_SIDE + sum(col_gaps[:c]) for c in range(9)]
+    ry0 = [my0 + r * MIM_SIDE + sum(row_gaps[:r]) for r in range(5)]
+    capm = {(r, c): (cx0[c], ry0[r]) for r, c in roles}
+    for x, y in capm.values():
+        rect("capm", x, y, x + MIM_SIDE, y + MIM_SIDE)
+        rect("m3", x - 0.14, y - 0.14, x + MIM_SIDE + 0.14, y + MIM_SIDE + 0.14)
+    half = snap(MIM_SIDE / 2)
+    strap_w = 1.0
+    for (r, c), (x, y) in capm.items():
+        if 1 <= c <= 7 or (c == 0 and r == 4):      # x runs right of column 0 up to row 3
+            rect("m3", x + MIM_SIDE, y + half - strap_w / 2, cx0[c + 1], y + half + strap_w / 2)
+        if c in (0, 8) and r < 4:
+            rect("m3", x + half - strap_w / 2, y + MIM_SIDE, x + half + strap_w / 2, ry0[r + 1])
 
-    def pad_centre(r, c):
-        p = pads[r, c]
-        return snap((p[0] + p[2]) / 2), snap((p[1] + p[3]) / 2)
-
-    def m4_line(x1, y1, x2, y2):
-        """A met4 line 0.4 wide between two points on one axis."""
-        h = 0.2
+    def m4_line(x1, y1, x2, y2, h=0.2):
+        """A met4 line 2h wide between two points on one axis."""
         return rect("m4", min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
+    def top_pad(r, c, side):
+        """A via3 on the capm of unit (r, c), near the middle of one side; returns it."""
+        x, y = capm[r, c]
+        step = {"top": (0, 1), "bottom": (0, -1), "left": (-1, 0), "right": (1, 0)}[side]
+        depth = half - PAD_DEPTH
+        at = (x + half + step[0] * depth, y + half + step[1] * depth)
+        via("via3", *at)
+        return at
+
+    def gap_y(r):
+        return snap(ry0[r] + MIM_SIDE + row_gaps[r] / 2)    # the gap above row r
+
+    def gap_x(c):
+        return snap(cx0[c] + MIM_SIDE + col_gaps[c] / 2)    # the gap right of column c
+
+    # dummies: top plate to its own plates, through a via3 on a strap
     for (r, c), role in roles.items():
         if role != "dummy":
             continue
-        cx, cy = pad_centre(r, c)
-        capm = (mx0 + c * pitch, my0 + r * pitch)
-        if r == 0:
-            tx, ty = cx, capm[1] - 0.5
-        elif r == 4:
-            tx, ty = cx, capm[1] + MIM_SIDE + 0.5
-        elif c <= 1:
-            tx, ty = capm[0] - 0.5 if c == 0 else capm[0] - MIM_GAP / 2, cy
+        x, y = capm[r, c]
+        if c == 0 or (c == 8 and r != 2):         # to a spine; (2, 8) keeps clear of vfb
+            side = "bottom" if r == 4 else "top"
+            target = (x + half, gap_y(r - 1 if r == 4 else r))
+        elif c == 8:
+            side, target = "left", (gap_x(7), y + half)
         else:
-            tx, ty = capm[0] + MIM_SIDE + (0.5 if c == 8 else MIM_GAP / 2), cy
-        m4_line(cx, cy, tx, ty)
-        via("via3", tx, ty)
-    # x: rows of Cc tops, split where vfb leaves, joined by columns 2 and 6
-    for r, c1, c2 in ((1, 2, 4), (1, 5, 6), (2, 1, 3), (2, 5, 7), (3, 2, 6)):
-        m4_line(*pad_centre(r, c1), *pad_centre(r, c2))
-    for c in (2, 6):
-        m4_line(*pad_centre(1, c), *pad_centre(3, c))
-    land_y = my0 - MIM_MARGIN - 2.0      # x and vfb come up from the array in met3 to here
-    gap12 = snap(mx0 + pitch + MIM_SIDE + MIM_GAP / 2)
-    gap45 = snap(mx0 + 4 * pitch + MIM_SIDE + MIM_GAP / 2)
-    xr1, yr1 = pad_centre(1, 2)
-    m4_line(xr1, yr1, gap12, yr1)
-    m4_line(gap12, yr1, gap12, land_y)
-    m4_line(gap12, land_y, jumper["xl"], land_y)
-    xf, yf = pad_centre(2, 4)
-    m4_line(xf, yf, gap45, yf)
-    m4_line(gap45, yf, gap45, land_y)
-    m4_line(gap45, land_y, jumper["vfb"], land_y)
+            side, target = "right", (gap_x(c), y + half)
+        m4_line(*top_pad(r, c, side), *target, 0.165)
+        via("via3", *target)
+    # x: line L12 in the gap above row 1 (rows 1 and 2 reach it), line L34 above row 3 (row 3),
+    # joined in the gap right of column 0, which also carries x down out of the array
+    xg = gap_x(0)
+    land_y = my0 - 3.0      # x and vfb come up from band C in met3 to here
+    for (r, c), role in roles.items():
+        if role != "c":
+            continue
+        side = "bottom" if r == 2 else "top"
+        at = top_pad(r, c, side)
+        m4_line(*at, at[0], gap_y(1) if r in (1, 2) else gap_y(3), 0.165)
+    m4_line(xg, gap_y(1), capm[2, 7][0] + half, gap_y(1), 0.15)
+    m4_line(xg, gap_y(3), capm[3, 6][0] + half, gap_y(3), 0.15)
+    m4_line(xg, land_y, xg, gap_y(3), 0.15)
+    m4_line(xg, land_y, jumper["xl"], land_y)
+    # vfb: Cf's top plate to the gap above row 2, out to the right of the array and down
+    at = top_pad(2, 4, "top")
+    m4_line(*at, at[0], gap_y(2), 0.165)
+    vfb_x = snap(cx0[8] + MIM_SIDE + 0.14 + 0.9)
+    m4_line(at[0], gap_y(2), vfb_x, gap_y(2))
+    m4_line(vfb_x, gap_y(2), vfb_x, land_y)
+    m4_line(vfb_x, land_y, jumper["vfb"], land_y)
+    sheet = (mx0, my0 - 0.14)
 
     # BAND C JUMPERS: met3 between the tracks of the switch row and the array rows
     xl = chans[-1].up("xl", jumper["xl"], land_y + 0.2)
@@ -511,7 +553,7 @@ def main():
     chans[2].reach("vfb", jumper["vfb"])
     for name, x in (("xl", jumper["xl"]), ("vfb", jumper["vfb"])):
         via("via3", x, land_y)
-    csa = chan_a.up("csa", jumper["csa"], sheet[1] + 0.5)
+    csa = chan_a.up("csa", jumper["csa"], sheet[1] + 0.5)  # into the plate of unit (0, 4)
     for chan in [chan_b, chans[-1]] + [chans[r] for r in (1, 2, 3)]:
         via("via2", jumper["csa"], chan.centre("csa"))
         chan.reach("csa", jumper["csa"])
