@@ -94,13 +94,23 @@ def phase_margin(frequencies, gains):
 
 
 def main(arguments):
+    """loopgain.py [FOLDER] [--only LOOP]: with --only, one loop's figures, printed without the
+    loop's name (pm_deg, crossing_mhz), for a bench that probes that loop alone."""
+    only = None
+    if "--only" in arguments:
+        at = arguments.index("--only")
+        only = arguments[at + 1] if at + 1 < len(arguments) else None
+        if only not in LOOPS:
+            raise ProbeError(f"--only takes one of {', '.join(LOOPS)}")
+        arguments = arguments[:at] + arguments[at + 2:]
     folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
-    for loop in LOOPS:
+    for loop in [only] if only else LOOPS:
         rows = read_probe(folder / f"{loop}_loop.txt")
         gains = [loop_gain(va1, vb1, ip2) for _, va1, vb1, ip2 in rows]
         margin, crossing = phase_margin([row[0] for row in rows], gains)
-        print(f"{loop}_pm_deg = {margin:.2f}")
-        print(f"{loop}_crossing_mhz = {crossing / 1e6:.4f}")
+        prefix = "" if only else f"{loop}_"
+        print(f"{prefix}pm_deg = {margin:.2f}")
+        print(f"{prefix}crossing_mhz = {crossing / 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -160,3 +160,23 @@ def test_known_loops_through_ngspice(tmp_path):
         margin, crossing = exact_margin(known(gm))
         assert float(figures[f"{loop}_pm_deg"]) == pytest.approx(margin, abs=0.3)
         assert float(figures[f"{loop}_crossing_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_one_loop_alone_prints_bare_names(tmp_path):
+    forward = two_pole(2000, 2 * math.pi * 1e4, 2 * math.pi * 3e6)
+    load = lambda s: 1 / (1 / 2e5 + s * 5e-12)
+    rows = [(f,) + probe_runs(forward, 5e4, load, 2j * math.pi * f) for f in sweep(1e2, 1e9, 40)]
+    write_probe(tmp_path / "csa_loop.txt", rows)
+    script = str(ROOT / "benches" / "loopgain.py")
+    result = subprocess.run([sys.executable, script, str(tmp_path), "--only", "csa"],
+                            capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"pm_deg", "crossing_mhz"}
+    gains = [loopgain.loop_gain(*row[1:]) for row in rows]
+    margin, crossing = loopgain.phase_margin([row[0] for row in rows], gains)
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.01)
+    assert float(figures["crossing_mhz"]) == pytest.approx(crossing / 1e6, rel=1e-3)
+    for wrong in (["--only"], ["--only", "x"]):
+        refused = subprocess.run([sys.executable, script, str(tmp_path)] + wrong,
+                                 capture_output=True, text=True)
+        assert refused.returncode != 0 and "pm_deg" not in refused.stdout
