@@ -15,7 +15,8 @@ RSINK_W, RSINK_L, RSINK_N = 0.35, 22.0, 10  # res_high_po degeneration, one per 
 CASN_W, CASN_L, CASN_NF = 10.0, 1.0, 10     # n cascode nfet_01v8
 CASP_W, CASP_L, CASP_NF = 10.0, 1.0, 10     # p cascode pfet_01v8
 LOAD_W, LOAD_L, LOAD_NF = 10.0, 5.0, 10     # load pfet_01v8
-MF_W, MF_L = 4.0, 5.0                       # Mf and each Mc, nfet_01v8_lvt
+MF_W, MF_L = 4.0, 5.0                       # Mf, nfet_01v8_lvt
+MC_W, MC_L = 4.0, 5.0                       # each Mc and the array's dummies, Mf's unit
 MC_N = 16                                   # copies Mc (and Cc, and their switches)
 MIM_SIDE = 6.92                             # Cf and each Cc, cap_mim_m3_1
 SW_W, SW_L = 0.42, 0.15                     # reset switches, nfet_01v8
@@ -310,12 +311,12 @@ def write(path):
 #   resistors: right of M1, above Mcasp and Mload, their heads strapped up to band B's tracks
 #   band B: the fold sink and Mcasn, their tracks below them
 #   band C: the reset switches and the Mf/Mc array, rows of units over tracks and p-taps
-#   band D (top): the MIM array on one csa met3 sheet
+#   band D (top): the MIM array, one csa met3 plate a unit, strapped together
 YA = 3.0           # band A diffusion baseline
 YB = 27.5          # band B diffusion baseline
 RES_X, RES_Y, RES_PITCH = 27.0, 7.5, 1.0
 XA = 18.0          # left edge of the Mf/Mc array
-UNIT_P = 6.5       # Mf/Mc column pitch
+UNIT_GAP = 0.54    # between the diffusions of neighbouring Mf/Mc units
 SW_P = 3.25        # reset switch pitch
 YC = 35.5          # base of the switch row (its tap strip)
 ROW_X, ROW_DIFF = 2.39, 2.7   # band-C row: x track top and diffusion above the row's tap strip
@@ -375,21 +376,23 @@ def main():
         chan_b.drop(snap((heads[0][0] + heads[0][2]) / 2), net, heads[-1][3])
 
     # BAND C: reset switches and the Mf/Mc array
-    col_x = [XA + c * UNIT_P for c in range(9)]
-    unit_w = MF_L + 2 * SD
+    unit_w = max(MF_L, MC_L) + 2 * SD      # each unit sits in the middle of its column
+    unit_p = unit_w + UNIT_GAP
+    col_x = [XA + c * unit_p for c in range(9)]
     centre = col_x[4] + unit_w / 2
+    mf_x0 = snap(centre - (MF_L + 2 * SD) / 2)
     # Odd columns are mirrored, so that neighbouring strips carry the same net: x-x in the gaps
     # right of even columns, csa-csa right of odd ones. The met3 jumpers between the rows
     # run in such gaps.
-    between = [x + unit_w + (UNIT_P - unit_w) / 2 for x in col_x]
+    between = [x + unit_w + UNIT_GAP / 2 for x in col_x]
     jumper = {"xl": snap(between[2]), "csa": snap(between[3]), "xr": snap(between[6]),
-              "vfb": col_x[4] + unit_w - SD / 2 - 0.5, "vgf": snap(col_x[5] + unit_w / 2)}
-    row_left, row_right = XA - 0.6, XA + 8 * UNIT_P + unit_w + 0.6
+              "vfb": mf_x0 + MF_L + 1.5 * SD - 0.5, "vgf": snap(col_x[5] + unit_w / 2)}
+    row_left, row_right = XA - 0.6, XA + 8 * unit_p + unit_w + 0.6
     spine = row_right + 1.0
     rows = []
     y = YC
     for r in range(-1, 5):
-        w = SW_W if r < 0 else MF_W
+        w = SW_W if r < 0 else max(MF_W, MC_W)
         rows.append((r, y, w))
         y += ROW_DIFF + w + BAR_GAP + BAR_H + TOP_TAP
     y_top_c = y
@@ -423,22 +426,23 @@ def main():
         gate_line = []
         for c in range(9):
             role = roles[r, c]
-            x0 = col_x[c]
-            centres, diff, bar, bar_li = mos(x0, y0, w, MF_L, 1, "nlvt", implant=False)
+            uw, ul = (MF_W, MF_L) if role == "f" else (MC_W, MC_L)
+            x0 = snap(col_x[c] + (unit_w - ul - 2 * SD) / 2)
+            centres, diff, bar, bar_li = mos(x0, y0, uw, ul, 1, "nlvt", implant=False)
             if role == "dummy":
                 for x in centres:
-                    rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, y0 + w)
+                    rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, y0 + uw)
                     if c in (0, 8) and r in (1, 2, 3):
                         via("via", x, chan.centre("shield"))
                         chan.reach("shield", x)
-                rect("m1", centres[0] - STRIP_W / 2, y0 + w - 0.5, bar_li[0] + 0.2, bar_li[3])
+                rect("m1", centres[0] - STRIP_W / 2, y0 + uw - 0.5, bar_li[0] + 0.2, bar_li[3])
                 continue
             d_net = "vfb" if role == "f" else "xl" if c < 4 else "xr"
             if r != 2:
                 d_net = "xl"
             s_x, d_x = centres[::-1] if c % 2 else centres
-            chan.drop(s_x, "csa", y0 + w)
-            chan.drop(d_x, d_net, y0 + w)
+            chan.drop(s_x, "csa", y0 + uw)
+            chan.drop(d_x, d_net, y0 + uw)
             gate_line.append(bar_li)
         rect("nsdm", col_x[0] - 0.13, y0 - 0.13, col_x[8] + unit_w + 0.13, y0 + w + 0.13)
         rect("lvtn", col_x[0] + SD - 0.18, y0 - 0.18, col_x[8] + unit_w - SD + 0.18, y0 + w + 0.18)
@@ -536,7 +540,6 @@ def main():
     m4_line(at[0], gap_y(2), vfb_x, gap_y(2))
     m4_line(vfb_x, gap_y(2), vfb_x, land_y)
     m4_line(vfb_x, land_y, jumper["vfb"], land_y)
-    sheet = (mx0, my0 - 0.14)
 
     # BAND C JUMPERS: met3 between the tracks of the switch row and the array rows
     xl = chans[-1].up("xl", jumper["xl"], land_y + 0.2)
@@ -553,7 +556,12 @@ def main():
     chans[2].reach("vfb", jumper["vfb"])
     for name, x in (("xl", jumper["xl"]), ("vfb", jumper["vfb"])):
         via("via3", x, land_y)
-    csa = chan_a.up("csa", jumper["csa"], sheet[1] + 0.5)  # into the plate of unit (0, 4)
+    # csa: from band A up through every csa track, then under the array (1.5 below the
+    # plates, clear of capm.11) across to the middle of the plate of unit (0, 4) and into it
+    jog_y, plate_x = my0 - 0.14 - 1.7, snap(cx0[4] + half)
+    csa = chan_a.up("csa", jumper["csa"], jog_y + 0.2)
+    rect("m3", jumper["csa"] - TRUNK_W / 2, jog_y - 0.2, plate_x + TRUNK_W / 2, jog_y + 0.2)
+    rect("m3", plate_x - TRUNK_W / 2, jog_y - 0.2, plate_x + TRUNK_W / 2, my0)
     for chan in [chan_b, chans[-1]] + [chans[r] for r in (1, 2, 3)]:
         via("via2", jumper["csa"], chan.centre("csa"))
         chan.reach("csa", jumper["csa"])
