@@ -87,6 +87,7 @@ The project needs these tools on the path:
 |---|---|
 | spice/ | one subcircuit a block, and the top level `norsa.spice` |
 | rtl/ | the wake-up sequencer |
+| layout/ | the drawn core's klayout.db script (`make gds`) and the script of its picture (`make layout-png`) |
 | benches/ | ngspice testbenches, the detector model, the loop-gain script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |

@@ -127,7 +127,28 @@ are:
   0.46%. The fault stays in as a listed miss. The project adds its own row, undershoot at 1 nA,
   and a second fault that it catches: Mc drawn at L = 10 um while Mf stays at 5 um.
 
+- **csa-x coupling of 53 fF in the first drawn core.** The Cc top plates were joined in met4
+  over one met3 sheet that carried csa, and Magic counts met4 over met3 as coupling even through
+  the capm; the x and csa tracks of the Mc rows also ran side by side 0.23 um apart. Each MIM
+  unit now has its own plate (capm + 0.14, the plates 1.32 apart for capm.2b) strapped to its
+  neighbours, x runs in met4 in 3.6 um gaps with no met3 under it and reaches each Cc by a short
+  stub from one via3 at its capm edge, the Mc columns are mirrored so that neighbouring strips
+  carry the same net, and a vssa track lies between the x and the csa tracks. The coupling is
+  11.7 fF, 5.8 fF of it in the Mc rows (`signoff extract signoff/norsa_core.toml`, Cw csa x).
+
 ## Block notes
+
+- **Drawn core.** `layout/norsa_core.py` draws norsa_core with klayout.db in four bands: M1,
+  Mcasp and Mload in one n-well; the ten sink resistors beside M1; the sink and Mcasn; the
+  reset switches under the 5 x 9 Mf/Mc array; and on top the 5 x 9 MIM array. In both arrays
+  Mf and Cf sit at the centre, the sixteen copies in rows of 5, 7 and 5 around them, and
+  dummies on the ring and the four inner corners (MOS dummies with every terminal on vssa, MIM
+  dummies with the top plate on csa, which LVS drops). The cell is 95.3 x 129.6 um (12,348
+  um2). Magic writes the sink resistors as `sky130_fd_pr__res_high_po_0p35 l=22`; signoff's
+  LVS reads that name as res_high_po with w = 0.35, so the schematic keeps
+  `sky130_fd_pr__res_high_po w=0.35 l=22`. `signoff run signoff/norsa_core.toml` passes DRC,
+  LVS and core_stability: pm_deg 94.01 at tt, 94.95 at ss_cold, 93.35 at ff_hot, with the
+  2 pF detector and the project's bias, replica and shaper leaves around the extraction.
 
 - **Bias.** The first start-up fed its start node from vp and took 8 us at ss_cold, because
   the sense tripped while vp was still near the rail. A second, with an nfet off-detector, drew
