@@ -1,7 +1,8 @@
 """Draw the NORSA charge-amplifier core, norsa_core, from the kit's plain GDS layers.
 
-Run as `$PYTHON_EXE layout/norsa_core.py`; it writes build/gds/norsa_core.gds. Every size of the
-schematic (spice/norsa_core.spice) is a named constant below; lengths are in micrometres.
+Run as `$PYTHON_EXE layout/norsa_core.py [OUT.gds]`; it writes build/gds/norsa_core.gds. Every
+size of the schematic (spice/norsa_core.spice) is a named constant below, and the floor plan
+follows from them; lengths are in micrometres.
 """
 import os
 import sys
@@ -82,27 +83,6 @@ def cuts(layer, size, space, box, enc=0.0, ency=None):
             rect(layer, x, y, x + size, y + size)
 
 
-# CUT RULES: (cut, size, spacing, enclosure by the layer below, by the layer above)
-CUTS = {
-    "mcon": ("mcon", 0.17, 0.19, 0.0, 0.06),
-    "via": ("via", 0.15, 0.17, 0.085, 0.085),
-    "via2": ("via2", 0.20, 0.20, 0.085, 0.065),
-    "via3": ("via3", 0.20, 0.20, 0.09, 0.065),
-}
-STACK = ["li", "m1", "m2", "m3", "m4"]
-VIA_OF = {"li": "mcon", "m1": "via", "m2": "via2", "m3": "via3"}
-
-
-def via_stack(box, low, high):
-    """Metal on every layer from low to high over box, with cuts between them."""
-    lo, hi = STACK.index(low), STACK.index(high)
-    for name in STACK[lo:hi + 1]:
-        rect(name, *box)
-    for name in STACK[lo:hi]:
-        cut, size, space, enc_lo, enc_hi = CUTS[VIA_OF[name]]
-        cuts(cut, size, space, box, max(enc_lo, enc_hi))
-
-
 def label(layer, text, box):
     """A port: pin shape and text on the pin datatype, inside the drawn metal."""
     x1, y1, x2, y2 = box
@@ -119,23 +99,19 @@ BAR_H = 0.37       # gate bar height
 STRIP_W = 0.26     # li1 and met1 strip over a source/drain
 
 
-def mos(x0, y0, w, l, nf, kind, bar="top", implant=True):
+def mos(x0, y0, w, l, nf, kind, implant=True):
     """A row of nf gate fingers of width w and length l on one diffusion.
 
     kind is "n", "nlvt" or "p". Returns the x centres of the nf + 1 source/drain strips, the
-    diffusion box and the gate bar box. The li1/met1 strips cover the diffusion only; the
-    caller extends the met1 where it routes. The gate bar, contacted along its length to li1
-    and met1, sits above the diffusion (bar="top") or below it ("bottom").
+    diffusion box, the gate bar box and the li1/met1 box over the bar. The li1/met1 strips
+    cover the diffusion only; the caller extends the met1 where it routes. The gate bar above
+    the diffusion joins the fingers and is contacted along its length to li1 and met1.
     """
     pitch = l + SD
     width = nf * l + (nf + 1) * SD
     diff = rect("diff", x0, y0, x0 + width, y0 + w)
-    if bar == "top":
-        by0 = y0 + w + BAR_GAP
-        py0, py1 = y0 - ENDCAP, by0 + BAR_H
-    else:
-        by0 = y0 - BAR_GAP - BAR_H
-        py0, py1 = by0, y0 + w + ENDCAP
+    by0 = y0 + w + BAR_GAP
+    py0, py1 = y0 - ENDCAP, by0 + BAR_H
     bx0, bx1 = x0 + SD - 0.11, x0 + width - SD + 0.11
     gate_bar = rect("poly", bx0, by0, bx1, by0 + BAR_H)
     for i in range(nf):
@@ -165,31 +141,14 @@ def tap(box, kind):
     """A contacted tap strip with li1 and met1 over its length; kind "p" (substrate) or "n"."""
     rect("tap", *box)
     rect("psdm" if kind == "p" else "nsdm", *grow(box, 0.13))
-    w, h = box[2] - box[0], box[3] - box[1]
-    if w >= h:
-        cuts("licon", 0.17, 0.17, box, 0.12, 0.12)
-        inner = (box[0] + 0.04, box[1] + 0.02, box[2] - 0.04, box[3] - 0.02)
-        rect("li", *inner)
-        cuts("mcon", 0.17, 0.19, inner, 0.08, 0.06)
-    else:
-        cuts("licon", 0.17, 0.17, box, 0.12, 0.12)
-        inner = (box[0] + 0.02, box[1] + 0.04, box[2] - 0.02, box[3] - 0.04)
-        rect("li", *inner)
-        cuts("mcon", 0.17, 0.19, inner, 0.06, 0.08)
+    cuts("licon", 0.17, 0.17, box, 0.12, 0.12)
+    # li1 and met1 stop 0.04 short of the tap's ends and 0.02 inside its sides
+    dx, dy = (0.04, 0.02) if box[2] - box[0] >= box[3] - box[1] else (0.02, 0.04)
+    inner = (box[0] + dx, box[1] + dy, box[2] - dx, box[3] - dy)
+    rect("li", *inner)
+    cuts("mcon", 0.17, 0.19, inner, dx + 0.04, dy + 0.04)
     rect("m1", *inner)
     return inner
-
-
-def mim(x0, y0, side):
-    """One MIM unit: capm of side x side at (x0, y0) and its top-plate via3 array on met4.
-
-    The met3 bottom plate is the caller's. Returns the capm box and the met4 pad box."""
-    capm = rect("capm", x0, y0, x0 + side, y0 + side)
-    c = snap(side / 2)
-    pad = (x0 + c - 1.0, y0 + c - 1.0, x0 + c + 1.0, y0 + c + 1.0)
-    cuts("via3", 0.2, 0.2, pad, 0.065)
-    rect("m4", *pad)
-    return capm, pad
 
 
 HEAD = 2.08        # head poly past the 66/13 marker
@@ -298,7 +257,7 @@ def band(x0, y0, devices, body, channel, body_net):
         high = max(tops[max(i - 1, 0)], tops[min(i, len(tops) - 1)]) + TAP_W
         inner = tap((cx, y0 - 0.1, cx + TAP_W, high), body)
         channel.drop(cx + TAP_W / 2, body_net, inner[1] + 0.1)
-    return columns, max(tops) + TAP_W
+    return columns, tops
 
 
 def write(path):
@@ -313,12 +272,14 @@ def write(path):
 #   band C: the reset switches and the Mf/Mc array, rows of units over tracks and p-taps
 #   band D (top): the MIM array, one csa met3 plate a unit, strapped together
 YA = 3.0           # band A diffusion baseline
-YB = 27.5          # band B diffusion baseline
-RES_X, RES_Y, RES_PITCH = 27.0, 7.5, 1.0
+BAND_B_GAP = 3.17  # band A's top taps to band B's diffusion, over band B's four tracks
+RES_GAP = 2.72     # M1's n-well to the resistors' rpm, across
+RES_RISE = 1.87    # the low n-well to the resistors' lowest marker
+RES_PITCH = 1.0
+BAND_C_GAP = 0.67  # band B's top taps to band C's first tap strip
 XA = 18.0          # left edge of the Mf/Mc array
 UNIT_GAP = 0.54    # between the diffusions of neighbouring Mf/Mc units
 SW_P = 3.25        # reset switch pitch
-YC = 35.5          # base of the switch row (its tap strip)
 ROW_X, ROW_DIFF = 2.39, 2.7   # band-C row: x track top and diffusion above the row's tap strip
 MIM_GAP = 1.6      # capm to capm: plates (capm + 0.14) 1.32 apart, over the 1.2 of capm.2b
 MIM_WIDE = 3.6     # the gaps where x runs in met4, away from the csa plates
@@ -342,35 +303,37 @@ def main():
 
     # BAND A: pfets
     chan_a = Channel(YA - 0.4, {"vdda": 0, "fold": 1, "load": 2, "csa": 3})
-    cols_a, top_a = band(0.0, YA, [
+    cols_a, tops_a = band(0.0, YA, [
         (M1_W / M1_NF, M1_L, M1_NF, "p", "vdda", "fold", "vin"),
         (CASP_W / CASP_NF, CASP_L, CASP_NF, "p", "load", "csa", "vcp"),
         (LOAD_W / LOAD_NF, LOAD_L, LOAD_NF, "p", "vdda", "load", "gload"),
     ], "n", chan_a, "vdda")
-    right_a = cols_a[-1] + TAP_W
-    m1_top = YA + M1_W / M1_NF + BAR_GAP + BAR_H + TOP_TAP + TAP_W
-    low_top = YA + LOAD_W / LOAD_NF + BAR_GAP + BAR_H + TOP_TAP + TAP_W
-    rect("nwell", -0.3, YA - 0.5, cols_a[1] + TAP_W + 0.3, m1_top + 0.3)
-    rect("nwell", -0.3, YA - 0.5, right_a + 0.3, low_top + 0.3)
+    wells = [rect("nwell", cols_a[i] - 0.3, YA - 0.5, cols_a[i + 1] + TAP_W + 0.3,
+                  top_y + TAP_W + 0.3) for i, top_y in enumerate(tops_a)]
 
     # BAND B: nfets
-    chan_b = Channel(YB - 0.4, {"nsource": 0, "fold": 1, "csa": 2, "vssa": 3})
-    cols_b, top_b = band(0.0, YB, [
+    y_b = snap(max(tops_a) + TAP_W + BAND_B_GAP)
+    chan_b = Channel(y_b - 0.4, {"nsource": 0, "fold": 1, "csa": 2, "vssa": 3})
+    cols_b, tops_b = band(0.0, y_b, [
         (SINK_W / SINK_NF, SINK_L, SINK_NF, "n", "nsource", "fold", "gsink"),
         (CASN_W / CASN_NF, CASN_L, CASN_NF, "n", "fold", "csa", "vcn"),
     ], "p", chan_b, "vssa")
 
-    # SINK RESISTORS: nsource on the left heads, vssa on the right ones
+    # SINK RESISTORS, right of M1's well and above the low one: nsource on the left heads,
+    # vssa on the right ones
+    res_x = snap(wells[0][2] + RES_GAP + HEAD + 0.2)
+    res_y = snap(max(well[3] for well in wells[1:]) + RES_RISE)
     lefts, rights = [], []
     for i in range(RSINK_N):
-        left, right = poly_res(RES_X, RES_Y + i * RES_PITCH, RSINK_W, RSINK_L)
+        left, right = poly_res(res_x, res_y + i * RES_PITCH, RSINK_W, RSINK_L)
         lefts.append(left)
         rights.append(right)
-    y_last = RES_Y + (RSINK_N - 1) * RES_PITCH + RSINK_W
-    rect("rpm", RES_X - HEAD - 0.2, RES_Y - 0.2, RES_X + RSINK_L + HEAD + 0.2, y_last + 0.2)
-    rect("psdm", RES_X - HEAD - 0.11, RES_Y - 0.11, RES_X + RSINK_L + HEAD + 0.11, y_last + 0.11)
-    rect("npc", RES_X - HEAD - 0.095, RES_Y - 0.095, RES_X + RSINK_L + HEAD + 0.095,
-         y_last + 0.095)
+    y_last = res_y + (RSINK_N - 1) * RES_PITCH + RSINK_W
+    assert y_last + 1.0 < chan_b.y["vssa"][0], "the resistors reach band B's tracks"
+    body = (res_x - HEAD, res_y, res_x + RSINK_L + HEAD, y_last)
+    rect("rpm", *grow(body, 0.2))
+    rect("psdm", *grow(body, 0.11))
+    rect("npc", *grow(body, 0.095))
     for heads, net in ((lefts, "nsource"), (rights, "vssa")):
         rect("m1", heads[0][0], heads[0][1], heads[0][2], heads[-1][3])
         chan_b.drop(snap((heads[0][0] + heads[0][2]) / 2), net, heads[-1][3])
@@ -390,14 +353,14 @@ def main():
     row_left, row_right = XA - 0.6, XA + 8 * unit_p + unit_w + 0.6
     spine = row_right + 1.0
     rows = []
-    y = YC
+    y = snap(max(tops_b) + TAP_W + BAND_C_GAP)     # the switch row's tap strip
     for r in range(-1, 5):
         w = SW_W if r < 0 else max(MF_W, MC_W)
         rows.append((r, y, w))
         y += ROW_DIFF + w + BAR_GAP + BAR_H + TOP_TAP
     y_top_c = y
-    taps = [tap((row_left, yb, spine + 0.2, yb + TAP_W), "p") for _, yb, _ in rows]
-    taps.append(tap((row_left, y_top_c, spine + 0.2, y_top_c + TAP_W), "p"))
+    for yb in [yb for _, yb, _ in rows] + [y_top_c]:
+        tap((row_left, yb, spine + 0.2, yb + TAP_W), "p")
     rect("m1", spine - 0.2, chan_b.y["vssa"][0], spine + 0.2, y_top_c + TAP_W - 0.02)
     chan_b.drop(spine, "vssa", chan_b.y["vssa"][1])
     chans = {}
