@@ -351,7 +351,7 @@ def main():
     jumper = {"xl": snap(between[2]), "csa": snap(between[3]), "xr": snap(between[6]),
               "vfb": mf_x0 + MF_L + 1.5 * SD - 0.5, "vgf": snap(col_x[5] + unit_w / 2)}
     row_left, row_right = XA - 0.6, XA + 8 * unit_p + unit_w + 0.6
-    spine = row_right + 1.0
+    spine = max(row_right, cols_b[-1] + TAP_W) + 1.0     # vssa, right of bands B and C
     rows = []
     y = snap(max(tops_b) + TAP_W + BAND_C_GAP)     # the switch row's tap strip
     for r in range(-1, 5):
