@@ -400,9 +400,8 @@ def main():
                         chan.reach("shield", x)
                 rect("m1", centres[0] - STRIP_W / 2, y0 + uw - 0.5, bar_li[0] + 0.2, bar_li[3])
                 continue
-            d_net = "vfb" if role == "f" else "xl" if c < 4 else "xr"
-            if r != 2:
-                d_net = "xl"
+            # rows 1 and 3 carry x on one track; row 2 splits it around Mf's vfb
+            d_net = "xl" if r != 2 or c < 4 else "vfb" if role == "f" else "xr"
             s_x, d_x = centres[::-1] if c % 2 else centres
             chan.drop(s_x, "csa", y0 + uw)
             chan.drop(d_x, d_net, y0 + uw)
@@ -419,9 +418,6 @@ def main():
                 via("via", x, gy)
                 rect("m2", x - 0.2, line[1], x + 0.2, line[3])
                 via("via2", x, gy)
-    # rows 1 and 3 hold x on one track; the switch row and row 2 split it around vfb
-    for r in (1, 3):
-        chans[r].span["xl"] += chans[r].span.pop("xr")
     gy = {r: (yb + ROW_DIFF + w + BAR_GAP + 0.02 + (BAR_H - 0.04) / 2) for r, yb, w in rows}
     rect("m3", jumper["vgf"] - TRUNK_W / 2, gy[1] - 0.2, jumper["vgf"] + TRUNK_W / 2, gy[3] + 0.2)
 
@@ -429,7 +425,7 @@ def main():
     # Each unit has its own met3 plate (capm + 0.14); straps join the plates of a row across
     # the column gaps, and spines at columns 0 and 8 join the rows. The x and vfb lines run in
     # met4 in the gaps, where there is no met3 under them, and reach each top plate by a short
-    # stub from a two-via3 pad at its capm edge.
+    # stub from one via3 near its capm edge.
     col_gaps = [MIM_WIDE] + [MIM_GAP] * 6 + [MIM_WIDE]     # x runs right of column 0
     row_gaps = [MIM_WIDE] * 4                              # x and vfb run above rows 1, 2, 3
     width = 9 * MIM_SIDE + sum(col_gaps)
