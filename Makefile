@@ -1,10 +1,12 @@
 PYTHON ?= python3
+# klayout.db for the layout script: the machine's Python, which has it, not the test venv
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 BENCH ?= gain
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq channel bench crossings test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings test pytest signoff clean
 
 all: seq
 
@@ -15,16 +17,27 @@ build/seq/norsa_seq.vvp: benches/norsa_seq_cosim.sv rtl/norsa_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -Wall -Wno-timescale -s norsa_seq_cosim -o $@ $^
 
+# DRAWN CORE
+gds: build/gds/norsa_core.gds
+
+build/gds/norsa_core.gds: layout/norsa_core.py
+	$(LAYOUT_PYTHON) layout/norsa_core.py
+
+layout-png: doc/norsa_core_layout.png
+
+doc/norsa_core_layout.png: build/gds/norsa_core.gds layout/norsa_core_png.py
+	klayout -zz -r layout/norsa_core_png.py
+
 # DESIGN RUNS
-channel: seq
+channel: seq gds
 	signoff run signoff/norsa.toml
 
-bench: seq
+bench: seq gds
 	signoff sim signoff/norsa.toml $(BENCH) --corner $(CORNER)
 
 # Every bench but the mismatch runs, at the crossings of the specified ranges; outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_low,ff_hot_rc_high
-crossings: seq
+crossings: seq gds
 	signoff sim signoff/crossings/norsa_crossings.toml startup stability gain undershoot power \
 	  powerdown wake noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
@@ -34,7 +47,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
