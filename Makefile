@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq channel bench test pytest signoff clean
+.PHONY: all seq channel bench linearity test pytest signoff clean
 
 all: seq
 
@@ -20,6 +21,16 @@ channel: seq
 
 bench: seq
 	signoff sim signoff/norsa.toml $(BENCH) --corner $(CORNER)
+
+# LINEARITY, OUTSIDE CI
+# The bench has its own configuration outside signoff/, so CI does not run it.
+linearity:
+	@status=0; for corner in $(LINEARITY_CORNERS); do \
+	  signoff sim benches/linearity.toml linearity --corner $$corner --out build/linearity/$$corner \
+	    || status=1; \
+	  $(PYTHON) benches/inl.py build/linearity/$$corner/spec/linearity/$$corner/run.log \
+	    | tee build/linearity/$$corner/inl.txt || status=1; \
+	done; exit $$status
 
 # CI
 test: pytest signoff

@@ -1,4 +1,4 @@
-* NORSA peak gain at 2 fC and 15 fC and peaking time, 1 nA leakage
+* NORSA peak gain at 2 fC and 15 fC and peaking time, 1 nA leakage, and its spread up to 10 nA
 .include spice/norsa.spice
 .include benches/detector.spice
 .include benches/driver.spice
@@ -16,9 +16,12 @@ xrst rstin rst vddd driver
 xdet vin detector il=1n q1=2f t1=30u q2=15f t2=50u
 xdut vdda 0 vin vout pd rst norsa
 cload vout 0 2p
+xdet10 vin10 detector il=10n q1=2f t1=30u q2=15f t2=50u
+xdut10 vdda 0 vin10 vout10 pd rst norsa
+cload10 vout10 0 2p
 
 .control
-save v(vout) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
+save v(vout) v(vout10) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
 tran 2n 56u 0 2n
 
 * REST LEVELS
@@ -48,6 +51,22 @@ meas tran x_hi max v(xdut.x) from=50u to=52u
 meas tran x_lo min v(xdut.x) from=50u to=52u
 let x_swing_mv = (x_hi - x_lo) * 1e3
 
+* 10 NA CHANNEL
+meas tran base2_10na avg v(vout10) from=28u to=30u
+meas tran peak2_10na max v(vout10) from=30u to=34u
+meas tran base15_10na avg v(vout10) from=48u to=50u
+meas tran peak15_10na max v(vout10) from=50u to=54u
+let gain_2fc_10na = (peak2_10na - base2_10na) / 2e-15 * 1e-12
+let gain_15fc_10na = (peak15_10na - base15_10na) / 15e-15 * 1e-12
+
+* SPREAD OF THE FOUR GAINS
+let gains = vector(4)
+let gains[0] = gain_2fc
+let gains[1] = gain_15fc
+let gains[2] = gain_2fc_10na
+let gains[3] = gain_15fc_10na
+let gain_spread_pct = 100 * (vecmax(gains) / vecmin(gains) - 1)
+
 echo "gain_2fc = $&gain_2fc"
 echo "gain_15fc = $&gain_15fc"
 echo "peak_ns = $&peak_ns"
@@ -61,5 +80,8 @@ echo "csa_min_v = $&csa_min_v"
 echo "o_max_v = $&o_max_v"
 echo "vout_max_v = $&vout_max_v"
 echo "x_swing_mv = $&x_swing_mv"
+echo "gain_2fc_10na = $&gain_2fc_10na"
+echo "gain_15fc_10na = $&gain_15fc_10na"
+echo "gain_spread_pct = $&gain_spread_pct"
 .endc
 .end

@@ -154,3 +154,126 @@ are:
   degenerated, once the wake-up keeps its margin at ss_cold.
 - baseline_sigma is 9.1 mV against 10 mV, which leaves little room for extraction.
 - The items of `signoff/pending` are open.
+
+## Gain against charge and leakage
+
+The landed channel gave 29.08 and 30.53 mV/fC at 2 and 15 fC with 1 nA of leakage, and 30.99
+and 32.15 mV/fC with 10 nA, a spread of 10.6% at tt (scratch copy of the gain bench with a
+second channel at 10 nA, not kept). A dosimeter's energy scale is this gain, so we traced the
+spread to its cause with block runs. The gain bench now carries the 10 nA channel and prints
+`gain_spread_pct`, the largest of the four gains over the smallest, less one. The stretch row
+gain_spread holds it to 1.5%.
+
+### Cause
+
+Every block run below is a scratch deck at tt, not kept. The core run feeds the current that
+the core delivers into `x` (the real shaper holds `x`) through an ideal linear copy of R1 C1 and
+the ladder, and divides its peak by that of 16 times the detector pulse through the same copy.
+
+| run | 2 fC, 1 nA | 15 fC, 1 nA | 2 fC, 10 nA | 15 fC, 10 nA |
+|---|---|---|---|---|
+| channel, mV/fC | 29.08 | 30.53 | 30.99 | 32.15 |
+| core transfer into an ideal shaper | 0.909 | 0.946 | 0.962 | 0.989 |
+| shaper and buffer alone, ideal 20 ns pulse of 16 Q into `x`, mV/fC | 33.26 | 34.64 | 33.53 | 34.88 |
+
+- The core accounts for 8.8 of the 10.6%. Its charge transfer at signal frequencies rises with
+  the leakage and with the charge.
+- The amplifier drives (N+1) Cf plus a parasitic Cp at `csa`, and the sources of Mf and Mc add a
+  conductance (N+1) g_s, where g_s is about I_F/U_T. The transfer into `x` is
+  N/(1 + s C_in (s C_L + G)/((s Cf + g_s) gm1)). Without Cp the ratio (s C_L + G)/(s Cf + g_s)
+  is N+1 at every frequency and the rise is C_in (N+1)/gm1. Cp adds s Cp/(s Cf + g_s), which
+  slows the rise only where g_s is small against ω Cf. At 1 nA and 2 fC it counts in full. At
+  10 nA, and during the large current that a 15 fC pulse drives through Mf, it drops out, so the
+  ballistic deficit falls with leakage and with charge.
+- Cp is mostly the gate capacitance of the seventeen Mf and Mc units. Device probes in a
+  transient gave, for one 4/5 um unit at 1 nA, C_gs = 30 fF, C_gd = 17 fF and C_gg = 61 fF, so
+  about 0.5 pF reached `csa` beside 60 fF of wire estimate. An extra 0.5 pF at `csa` raised the
+  spread of the core transfer from 8.8% to 14.1%, and removing the 60 fF lowered it to 8.1%.
+- `csa` falls 107 mV for 15 fC instead of Q/Cf because Mf discharges Cf during the rise. Mc
+  copies that current into `x`, so this alone loses no charge.
+- With the op amp made ideal, `o` was exact to 0.1% between 2 and 15 fC. Under a 20 ns edge the
+  real op amp gave a 9.6% taller `o` at 15 fC, with `x` dipping 102 mV, but fed by the core's
+  own edge its share was below 0.05%.
+- The rest is in the buffer. Its follower gain rose from 0.950 at 2 fC, 1 nA to 0.961 at 15 fC,
+  10 nA, and its input capacitance added 0.3% at `sh`. With an ideal buffer the final channel
+  gives 30.82, 30.88, 31.02 and 31.17 mV/fC, a spread of 1.1%.
+
+### Attempts
+
+Each line is the same scratch core run, with the channel's spread from the same deck.
+
+| change to the landed core | core transfer spread | channel spread |
+|---|---|---|
+| none | 8.8% | 10.6% |
+| Cf and Cc units 150 fF | 4.6% | 6.2% |
+| Mf and Mc 2/2.5 um | 2.7% | 4.4% |
+| Mf and Mc 2/2.5 um, units 150 fF | 1.7% | 3.3% |
+| Mf and Mc 1.4/1.75 um | 1.7% | 3.3% |
+| Mf and Mc 2/2.5 um, units 200 fF | 1.1% | 2.7% |
+| Mf and Mc 1.4/1.75 um, units 150 fF | 1.1% | 2.7% |
+
+- We kept the W/L of 0.8, so Mf carries the same current at the same V_GS and the operating
+  point holds. The 1.4/1.75 um unit gave no more than 2/2.5 um with larger units, and its
+  mismatch is 2.9 times that of the 4/5 um unit against 2 times, so we took 2/2.5 um.
+- Units of 200 fF cost about 3 e- of ENC against 150 fF and gained 0.6% of spread, so we took
+  200 fF. Cc is then 3.2 pF and the shaper's feedback factor is lower, which the stability bench
+  shows as more phase margin.
+- Through the gain bench at tt, 2/2.5 um with 150 fF gave 3.34% and 200 fF gave 2.64% before the
+  ladder was retuned.
+- A follower of 200/1 um held its gain to 0.975 within 0.1%, but its larger input capacitance
+  made `sh` 1% taller at 15 fC, and the channel spread was 2.2% (scratch copy of the buffer).
+  The buffer stays as it is here, and the 1.5% row is left open.
+
+### Failures and fixes
+
+- **Peaking time 477 ns at tt.** The faster rise of the amplifier took 18 ns off the peak
+  (gain bench, tt, with 150 fF units). R2 and R3 are 7% longer, for 498 ns at tt.
+- **Wake-up of 21.1 us at ss_cold.** The replica's diode was first changed to the new 2/2.5 um
+  unit as well. `vgf` then came out of the reset 5.6 mV above its rest level, and the output
+  reached 5 mV of its final value 20.8 us (1 nA) and 21.1 us (10 nA) after `pd` fell (wake
+  bench, ss_cold). The same small diode with 100 fF units gave 20.9 us, and the old Mf with
+  200 fF units 13.9 us, so the diode unit was the cause. The diode keeps its twelve 4/5 um
+  units, of the same W/L as Mf, and the wake-up is 16.1 us at ss_cold.
+
+### Result
+
+The core changes are Cf and the sixteen Cc units from 6.92 to 9.786 um square (100 to 200 fF),
+and Mf and the sixteen Mc from 4/5 um to 2/2.5 um. The shaper's R2 and R3 are 7% longer. The
+replica and the buffer are unchanged. Every figure below comes from `signoff sim
+signoff/norsa.toml BENCH --corner CORNER`, and the power from the power bench at tt.
+
+| row, figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_2fc, mV/fC | 29.33 | 26.07 | 33.17 |
+| gain_15fc, mV/fC | 29.65 | 26.34 | 33.57 |
+| gain_2fc_10na, mV/fC | 29.75 | 26.46 | 33.59 |
+| gain_15fc_10na, mV/fC | 30.11 | 26.72 | 34.10 |
+| gain_spread (stretch, 1.5%) | 2.68% | 2.50% | 2.78% |
+| peaking_tt and peaking, ns | 498.5 | 618.3 | 393.9 |
+| undershoot | 0.00035% | 0.00032% | 0.00025% |
+| undershoot_1na | 0.00020% | 0.00015% | 0.00008% |
+| enc, e- rms | 233.6 | 235.9 | 237.1 |
+| wake, us | 15.90 | 16.14 | 15.90 |
+| csa_stability, deg | 105.4 | 108.9 | 102.7 |
+| shaper_stability, deg | 80.4 | 87.5 | 73.6 |
+| active_power, uW | 145.8 | | |
+
+- Mf rests at 54 mV of V_DS at 1 nA and tt (gain bench), against 43 mV before.
+- `csa` falls to 0.490 V at the 15 fC peak with 10 nA at ss_cold (undershoot bench).
+- The landed channel gave undershoot_1na of 0.137% at tt. The long_mc fault, now Mc at L = 5 um
+  against 2.5 um, gives 5.7% for undershoot_1na at tt, and missing_mc gives 0.071% for
+  undershoot and 0.57% at 1 nA (scratch copies of the undershoot bench with each patch).
+
+### Linearity
+
+`make linearity` runs the channel at 1 nA with 0.5, 1, 2, 4, 8 and 15 fC pulses and fits the
+best straight line through the six peak heights. The integral nonlinearity is the largest
+deviation in % of the 15 fC height. `LINEARITY_CORNERS` picks the corners (tt by default).
+
+| corner | slope, mV/fC | worst charge | INL |
+|---|---|---|---|
+| tt | 29.66 | 8 fC | 0.20% |
+| ss_cold | 26.35 | 8 fC | 0.18% |
+| ff_hot | 33.57 | 8 fC | 0.22% |
+
+The landed channel gave 1.24% at tt with the same run, its worst deviation also at 8 fC.
