@@ -29,46 +29,46 @@ xmload load gload vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=5 nf=10 ad=1.45 as=1.
 
 * FEEDBACK PAIR
 * vfb is joined to vin at the top level; the stability testbench opens the loop there
-* Cf unit of 200 fF, bottom plate on csa. The gate capacitance of the seventeen Mf and Mc units
+* Cf unit of 250 fF, bottom plate on csa. The gate capacitance of the seventeen Mf and Mc units
 * at csa must stay small beside Cf, or the amplifier's rise and the peak gain follow the leakage.
-xcf vfb csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
+xcf vfb csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
 * weak-inversion triode, 10 nA at 0.12 V, small because seventeen units load csa. The replica's
-* diode keeps 4/5 um units of the same W/L, since smaller ones slowed the settling of vgf.
-xmf vfb vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode keeps 4/5 um units of the same W/L, because 2/2.5 um diode units slowed vgf at wake-up.
+xmf vfb vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * POLE-ZERO COPY
-xcc1 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc2 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc3 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc4 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc5 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc6 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc7 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc8 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc9 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc10 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc11 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc12 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc13 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc14 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc15 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xcc16 x csa sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
-xmc1 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc2 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc5 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc6 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc7 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc8 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc9 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc10 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc11 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc12 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc13 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc14 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc15 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc16 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc1 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc2 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc3 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc4 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc5 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc6 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc7 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc8 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc9 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc10 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc11 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc12 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc13 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc14 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc15 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xcc16 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+xmc1 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc2 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc3 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc4 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc5 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc6 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc7 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc8 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc9 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc10 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc11 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc12 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc13 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc14 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc15 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmc16 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=3.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RESET SWITCHES
 * minimum switches, the same unit across Mf and each Mc so the injected charge scales with N

@@ -52,12 +52,12 @@ xr1_6 r1_5 o vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
 xc1 xfb o sky130_fd_pr__cap_mim_m3_1 w=10.41 l=10.41 $ 0.223 pF, tau1 326 ns with the amplifier rise
 
 * LADDER
-* R3 is three times R2 to limit loading. tau1 is 0.75 of the plan and the ladder 0.8, because the
-* amplifier rise adds to the peaking time. R2 must not drop further, since the output pull-up also
-* feeds the ladder during the 15 fC edge.
-xr2 o n2 vssa sky130_fd_pr__res_high_po w=0.35 l=110.57 $ 111 kohm
+* R3 is three times R2 to limit loading. The ladder and tau1 are scaled to 0.75 of the plan,
+* because the amplifier rise of about 110 ns adds to the peaking time. R2 must not drop further,
+* since the output pull-up also feeds the ladder during the 15 fC edge.
+xr2 o n2 vssa sky130_fd_pr__res_high_po w=0.35 l=103.34 $ 104 kohm
 xc2 n2 vssa sky130_fd_pr__cap_mim_m3_1 w=22.03 l=22.03 $ 1.0 pF
-xr3 n2 sh vssa sky130_fd_pr__res_high_po w=0.35 l=333.32 $ 333 kohm
+xr3 n2 sh vssa sky130_fd_pr__res_high_po w=0.35 l=311.51 $ 311 kohm
 xc3 sh vssa sky130_fd_pr__cap_mim_m3_1 w=12.81 l=12.81 $ 0.338 pF, kT/C 111 uV at sh
 
 * POWER-DOWN

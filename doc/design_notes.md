@@ -195,12 +195,11 @@ the ladder, and divides its peak by that of 16 times the detector pulse through 
   real op amp gave a 9.6% taller `o` at 15 fC, with `x` dipping 102 mV, but fed by the core's
   own edge its share was below 0.05%.
 - The rest is in the buffer. Its follower gain rose from 0.950 at 2 fC, 1 nA to 0.961 at 15 fC,
-  10 nA, and its input capacitance added 0.3% at `sh`. With an ideal buffer the final channel
-  gives 30.82, 30.88, 31.02 and 31.17 mV/fC, a spread of 1.1%.
+  10 nA, and its input capacitance added 0.3% at `sh` (core of 2/2.5 um and 150 fF units).
 
 ### Attempts
 
-Each line is the same scratch core run, with the channel's spread from the same deck.
+Each line is the same scratch core run at tt, with the channel's spread from the same deck.
 
 | change to the landed core | core transfer spread | channel spread |
 |---|---|---|
@@ -211,58 +210,70 @@ Each line is the same scratch core run, with the channel's spread from the same 
 | Mf and Mc 1.4/1.75 um | 1.7% | 3.3% |
 | Mf and Mc 2/2.5 um, units 200 fF | 1.1% | 2.7% |
 | Mf and Mc 1.4/1.75 um, units 150 fF | 1.1% | 2.7% |
+| Mf and Mc 3/3.75 um, units 200 fF | 1.9% | 3.4% |
+| Mf and Mc 3/3.75 um, units 250 fF | 1.2% | 2.7% |
 
-- We kept the W/L of 0.8, so Mf carries the same current at the same V_GS and the operating
-  point holds. The 1.4/1.75 um unit gave no more than 2/2.5 um with larger units, and its
-  mismatch is 2.9 times that of the 4/5 um unit against 2 times, so we took 2/2.5 um.
-- Units of 200 fF cost about 3 e- of ENC against 150 fF and gained 0.6% of spread, so we took
-  200 fF. Cc is then 3.2 pF and the shaper's feedback factor is lower, which the stability bench
-  shows as more phase margin.
-- Through the gain bench at tt, 2/2.5 um with 150 fF gave 3.34% and 200 fF gave 2.64% before the
-  ladder was retuned.
+- Every Mf size keeps the W/L of 0.8, so Mf carries the same current at the same V_GS and the
+  operating point holds. A smaller unit has more mismatch between Mc and Mf (2.9 times the
+  sigma of the 4/5 um unit at 1.4/1.75 um, 2 times at 2/2.5 um, 1.33 times at 3/3.75 um).
+- The first pick was 2/2.5 um with 200 fF units and 7% longer R2 and R3. It gave 2.68% at tt,
+  2.50% at ss_cold and 2.78% at ff_hot (gain bench) and an ENC of 233.6 e- at tt, but the
+  output baseline rose to 9.59 mV rms against 9.30 mV for the landed channel (baseline bench,
+  40 samples, ss_cold). The baseline row has too little margin for that, so we went to
+  3/3.75 um with 250 fF units, which gives the same spread and 9.39 mV.
+- With 250 fF units the shaper's feedback factor is lower and the shaper is slower. That gives
+  back the 18 ns that the faster amplifier took off the peak, so R2 and R3 keep their landed
+  lengths (497.7 ns at tt).
 - A follower of 200/1 um held its gain to 0.975 within 0.1%, but its larger input capacitance
-  made `sh` 1% taller at 15 fC, and the channel spread was 2.2% (scratch copy of the buffer).
-  The buffer stays as it is here, and the 1.5% row is left open.
+  made `sh` 1% taller at 15 fC, and the channel spread was 2.2% (scratch copy of the buffer
+  with the 2/2.5 um, 200 fF core). With an ideal buffer the final core gives 31.50, 31.50,
+  31.67 and 31.88 mV/fC, a spread of 1.2%. The buffer is not changed here, and the 1.5% row
+  stays open with 2.7% at tt.
 
 ### Failures and fixes
 
-- **Peaking time 477 ns at tt.** The faster rise of the amplifier took 18 ns off the peak
-  (gain bench, tt, with 150 fF units). R2 and R3 are 7% longer, for 498 ns at tt.
-- **Wake-up of 21.1 us at ss_cold.** The replica's diode was first changed to the new 2/2.5 um
-  unit as well. `vgf` then came out of the reset 5.6 mV above its rest level, and the output
-  reached 5 mV of its final value 20.8 us (1 nA) and 21.1 us (10 nA) after `pd` fell (wake
-  bench, ss_cold). The same small diode with 100 fF units gave 20.9 us, and the old Mf with
-  200 fF units 13.9 us, so the diode unit was the cause. The diode keeps its twelve 4/5 um
-  units, of the same W/L as Mf, and the wake-up is 16.1 us at ss_cold.
+- **Peaking time 477 ns at tt.** The faster rise of the amplifier with 2/2.5 um units and
+  150 fF took 18 ns off the peak (gain bench, tt). Longer R2 and R3 brought it back first, and
+  the 250 fF units later made that unnecessary.
+- **Wake-up of 21.1 us at ss_cold.** The replica's diode was first changed to the 2/2.5 um unit
+  as well. `vgf` then came out of the reset 5.6 mV above its rest level, and the output reached
+  5 mV of its final value 20.8 us (1 nA) and 21.1 us (10 nA) after `pd` fell (wake bench,
+  ss_cold). The same small diode with 100 fF units gave 20.9 us, and 4/5 um units with 200 fF
+  gave 13.9 us, so the diode unit was the cause. The diode keeps its twelve 4/5 um units, of
+  the same W/L as Mf.
 
 ### Result
 
-The core changes are Cf and the sixteen Cc units from 6.92 to 9.786 um square (100 to 200 fF),
-and Mf and the sixteen Mc from 4/5 um to 2/2.5 um. The shaper's R2 and R3 are 7% longer. The
-replica and the buffer are unchanged. Every figure below comes from `signoff sim
-signoff/norsa.toml BENCH --corner CORNER`, and the power from the power bench at tt.
+The core changes are Cf and the sixteen Cc units from 6.92 to 10.94 um square (100 to 250 fF),
+and Mf and the sixteen Mc from 4/5 um to 3/3.75 um. The replica, the shaper and the buffer are
+unchanged. Every figure below comes from `signoff sim signoff/norsa.toml BENCH --corner CORNER`
+on the schematics, the power from the power bench at tt.
 
 | row, figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_2fc, mV/fC | 29.33 | 26.07 | 33.17 |
-| gain_15fc, mV/fC | 29.65 | 26.34 | 33.57 |
-| gain_2fc_10na, mV/fC | 29.75 | 26.46 | 33.59 |
-| gain_15fc_10na, mV/fC | 30.11 | 26.72 | 34.10 |
-| gain_spread (stretch, 1.5%) | 2.68% | 2.50% | 2.78% |
-| peaking_tt and peaking, ns | 498.5 | 618.3 | 393.9 |
-| undershoot | 0.00035% | 0.00032% | 0.00025% |
-| undershoot_1na | 0.00020% | 0.00015% | 0.00008% |
-| enc, e- rms | 233.6 | 235.9 | 237.1 |
-| wake, us | 15.90 | 16.14 | 15.90 |
-| csa_stability, deg | 105.4 | 108.9 | 102.7 |
-| shaper_stability, deg | 80.4 | 87.5 | 73.6 |
+| gain_2fc, mV/fC | 29.99 | 26.65 | 33.95 |
+| gain_15fc, mV/fC | 30.26 | 26.88 | 34.25 |
+| gain_2fc_10na, mV/fC | 30.38 | 27.04 | 34.28 |
+| gain_15fc_10na, mV/fC | 30.81 | 27.36 | 34.83 |
+| gain_spread (stretch, 1.5%) | 2.73% | 2.67% | 2.61% |
+| peaking_tt and peaking, ns | 497.7 | 619.1 | 392.2 |
+| undershoot | 0.024% | 0.016% | 0.040% |
+| undershoot_1na | 0.0082% | 0.0027% | 0.0062% |
+| enc, e- rms | 238.5 | 241.6 | 241.8 |
+| wake, us | 15.90 | 16.04 | 15.90 |
+| csa_stability, deg | 109.1 | 113.4 | 105.8 |
+| shaper_stability, deg | 88.4 | 95.8 | 81.4 |
 | active_power, uW | 145.8 | | |
 
-- Mf rests at 54 mV of V_DS at 1 nA and tt (gain bench), against 43 mV before.
-- `csa` falls to 0.490 V at the 15 fC peak with 10 nA at ss_cold (undershoot bench).
-- The landed channel gave undershoot_1na of 0.137% at tt. The long_mc fault, now Mc at L = 5 um
-  against 2.5 um, gives 5.7% for undershoot_1na at tt, and missing_mc gives 0.071% for
-  undershoot and 0.57% at 1 nA (scratch copies of the undershoot bench with each patch).
+- baseline_sigma is 9.39 mV rms at ss_cold (40 samples, `--samples 40`).
+- Mf rests at 50 mV of V_DS at 1 nA and tt (gain bench), against 43 mV before.
+- `csa` falls to 0.500 V at the 15 fC peak with 10 nA at ss_cold (undershoot bench).
+- ENC rose by 8 e- at tt, mostly through the larger Cc at `x`, which raises the noise gain of
+  the op amp.
+- The long_mc fault, now Mc at L = 7.5 um against 3.75 um, gives 5.5% for undershoot_1na at
+  tt. missing_mc gives 0.33% for undershoot at tt, 0.29% at ss_cold and 0.43% at ff_hot, and
+  0.69% at 1 nA and tt, so it stays a listed miss (scratch copies of the undershoot bench with
+  each patch).
 
 ### Linearity
 
@@ -272,8 +283,8 @@ deviation in % of the 15 fC height. `LINEARITY_CORNERS` picks the corners (tt by
 
 | corner | slope, mV/fC | worst charge | INL |
 |---|---|---|---|
-| tt | 29.66 | 8 fC | 0.20% |
-| ss_cold | 26.35 | 8 fC | 0.18% |
-| ff_hot | 33.57 | 8 fC | 0.22% |
+| tt | 30.27 | 8 fC | 0.17% |
+| ss_cold | 26.89 | 8 fC | 0.16% |
+| ff_hot | 34.26 | 8 fC | 0.17% |
 
 The landed channel gave 1.24% at tt with the same run, its worst deviation also at 8 fC.
