@@ -29,7 +29,8 @@ linearity:
 	  signoff sim benches/linearity.toml linearity --corner $$corner --out build/linearity/$$corner \
 	    || status=1; \
 	  $(PYTHON) benches/inl.py build/linearity/$$corner/spec/linearity/$$corner/run.log \
-	    | tee build/linearity/$$corner/inl.txt || status=1; \
+	    > build/linearity/$$corner/inl.txt || status=1; \
+	  cat build/linearity/$$corner/inl.txt; \
 	done; exit $$status
 
 # CI

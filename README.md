@@ -72,6 +72,9 @@ is `rtl/norsa_seq.sv`.
 The test command is `make test`. It runs the pytest tests and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` installs what these use and calls it with a fresh Python
 environment. While designing, `make bench BENCH=gain CORNER=tt` runs one bench at one corner.
+`make linearity` runs the channel with six charges from 0.5 to 15 fC and prints the integral
+nonlinearity at each corner of `LINEARITY_CORNERS` (tt by default). It stays outside CI, because
+its configuration is `benches/linearity.toml`, and the design notes record its results.
 
 The project needs these tools on the path:
 
@@ -87,7 +90,7 @@ The project needs these tools on the path:
 |---|---|
 | spice/ | one subcircuit a block, and the top level `norsa.spice` |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice testbenches, the detector model, the loop-gain script |
+| benches/ | ngspice testbenches, the detector model, the loop-gain and linearity scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design notes and the design review |
