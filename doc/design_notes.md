@@ -268,8 +268,10 @@ on the schematics, the power from the power bench at tt.
 - baseline_sigma is 9.39 mV rms at ss_cold (40 samples, `--samples 40`).
 - Mf rests at 50 mV of V_DS at 1 nA and tt (gain bench), against 43 mV before.
 - `csa` falls to 0.500 V at the 15 fC peak with 10 nA at ss_cold (undershoot bench).
-- ENC rose by 8 e- at tt, mostly through the larger Cc at `x`, which raises the noise gain of
-  the op amp.
+- ENC rose with the unit size, 230.6 e- with 150 fF and 234.3 e- with 200 fF units (both with
+  2/2.5 um) and 238.5 e- with the final core (noise bench, tt). The larger Cc at `x` raises the
+  noise gain of the op amp, which we take to be the cause, but the split by device was not run.
+- powerdown_current is 56.2 nA at ff_hot and bias_startup 0 us at ss_cold, as before.
 - The long_mc fault, now Mc at L = 7.5 um against 3.75 um, gives 5.5% for undershoot_1na at
   tt. missing_mc gives 0.33% for undershoot at tt, 0.29% at ss_cold and 0.43% at ff_hot, and
   0.69% at 1 nA and tt, so it stays a listed miss (scratch copies of the undershoot bench with
