@@ -178,8 +178,8 @@ the ladder, and divides its peak by that of 16 times the detector pulse through 
 
 - The core accounts for 8.8 of the 10.6%. Its charge transfer at signal frequencies rises with
   the leakage and with the charge.
-- The amplifier drives (N+1) Cf plus a parasitic Cp at `csa`, and the sources of Mf and Mc add a
-  conductance (N+1) g_s, where g_s is about I_F/U_T. The transfer into `x` is
+- The amplifier drives C_L = (N+1) Cf + Cp at `csa`, where Cp is parasitic, and the sources of
+  Mf and Mc add G = (N+1) g_s, where g_s is about I_F/U_T. The transfer into `x` is
   N/(1 + s C_in (s C_L + G)/((s Cf + g_s) gm1)). Without Cp the ratio (s C_L + G)/(s Cf + g_s)
   is N+1 at every frequency and the rise is C_in (N+1)/gm1. Cp adds s Cp/(s Cf + g_s), which
   slows the rise only where g_s is small against ω Cf. At 1 nA and 2 fC it counts in full. At
