@@ -5,8 +5,9 @@ CORNER ?= tt
 BENCH ?= gain
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings linearity test pytest signoff clean
 
 all: seq
 
@@ -40,6 +41,17 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_low,ff_hot_rc_high
 crossings: seq gds
 	signoff sim signoff/crossings/norsa_crossings.toml startup stability gain undershoot power \
 	  powerdown wake noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# LINEARITY, OUTSIDE CI
+# The bench has its own configuration outside signoff/, so CI does not run it.
+linearity: seq gds
+	@status=0; for corner in $(LINEARITY_CORNERS); do \
+	  signoff sim benches/linearity.toml linearity --corner $$corner --out build/linearity/$$corner \
+	    || status=1; \
+	  $(PYTHON) benches/inl.py build/linearity/$$corner/spec/linearity/$$corner/run.log \
+	    > build/linearity/$$corner/inl.txt || status=1; \
+	  cat build/linearity/$$corner/inl.txt; \
+	done; exit $$status
 
 # CI
 test: pytest signoff

@@ -175,3 +175,139 @@ are:
   degenerated, once the wake-up keeps its margin at ss_cold.
 - baseline_sigma is 9.1 mV against 10 mV, which leaves little room for extraction.
 - The items of `signoff/pending` are open.
+
+## Gain against charge and leakage
+
+The landed channel gave 29.08 and 30.53 mV/fC at 2 and 15 fC with 1 nA of leakage, and 30.99
+and 32.15 mV/fC with 10 nA, a spread of 10.6% at tt (scratch copy of the gain bench with a
+second channel at 10 nA, not kept). A dosimeter's energy scale is this gain, so we traced the
+spread to its cause with block runs. The gain bench now carries the 10 nA channel and prints
+`gain_spread_pct`, the largest of the four gains over the smallest, less one. The stretch row
+gain_spread holds it to 1.5%.
+
+### Cause
+
+Every block run below is a scratch deck at tt, not kept. The core run feeds the current that
+the core delivers into `x` (the real shaper holds `x`) through an ideal linear copy of R1 C1 and
+the ladder, and divides its peak by that of 16 times the detector pulse through the same copy.
+
+| run | 2 fC, 1 nA | 15 fC, 1 nA | 2 fC, 10 nA | 15 fC, 10 nA |
+|---|---|---|---|---|
+| channel, mV/fC | 29.08 | 30.53 | 30.99 | 32.15 |
+| core transfer into an ideal shaper | 0.909 | 0.946 | 0.962 | 0.989 |
+| shaper and buffer alone, ideal 20 ns pulse of 16 Q into `x`, mV/fC | 33.26 | 34.64 | 33.53 | 34.88 |
+
+- The core accounts for 8.8 of the 10.6%. Its charge transfer at signal frequencies rises with
+  the leakage and with the charge.
+- The amplifier drives C_L = (N+1) Cf + Cp at `csa`, where Cp is parasitic, and the sources of
+  Mf and Mc add G = (N+1) g_s, where g_s is about I_F/U_T. The transfer into `x` is
+  N/(1 + s C_in (s C_L + G)/((s Cf + g_s) gm1)). Without Cp the ratio (s C_L + G)/(s Cf + g_s)
+  is N+1 at every frequency and the rise is C_in (N+1)/gm1. Cp adds s Cp/(s Cf + g_s), which
+  slows the rise only where g_s is small against ω Cf. At 1 nA and 2 fC it counts in full. At
+  10 nA, and during the large current that a 15 fC pulse drives through Mf, it drops out, so the
+  ballistic deficit falls with leakage and with charge.
+- Cp is mostly the gate capacitance of the seventeen Mf and Mc units. Device probes in a
+  transient gave, for one 4/5 um unit at 1 nA, C_gs = 30 fF, C_gd = 17 fF and C_gg = 61 fF, so
+  about 0.5 pF reached `csa` beside 60 fF of wire estimate. An extra 0.5 pF at `csa` raised the
+  spread of the core transfer from 8.8% to 14.1%, and removing the 60 fF lowered it to 8.1%.
+- `csa` falls 107 mV for 15 fC instead of Q/Cf because Mf discharges Cf during the rise. Mc
+  copies that current into `x`, so this alone loses no charge.
+- With the op amp made ideal, `o` was exact to 0.1% between 2 and 15 fC. Under a 20 ns edge the
+  real op amp gave a 9.6% taller `o` at 15 fC, with `x` dipping 102 mV, but fed by the core's
+  own edge its share was below 0.05%.
+- The rest is in the buffer. Its follower gain rose from 0.950 at 2 fC, 1 nA to 0.961 at 15 fC,
+  10 nA, and its input capacitance added 0.3% at `sh` (core of 2/2.5 um and 150 fF units).
+
+### Attempts
+
+Each line is the same scratch core run at tt, with the channel's spread from the same deck.
+
+| change to the landed core | core transfer spread | channel spread |
+|---|---|---|
+| none | 8.8% | 10.6% |
+| Cf and Cc units 150 fF | 4.6% | 6.2% |
+| Mf and Mc 2/2.5 um | 2.7% | 4.4% |
+| Mf and Mc 2/2.5 um, units 150 fF | 1.7% | 3.3% |
+| Mf and Mc 1.4/1.75 um | 1.7% | 3.3% |
+| Mf and Mc 2/2.5 um, units 200 fF | 1.1% | 2.7% |
+| Mf and Mc 1.4/1.75 um, units 150 fF | 1.1% | 2.7% |
+| Mf and Mc 3/3.75 um, units 200 fF | 1.9% | 3.4% |
+| Mf and Mc 3/3.75 um, units 250 fF | 1.2% | 2.7% |
+
+- Every Mf size keeps the W/L of 0.8, so Mf carries the same current at the same V_GS and the
+  operating point holds. A smaller unit has more mismatch between Mc and Mf (2.9 times the
+  sigma of the 4/5 um unit at 1.4/1.75 um, 2 times at 2/2.5 um, 1.33 times at 3/3.75 um).
+- The first pick was 2/2.5 um with 200 fF units and 7% longer R2 and R3. It gave 2.68% at tt,
+  2.50% at ss_cold and 2.78% at ff_hot (gain bench) and an ENC of 233.6 e- at tt, but the
+  output baseline rose to 9.59 mV rms against 9.30 mV for the landed channel (baseline bench,
+  40 samples, ss_cold). The baseline row has too little margin for that, so we went to
+  3/3.75 um with 250 fF units, which gives the same spread and 9.39 mV.
+- With 250 fF units the shaper's feedback factor is lower and the shaper is slower. That gives
+  back the 18 ns that the faster amplifier took off the peak, so R2 and R3 keep their landed
+  lengths (497.7 ns at tt).
+- A follower of 200/1 um held its gain to 0.975 within 0.1%, but its larger input capacitance
+  made `sh` 1% taller at 15 fC, and the channel spread was 2.2% (scratch copy of the buffer
+  with the 2/2.5 um, 200 fF core). With an ideal buffer the final core gives 31.50, 31.50,
+  31.67 and 31.88 mV/fC, a spread of 1.2%. The buffer is not changed here, and the 1.5% row
+  stays open with 2.7% at tt.
+
+### Failures and fixes
+
+- **Peaking time 477 ns at tt.** The faster rise of the amplifier with 2/2.5 um units and
+  150 fF took 18 ns off the peak (gain bench, tt). Longer R2 and R3 brought it back first, and
+  the 250 fF units later made that unnecessary.
+- **Wake-up of 21.1 us at ss_cold.** The replica's diode was first changed to the 2/2.5 um unit
+  as well. `vgf` then came out of the reset 5.6 mV above its rest level, and the output reached
+  5 mV of its final value 20.8 us (1 nA) and 21.1 us (10 nA) after `pd` fell (wake bench,
+  ss_cold). The same small diode with 100 fF units gave 20.9 us, and 4/5 um units with 200 fF
+  gave 13.9 us, so the diode unit was the cause. The diode keeps its twelve 4/5 um units, of
+  the same W/L as Mf.
+
+### Result
+
+The core changes are Cf and the sixteen Cc units from 6.92 to 10.94 um square (100 to 250 fF),
+and Mf and the sixteen Mc from 4/5 um to 3/3.75 um. The replica, the shaper and the buffer are
+unchanged. Every figure below comes from `signoff sim signoff/norsa.toml BENCH --corner CORNER`
+on the schematics, the power from the power bench at tt.
+
+| row, figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_2fc, mV/fC | 29.99 | 26.65 | 33.95 |
+| gain_15fc, mV/fC | 30.26 | 26.88 | 34.25 |
+| gain_2fc_10na, mV/fC | 30.38 | 27.04 | 34.28 |
+| gain_15fc_10na, mV/fC | 30.81 | 27.36 | 34.83 |
+| gain_spread (stretch, 1.5%) | 2.73% | 2.67% | 2.61% |
+| peaking_tt and peaking, ns | 497.7 | 619.1 | 392.2 |
+| undershoot | 0.024% | 0.016% | 0.040% |
+| undershoot_1na | 0.0082% | 0.0027% | 0.0062% |
+| enc, e- rms | 238.5 | 241.6 | 241.8 |
+| wake, us | 15.90 | 16.04 | 15.90 |
+| csa_stability, deg | 109.1 | 113.4 | 105.8 |
+| shaper_stability, deg | 88.4 | 95.8 | 81.4 |
+| active_power, uW | 145.8 | | |
+
+- baseline_sigma is 9.39 mV rms at ss_cold (40 samples, `--samples 40`).
+- Mf rests at 50 mV of V_DS at 1 nA and tt (gain bench), against 43 mV before.
+- `csa` falls to 0.500 V at the 15 fC peak with 10 nA at ss_cold (undershoot bench).
+- ENC rose with the unit size, 230.6 e- with 150 fF and 234.3 e- with 200 fF units (both with
+  2/2.5 um) and 238.5 e- with the final core (noise bench, tt). The larger Cc at `x` raises the
+  noise gain of the op amp, which we take to be the cause, but the split by device was not run.
+- powerdown_current is 56.2 nA at ff_hot and bias_startup 0 us at ss_cold, as before.
+- The long_mc fault, now Mc at L = 7.5 um against 3.75 um, gives 5.5% for undershoot_1na at
+  tt. missing_mc gives 0.33% for undershoot at tt, 0.29% at ss_cold and 0.43% at ff_hot, and
+  0.69% at 1 nA and tt, so it stays a listed miss (scratch copies of the undershoot bench with
+  each patch).
+
+### Linearity
+
+`make linearity` runs the channel at 1 nA with 0.5, 1, 2, 4, 8 and 15 fC pulses and fits the
+best straight line through the six peak heights. The integral nonlinearity is the largest
+deviation in % of the 15 fC height. `LINEARITY_CORNERS` picks the corners (tt by default).
+
+| corner | slope, mV/fC | worst charge | INL |
+|---|---|---|---|
+| tt | 30.27 | 8 fC | 0.17% |
+| ss_cold | 26.89 | 8 fC | 0.16% |
+| ff_hot | 34.26 | 8 fC | 0.17% |
+
+The landed channel gave 1.24% at tt with the same run, its worst deviation also at 8 fC.
