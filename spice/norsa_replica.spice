@@ -66,13 +66,17 @@ xrls7 nls6 nls7 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
 xrls8 nls7 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
 * A full unit in the tail slews the loop pfet gates at wake-up. The 300 kohm of degeneration brings
 * the transconductance down to about 3 uS by hand estimate, near what a 0.12 uA tail gave.
-xmlsa nota vt nsa vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmlsb ota vrep nsb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* The mirror is degenerated as much as the pair, because an undegenerated mirror put its own
+* offset at the input four to five times over.
+xmlsa nota vt nsa vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 64 um2, 1.4 mV sigma(VT)
+xmlsb ota vrep nsb vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xrlsa ntail nsa vssa sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kohm
 xrlsb ntail nsb vssa sky130_fd_pr__res_high_po w=0.35 l=322
 xmlst ntail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmlsma nota nota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmlsmb ota nota vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmlsma nota nota nma vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 32 um2, 0.6 mV sigma(VT)
+xmlsmb ota nota nmb vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrlsma nma vssa vssa sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kohm, 0.15 V at tt
+xrlsmb nmb vssa vssa sky130_fd_pr__res_high_po w=0.35 l=322
 * long pfet pair for a 0.3% copy into x
 * The stacks are cut at their sources in power-down. Pulling ota high instead fed a current
 * loop back through the input pair into the mirror.
