@@ -81,7 +81,7 @@ run that covers it now. Items marked pending stand in ``signoff/pending``.
        the wake-up slows with VDDD 0.2 V low.
      - blocks wake inside the VDDD window
      - The switches are driven rail to rail by a NOR and an inverter on VDDA.
-     - wake bench; the run with VDDD = VDDA - 0.2 V is pending with the crossings
+     - wake bench, and the own rows wake_low_vddd_slow and wake_low_vddd_fast (D7)
    * - R11
      - The start-up was left out of the power-down list and would inject into the clamped bias
        lines.
@@ -104,7 +104,8 @@ run that covers it now. Items marked pending stand in ``signoff/pending``.
        Only coupling from ``csa`` to ``x`` outside Cc adds to the zero.
      - wrong layout budget
      - The layout budget is 16 fF from ``csa`` to ``x`` outside Cc.
-     - the drawn core, pending
+     - coupling bench of signoff/norsa_core.toml, own row csa_x_coupling at most 16 fF on the
+       extraction
    * - S1
      - At wake-up ``vgf`` starts at VDDA and the replica diode has only nA to charge its node,
        so ``vgf`` could settle from below. With Mf then off, ``csa`` runs down at 10 nA, while a
@@ -114,3 +115,77 @@ run that covers it now. Items marked pending stand in ``signoff/pending``.
        from above and comes down once reset ends. The wake bench runs a 1 nA and a 10 nA channel
        and counts the last time ``vout`` leaves its 5 mV band, so a drift after ready counts.
      - wake bench at every corner, with ``csa`` after reset printed at 10 nA
+
+Review of the first cut
+-----------------------
+
+The landed channel was reviewed again, from its netlists, benches and waveforms. Each case
+below has its fix or its run. Figures name the bench and corner that made them; those from the
+whole ``signoff run signoff/norsa.toml`` are on the drawn core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The start-up was timed from the end of a 10 us supply ramp, inside which the reference
+       had already settled, so ``bias_us`` read 0 at every corner and no bench showed that the
+       start-up circuit is needed.
+     - no row could fail
+     - The startup bench times the reference from ``pd`` falling with both rails steady (the
+       power-down clamps hold the zero-current state) and from the end of a 1 us ramp with
+       ``pd`` low, and the later of the two is judged. A reference that never starts reports
+       the 20 us window as a lower bound.
+     - startup bench at every corner; the fault open_startup (injector unconnected) fails
+       bias_startup
+   * - D2
+     - The peak gain rose with the charge and with the leakage, 10.6% over 2 and 15 fC at 1 and
+       10 nA at tt. The gate capacitance of the seventeen Mf and Mc units at ``csa`` slowed the
+       amplifier's rise only while Mf's conductance was small.
+     - costs energy resolution; stretch row still unmet
+     - The Cf and Cc units are 250 fF, so the same gate load weighs less beside (N+1) Cf. The spread is about 3.5% on the extraction, and the rest sits in the follower's gain.
+     - gain bench with a 10 nA channel, stretch row gain_spread; ``make linearity``
+   * - D3
+     - The wake bench took the later of ``ready`` and the output's settling, so a ``ready``
+       raised before the baseline settled would pass.
+     - wrong in the field
+     - The wake bench prints the time from settling to ``ready`` at both leakages. With the 250 fF units the output settled 0.03 us after ``ready`` at ss_cold, so the ready count is 8 clocks instead of 6, and ``ready`` comes 17.9 us after ``pd``.
+     - own row ready_after_settle at every corner
+   * - D4
+     - baseline_sigma was 9.1 mV against 10 mV, with a 40-sample sigma uncertain by about 11%.
+     - thin margin
+     - A breakdown by device group found the level-shift amplifier's mirror and the beta multiplier's unit current as the largest shares. The mirror is degenerated as much as the pair and the beta multiplier has K = 16, for 4.0 mV at ss_cold with no more current.
+     - baseline bench, 40 samples at ss_cold; the breakdown is in the design notes
+   * - D5
+     - The replica's three loops (vrep, the vgf diode and the level shift) were shown only by
+       transients. A probe found the level-shift loop at 43 degrees at tt, its second pole at
+       ``vt`` near 1 MHz beside a 0.85 MHz crossing.
+     - ringing at wake-up and after pulses
+     - Each loop has a probe at a gate port of the replica. The level-shift amplifier has 3 pF
+       at ``ota``, which brings the crossing down to about 0.26 MHz and lowers the ENC.
+     - stability bench, own rows vrep_stability, vgf_stability and shift_stability, at least
+       45 degrees at every corner
+   * - D6
+     - One Mf against sixteen Mc in weak inversion has a current ratio error of a few percent a
+       sample, which no nominal run shows.
+     - undershoot in part of the production
+     - Mf and Mc stay 4/5 um units, the replica diode's unit. Units of 3/3.75 um gave a worst sample of 1.48% before the baseline work, 4/5 um gave 1.06%, and with the baseline work the worst sample is 0.58%.
+     - polezero bench, own row undershoot_1na_mismatch, 40 samples at ss_cold
+   * - D7
+     - The wake-up had not been run with VDDD 0.2 V below VDDA.
+     - untested case
+     - No change was needed.
+     - own rows wake_low_vddd_slow (ss_cold, VDDD 1.42 V) and wake_low_vddd_fast (ff_hot,
+       VDDD 1.78 V)
+   * - D8
+     - In power-down ``rst`` sits at VDDD. With VDDD 1.78 V at ff_hot the replica's ``rst``
+       inverter saw 0.2 V of V_SG with its nfet on, and the channel drew 422 nA.
+     - blocks powerdown_current in the datasheet's VDDD window
+     - The inverter's pfet is 1/1 um and its nfet 1/0.5 um, as the bias's ``pd`` inverter.
+       The other gates that ``rst`` drives sit in NORs whose pfet stack ``pd_a`` opens.
+     - own row powerdown_low_vddd at ff_hot with VDDD 1.78 V

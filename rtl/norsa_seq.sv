@@ -1,5 +1,5 @@
 // Wake-up sequencer that releases rst and then raises ready after power-down.
-module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 6)
+module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
   (input logic clk, input logic pd, output logic rst, output logic ready);
 
   localparam int LAST = RST_CYCLES + READY_CYCLES - 1;
