@@ -401,3 +401,35 @@ deviation in % of the 15 fC height. `LINEARITY_CORNERS` picks the corners (tt by
 | ff_hot | 34.26 | 8 fC | 0.17% |
 
 The landed channel gave 1.24% at tt with the same run, its worst deviation also at 8 fC.
+
+## Wake-up settling at the crossings
+
+At ss_cold_rc_low the output reaches 5 mV of its final value 17.98 us (1 nA) and 18.57 us
+(10 nA) after `pd` falls, so `ready` at 15.90 us comes 2.1 to 2.7 us early
+(`signoff sim signoff/crossings/norsa_crossings.toml wake --corner ss_cold_rc_low`). wake_us
+stays at 18.57 us. Hand reruns of that deck, with both channels and every bias node saved and
+with zero-volt probes on the feedback, copy and R1 currents, give the cause.
+
+- The sink gate `gsink` is 6 mV under its final value when `rst` falls, at both res/cap corners.
+  It lags `nsink` by about 3 mV through the whole reset, so the filter is not fully bypassed.
+- After `rst` falls, `gsink` relaxes through its 1.6 Mohm filter. `vin` follows the sink current
+  and drifts down by about 0.1 mV/us at `ready` (1.1 mV above final at rc_low).
+- The charge for the input capacitance (2 pF detector and M1's gate) flows through Mf and Cf,
+  and the pole-zero copy multiplies it by N = 16 into `x`. At 16 us after `pd` the feedback
+  current is 0.30 nA above the leakage, the copy current 4.56 nA above its final value, and
+  `o` 5.8 mV high. The output error is N·R1·C_in·dvin/dt, about 57 us times the slope of `vin`.
+- rc_low is slower because the tail is faster, not larger. `vin` decays with about 10.6 us at
+  rc_low against 22.7 us at rc_high, from 1.1 mV against 1.6 mV, and the output sees the slope.
+  `csa` (18 mV off at `ready` with 1 nA, 2 mV with 10 nA) and `vgf` (3 mV) do not matter,
+  because Mf and Mc share both and the errors of the two channels are equal.
+
+Attempts:
+
+- A pfet of 2/0.15 um on `rswb` beside the nfet bypass of the sink gate, a transmission gate
+  (scratch copy of the rc_low deck). `gsink` still lags `nsink` by 2.3 mV at the end of the
+  reset, and the output settles at 16.15 us (1 nA) and 16.83 us (10 nA) at ss_cold_rc_low and
+  13.63 and 15.32 us at ss_cold. It gains 1.8 us but still misses `ready` at 15.90 us, so it
+  was not kept. The remaining lag of `gsink` during the reset is not yet explained.
+
+Nothing in the circuit is changed here. The row ready_after_settle stays missed at
+ss_cold_rc_low, and the fix must make `gsink` reach its final level before `rst` falls.
