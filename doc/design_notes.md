@@ -138,17 +138,21 @@ are:
 
 ## Block notes
 
-- **Drawn core.** `layout/norsa_core.py` draws norsa_core with klayout.db in four bands: M1,
+- **Drawn core.** `layout/norsa_core.py` (`make gds`) draws norsa_core with klayout.db in four bands: M1,
   Mcasp and Mload in one n-well; the ten sink resistors beside M1; the sink and Mcasn; the
   reset switches under the 5 x 9 Mf/Mc array; and on top the 5 x 9 MIM array. In both arrays
   Mf and Cf sit at the centre, the sixteen copies in rows of 5, 7 and 5 around them, and
   dummies on the ring and the four inner corners (MOS dummies with every terminal on vssa, MIM
-  dummies with the top plate on csa, which LVS drops). The cell is 95.3 x 129.6 um (12,348
-  um2). Magic writes the sink resistors as `sky130_fd_pr__res_high_po_0p35 l=22`; signoff's
+  dummies with the top plate on csa, which LVS drops). With 250 fF units and 4/5 um Mf and Mc
+  the cell is 17,461 um2 (`signoff run signoff/norsa_core.toml`). Magic writes the sink resistors as `sky130_fd_pr__res_high_po_0p35 l=22`; signoff's
   LVS reads that name as res_high_po with w = 0.35, so the schematic keeps
-  `sky130_fd_pr__res_high_po w=0.35 l=22`. `signoff run signoff/norsa_core.toml` passes DRC,
-  LVS and core_stability: pm_deg 94.01 at tt, 94.95 at ss_cold, 93.35 at ff_hot, with the
-  2 pF detector and the project's bias, replica and shaper leaves around the extraction.
+  `sky130_fd_pr__res_high_po w=0.35 l=22`. The same run passes DRC, LVS and core_stability,
+  with the 2 pF detector and the project's bias, replica and shaper leaves around the
+  extraction, and reads 13 to 14 fF from csa to x outside Cc (coupling bench).
+- **Switch pitch.** With 3/3.75 um units the Mf/Mc array narrowed under the seventeen reset
+  switches, whose rsw bar then reached the vssa spine, and LVS found vssa and rsw shorted. The
+  switch pitch is 2.75 um. A trial with 5/6.25 um units shorted vfb to x in the array and was
+  not pursued.
 
 - **Bias.** The first start-up fed its start node from vp and took 8 us at ss_cold, because
   the sense tripped while vp was still near the rail. A second, with an nfet off-detector, drew
@@ -164,8 +168,7 @@ are:
   8 um loads keeps the systematic offset near -1 mV. The op amp's input noise is 29 to 40
   nV/rtHz against a block target of 15, which costs about 35 e- at tt; three attempts (long
   loads, a degenerated mirror, more current in the first stage) did not reach the target
-  within the current budget. The 15 fC gain is 5% above the 2 fC gain, because the `o` pulse
-  is narrower at 15 fC; raising R2 by half did not change it, so it is not slewing of the pull-up.
+  within the current budget.
 - **Sequencer.** Icarus 13 returned 1 from `$isunknown` on a concatenation of known values,
   so the reset check uses a reduction XOR against x instead.
 
@@ -260,12 +263,6 @@ about 11%.
   long pfets in each copy stack would halve the first, but they double the gate load on `ota`,
   which the wake-up must slew, and were not tried.
 
-## Open
-
-- The ENC shares of `vcn` (80 e-) and of the level-shift amplifier (88 e-) can be filtered or
-  degenerated, once the wake-up keeps its margin at ss_cold.
-- The items of `signoff/pending` are open.
-
 ## Gain against charge and leakage
 
 The landed channel gave 29.08 and 30.53 mV/fC at 2 and 15 fC with 1 nA of leakage, and 30.99
@@ -358,7 +355,9 @@ Each line is the same scratch core run at tt, with the channel's spread from the
 The core changes are Cf and the sixteen Cc units from 6.92 to 10.94 um square (100 to 250 fF),
 and Mf and the sixteen Mc from 4/5 um to 3/3.75 um. The replica, the shaper and the buffer are
 unchanged. Every figure below comes from `signoff sim signoff/norsa.toml BENCH --corner CORNER`
-on the schematics, the power from the power bench at tt.
+on the schematics, the power from the power bench at tt. The units later went back to 4/5 um,
+because the pole-zero ratio matched worse with the smaller ones ("Pole-zero matching over the
+mismatch run"), so the spread of the channel as built is the one the README gives.
 
 | row, figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -433,3 +432,115 @@ Attempts:
 
 Nothing in the circuit is changed here. The row ready_after_settle stays missed at
 ss_cold_rc_low, and the fix must make `gsink` reach its final level before `rst` falls.
+
+## Start-up
+
+The startup bench runs two channels in one transient. In the first, `pd` falls 2 us into the run
+with both rails steady, so the power-down clamps have held vp at VDDA and vn at VSSA, the
+beta multiplier's zero-current state. In the second, both rails ramp in 1 us with `pd` low. Each
+case is timed to the last time the drop across the bias resistor leaves 2% of its final value,
+and both are printed as `bias_us`, so the later one is judged. A drop below 10 mV at the end of
+the run means the reference never started, and the bench then prints the 20 us window, a lower
+bound.
+
+- At tt the reference settles 0.51 us after `pd` and 0.29 us after the ramp (`signoff sim
+  signoff/norsa.toml startup --corner tt`, before the beta multiplier went to K = 16).
+- With the start-up injector's drain left off vp (the fault open_startup) the drop stays under
+  1 uV after `pd` and the bench prints 20 us at tt.
+
+## Replica loops
+
+The replica's three loops are opened at gate ports of their own (vrepg, vgfd, vtg), which the
+top level joins to vrep, vgf and vt, and the stability bench probes each as it probes the
+charge amplifier.
+
+- **Level shift at 43 degrees.** The first probe at tt gave 43.3 degrees at 0.85 MHz, with the
+  dominant pole at `ota` and the second at `vt`, 1.95 Mohm with its drain and resistor
+  capacitance, near 1 MHz. 3 pF from `ota` to VDDA moved the crossing to 0.26 MHz and the margin
+  to 73 degrees, and the ENC at tt fell from 229.9 to 224.5 e-, since the loop no longer passes
+  its noise into `x` in the shaping band. With the larger pair and mirror of the baseline work
+  the margin is 52 degrees at ff_hot.
+- **vrep loop.** Its phase leads from 0 degrees near DC to about +270 degrees by 40 kHz, while
+  the gain falls, before the ordinary single-pole roll-off. The loop-gain script unwrapped that
+  into a margin of 428 degrees. It now takes the phase at each crossing by whole turns into the
+  range below zero, which reads 68 degrees at tt, and a pytest case with a squared all-pass in
+  the loop checks it. The transients of every bench show vrep settling without ringing.
+
+## Pole-zero matching over the mismatch run
+
+The polezero bench runs one channel at 1 nA with a 15 fC pulse, and the own row
+undershoot_1na_mismatch judges each of the 40 samples at ss_cold.
+
+| Mf and Mc units | worst sample | run |
+|---|---|---|
+| 4/5 um, 100 fF (landed) | 0.75% | schematic |
+| 3/3.75 um, 250 fF | 1.48% | whole `signoff run`, extracted core |
+| 4/5 um, 250 fF | 1.06% | polezero bench, extracted core |
+| 5/6.25 um, 250 fF | 1.46% | polezero bench with `--schematic` |
+| 4/5 um, 250 fF, with the baseline changes | 0.58% | polezero bench at tt, ss_cold and ff_hot, extracted core |
+
+- Larger units did not help, so the ratio error is not Mf's threshold alone. The baseline
+  changes, which lower the offsets of the level shift and of the bias lines, halved the worst
+  sample. The larger Cf also removes most of the positive tail that the amplifier's finite
+  gain gave at 1 nA, which used to hide small ratio errors of either sign.
+- The units went back to 4/5 um, the replica diode's unit, at a cost of about 0.1% of gain
+  spread on the extraction.
+
+## Power-down with a low digital rail
+
+In power-down the sequencer holds `rst` at VDDD. With VDDD at 1.78 V at ff_hot, the replica's
+`rst` inverter (a 1/0.15 um pfet) saw 0.2 V of V_SG with its nfet on, and the channel drew
+422 nA (`signoff sim signoff/norsa.toml powerdown --corner ff_hot --at vddd=1.78`). The pfet is
+now 1/1 um and the nfet 1/0.5 um, as in the bias's `pd` inverter, for 39.6 nA. The other gates
+on VDDA that `rst` drives are in NORs with `pd_a`, whose pfet stack is open in power-down.
+
+## Crossings
+
+`make crossings` runs every bench but the mismatch runs at the crossings of the specified
+ranges (`signoff sim signoff/crossings/norsa_crossings.toml ... --corner CORNER`, extracted
+core). The table holds the worst value of each row at each crossing.
+
+| crossing | process | VDDA | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.62 V | 70 C | high |
+| ff_hot_low | ff | 1.62 V | 70 C | low |
+| ff_cold_high | ff | 1.98 V | 0 C | low |
+| ss_cold_rc_low | ss | 1.62 V | 0 C | low |
+| ff_hot_rc_high | ff | 1.98 V | 70 C | high |
+
+| row (unit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| gain_2fc (mV/fC) | 26.4 | 32.4 | 32.6 | 32.1 | 26.5 |
+| gain_15fc (mV/fC) | 26.5 | 32.5 | 32.8 | 32.3 | 26.7 |
+| peaking (ns) | 624 | 413 | 401 | 392 | 645 |
+| undershoot (% of peak) | 0.032 | 0.262 | 0.324 | 0.459 | 0.0002 |
+| undershoot_1na (% of peak) | 0 | 0 | 0.012 | 0.020 | 0 |
+| enc (e- rms) | 253 | 253 | 229 | 234 | 252 |
+| active_power (uW) | 126 | 162 | 178 | 137 | 161 |
+| powerdown_current (nA) | 0.73 | 14.7 | 1.26 | 0.19 | 25.9 |
+| powerdown_low_vddd (nA) | 0.70 | 13.9 | 1.53 | 0.19 | 38.8 |
+| wake (us) | 17.9 | 17.9 | 17.9 | 19.4 | 17.9 |
+| ready_after_settle (us) | 5.28 | 3.10 | 3.78 | -1.46 | 5.42 |
+| csa_stability (deg) | 109 | 104 | 104 | 104 | 109 |
+| shaper_stability (deg) | 90.4 | 81.9 | 83.7 | 83.6 | 90.2 |
+| vrep_stability (deg) | 72.2 | 70.7 | 68.6 | 69.3 | 71.4 |
+| vgf_stability (deg) | 86.3 | 58.9 | 60.4 | 74.4 | 81.3 |
+| shift_stability (deg) | 59.2 | 69.5 | 52.2 | 74.1 | 53.1 |
+| bias_startup (us) | 0.56 | 0.46 | 0.37 | 0.76 | 0.50 |
+| gain_spread, stretch (%) | 3.14 | 3.26 | 3.94 | 3.88 | 3.18 |
+
+- Every locked row that binds at every corner is met. active_power and peaking_tt are rows at
+  tt alone, so the 178 uW at ff_cold_high is no miss.
+- ready_after_settle is missed at ss_cold_rc_low, where the output settles 1.46 us after
+  `ready`. A passive corner can't be written as an `at` on a locked corner, so the case stands
+  in `signoff/pending`. The cause is in "Wake-up settling at the crossings" above.
+- The first crossing run, before the 250 fF units and with the ready count at 6, missed the same
+  row there by 2.3 us, which found the problem that D3 of the review names.
+- The ENC reaches 253 e- at the hot crossings, above the 250 e- stretch and far under 350.
+
+## Open
+
+- The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
+- The sink gate's filter must settle before `rst` falls, so that the crossing ss_cold_rc_low
+  meets ready_after_settle.
+- The items of `signoff/pending` are open.
