@@ -430,8 +430,11 @@ Attempts:
   13.63 and 15.32 us at ss_cold. It gains 1.8 us but still misses `ready` at 15.90 us, so it
   was not kept. The remaining lag of `gsink` during the reset is not yet explained.
 
-Nothing in the circuit is changed here. The row ready_after_settle stays missed at
-ss_cold_rc_low, and the fix must make `gsink` reach its final level before `rst` falls.
+These runs had the ready count at 6. With 250 fF units the output settled 0.03 us after `ready`
+at ss_cold too, so the count is now 8 and `ready` rises 17.9 us after `pd` at every corner. At
+ss_cold_rc_low the output still settles 1.46 us after it (`make crossings`), so the row
+ready_after_settle stays missed there, and the fix must make `gsink` reach its final level
+before `rst` falls.
 
 ## Start-up
 
