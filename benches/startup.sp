@@ -34,8 +34,8 @@ tran 5n 24u 0 5n
 
 * SETTLING
 * The reference current is the drop across the beta-multiplier resistor, so its ratio to the
-* final drop needs no resistor value. A reference still below 10 mV (a fifth of its level) never started
-* within the 20 us window, and the bench then reports the whole window, a lower bound.
+* final drop needs no resistor value. A reference still below 10 mV (a fifth of its level) never
+* started within the 20 us window, and the bench then reports the whole window, a lower bound.
 let window_us = 20
 meas tran pd_fall when v(pd_pd)=0.9 fall=1 from=1u to=4u
 meas tran vr_pd_final avg v(xdut_pd.xbias.vr) from=20u to=24u

@@ -462,7 +462,7 @@ charge amplifier.
   capacitance, near 1 MHz. 3 pF from `ota` to VDDA moved the crossing to 0.26 MHz and the margin
   to 73 degrees, and the ENC at tt fell from 229.9 to 224.5 e-, since the loop no longer passes
   its noise into `x` in the shaping band. With the larger pair and mirror of the baseline work
-  the margin is 52 degrees at ff_hot.
+  the margin is 52 degrees at ff_hot (whole `signoff run signoff/norsa.toml`).
 - **vrep loop.** Its phase leads from 0 degrees near DC to about +270 degrees by 40 kHz, while
   the gain falls, before the ordinary single-pole roll-off. The loop-gain script unwrapped that
   into a margin of 428 degrees. It now takes the phase at each crossing by whole turns into the
