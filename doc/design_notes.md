@@ -262,6 +262,18 @@ about 11%.
 - The copy into `x` (1.79 mV) and the follower (1.49 mV) are the largest shares left. Two more
   long pfets in each copy stack would halve the first, but they double the gate load on `ota`,
   which the wake-up must slew, and were not tried.
+- **A step test of the level-shift loop.** Before the 3 pF at `ota` (see Replica loops), a
+  scratch copy of the baseline deck without mismatch drew a 20 nA step from `vt`. With the
+  16/4 pair and the plain degenerated mirror, `vt` overshot by 14.7 mV and rang at 0.5 MHz
+  for 8 us at ss_cold, where the loop before the baseline work overshot by 8.4 mV and settled
+  in 1.5 us. The pair's gate load had brought the `vt` pole down to the crossover, and the
+  degenerated mirror added a pole near 0.7 MHz. An alternative kept the loop fast with a pair
+  of 8/2 and a 2 pF bypass across each mirror resistor, and gave 5.83 mV (40 samples,
+  schematic). It was not taken, because the 3 pF at `ota` settles the 16/4 version with a
+  lower sigma.
+- The group breakdown was repeated once on the 16/4 version (4.60 mV in all, schematic): bias
+  block 3.20 mV, copy into `x` 1.97 mV, level-shift amplifier 1.23 mV, follower 1.11 mV and op
+  amp input pair 1.10 mV. It was not repeated after the 3 pF was added.
 
 ## Gain against charge and leakage
 
