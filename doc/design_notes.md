@@ -444,9 +444,17 @@ Attempts:
 
 These runs had the ready count at 6. With 250 fF units the output settled 0.03 us after `ready`
 at ss_cold too, so the count is now 8 and `ready` rises 17.9 us after `pd` at every corner. At
-ss_cold_rc_low the output still settles 1.46 us after it (`make crossings`), so the row
-ready_after_settle stays missed there, and the fix must make `gsink` reach its final level
-before `rst` falls.
+ss_cold_rc_low the output still settled 1.46 us after it (`make crossings`).
+
+- **A wider sink bypass, kept.** The bypass `xmsinkb` is an nfet whose source sits at `nsink`,
+  about 0.82 V at ss_cold, so its gate at 1.62 V gives it only 0.8 V of V_GS with body effect.
+  A hand rerun of the rc_low deck with `nsink`, `gsink` and `rsw` saved showed `gsink` 5 mV
+  under `nsink` 2 us before `rst` fell, with the 1 um switch. At 8/0.15 um `gsink` follows
+  `nsink` within 0.1 mV through the reset, and in the same rerun the 1 nA output came within
+  5 mV of its value at 59 us 5.5 us sooner. With this change `signoff sim
+  signoff/crossings/norsa_crossings.toml wake --corner ss_cold_rc_low` gives the output settled
+  13.2 us (1 nA) and 13.8 us (10 nA) after `pd`, and ready_after_settle 4.06 us. What is left
+  of the error is the slow drift of `nsink` itself, about 2 mV over 20 us after `rst` falls.
 
 ## Start-up
 
@@ -546,9 +554,10 @@ core). The table holds the worst value of each row at each crossing.
 
 - Every locked row that binds at every corner is met. active_power and peaking_tt are rows at
   tt alone, so the 178 uW at ff_cold_high is no miss.
-- ready_after_settle is missed at ss_cold_rc_low, where the output settles 1.46 us after
-  `ready`. A passive corner can't be written as an `at` on a locked corner, so the case stands
-  in `signoff/pending`. The cause is in "Wake-up settling at the crossings" above.
+- ready_after_settle was missed at ss_cold_rc_low, where the output settled 1.46 us after
+  `ready`. The cause and the fix (a wider sink bypass) are in "Wake-up settling at the
+  crossings" above. The table holds the run before the fix, and only the wake bench was run
+  again at that crossing after it (4.06 us).
 - The first crossing run, before the 250 fF units and with the ready count at 6, missed the same
   row there by 2.3 us, which found the problem that D3 of the review names.
 - The ENC reaches 253 e- at the hot crossings, above the 250 e- stretch and far under 350.
@@ -556,6 +565,4 @@ core). The table holds the worst value of each row at each crossing.
 ## Open
 
 - The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
-- The sink gate's filter must settle before `rst` falls, so that the crossing ss_cold_rc_low
-  meets ready_after_settle.
 - The items of `signoff/pending` are open.
