@@ -7,7 +7,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings linearity test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings linearity flow test pytest signoff clean
 
 all: seq
 
@@ -28,6 +28,10 @@ layout-png: doc/norsa_core_layout.png
 
 doc/norsa_core_layout.png: build/gds/norsa_core.gds layout/norsa_core_png.py
 	klayout -zz -r layout/norsa_core_png.py
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	$(PYTHON) benches/flow.py
 
 # DESIGN RUNS
 channel: seq gds

@@ -547,3 +547,85 @@ core). The table holds the worst value of each row at each crossing.
 - The sink gate's filter must settle before `rst` falls, so that the crossing ss_cold_rc_low
   meets ready_after_settle.
 - The items of `signoff/pending` are open.
+
+## Wake-up sequencer
+
+`rtl/norsa_seq.sv` was complete as it stood, and is unchanged. Its ports and counts are those
+of the wake bench.
+
+| register | width | reset by pd | function |
+|---|---|---|---|
+| meta | 1 | 0 | first flop of the release synchroniser |
+| released | 1 | 0 | second flop, high from the second clock edge after pd falls |
+| count | 4 | 0 | clock edges since the release, stops at 15 |
+| rst | 1 | 1 | falls 8 edges after the release |
+| ready | 1 | 0 | rises 8 edges after `rst` falls |
+
+### Testbench and reset test
+
+`benches/sequencer_tb.sv` holds a reference model of its own, which counts the clock edges
+seen with `pd` low since `pd` was last high. `rst` is expected low from the 10th such edge and
+`ready` high from the 18th. The bench runs 200,000 clock cycles of 1 us with seed 1. Every pd
+pulse starts after an idle stretch drawn from four classes (during the rst count, during the
+ready count, up to 300 cycles, 1000 to 2000 cycles), and lasts from 5 ns to 200 cycles. Outputs
+are compared with the model 600 ns after every rising clock edge and 20 ns after every rise of
+`pd`.
+
+- A falling `pd` is kept at least 5 ns from a rising clock edge. Closer than that, the
+  synchroniser may take either edge, and the model has no single answer.
+- A rising `pd` is kept clear of the 600 ns check, so that every check sees settled outputs.
+- The bench prints how often each stimulus class occurred, and a class that never occurred
+  counts as a failure.
+
+The last run (`signoff sim signoff/norsa.toml sequencer flow --corner tt --out build/logicsim`)
+drew 506 rises during the rst count, 495 during the ready count, 869 rises and 351 falls within
+50 ns of a clock edge, 537 pulses between two clock edges and 77 idle stretches of 1000 cycles
+or more, with 202,054 checks.
+
+`benches/sequencer_reset.sv` starts with `clk`, `pd` and every register unknown, raises `pd`
+with the clock running, and from 20 ns later counts every sample and every change at which `rst`
+or `ready` is x or z. It runs a long `pd`, a 10 ns pulse and a `pd` across three clock edges,
+and the run is void unless `ready` rises after each.
+
+`benches/sequencer.py` compiles both with Icarus and prints `failures` and `unknown_outputs`.
+It exits non-zero when a compile or a run fails, or a summary line is missing, doubled or not
+a count.
+
+### Stock flow
+
+`benches/flow.py` takes the sequencer through OpenROAD-flow-scripts on sky130hd
+(`flow/config.mk`, `flow/norsa_seq.sdc`) into build/flow, in about 60 s on two cores. The flow
+repairs at two corners, and `flow/sta.tcl` then reads the routed database and its extracted
+parasitics with each corner's Liberty loaded.
+
+| corner | Liberty | stands for |
+|---|---|---|
+| slow | ss, 1.40 V, -40 C | VDDD at its low end (1.42 V), cold |
+| fast | ff, 1.95 V, -40 C | VDDD at its high end (1.98 V), cold |
+
+- The clock is 1 MHz, as in the benches, with 1 ns of setup uncertainty and a derate of 0.95
+  early and 1.05 late.
+- Both inputs are driven by a buf_2 with 3 ns edges, as in the wake bench, and each output
+  drives 5 fF.
+- `pd` and the outputs are not timed. `pd` is asynchronous by design, its fall reaches the
+  counter and the outputs only through the synchroniser, and the outputs feed no clocked logic.
+- `violations` adds the router's DRC entries, the last antenna check and the final report's
+  counts of slew, fanout, capacitance, setup and hold violations.
+- The self-checking bench then runs on the routed netlist (`6_final.v`) with the kit's
+  functional cell models and a unit delay, which reports `gate_failures`.
+
+The last run gave 0 violations, 991.31 ns of setup slack (slow) and 0.209 ns of hold slack
+(fast), with 0 failures on the gate netlist, from 28 cells.
+
+### Failures and fixes
+
+- The first flow run set a 3 ns input transition on `clk` and `pd`, which broke the library's
+  1.5 ns slew limit at the two input buffers (two max slew violations). The inputs now have the
+  benches' buf_2 as driving cell, whose output edge is well inside the limit.
+- A 1 ns clock uncertainty on hold made the flow insert about twenty delay cells.
+  Jitter does not move a hold check, so the uncertainty is on setup alone.
+- Icarus 13 returns 1 from `$isunknown` on a concatenation of known values, as noted above, so
+  the reset test checks a reduction XOR against x.
+- The planted fault `single_sync` (`tests/faults/single_sync.patch`) feeds `released` from a
+  constant, which leaves a one-flop synchroniser. `rst` and `ready` then move one edge early,
+  and the bench reports 1765 failures.
