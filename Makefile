@@ -7,7 +7,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings linearity test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings linearity curves test pytest signoff clean
 
 all: seq
 
@@ -52,6 +52,22 @@ linearity: seq gds
 	    > build/linearity/$$corner/inl.txt || status=1; \
 	  cat build/linearity/$$corner/inl.txt; \
 	done; exit $$status
+
+# DATASHEET CURVES, OUTSIDE CI
+# benches/curves.py reads the waveforms that the benches of benches/curves.toml write into their
+# run folders, and draws doc/figures/curves_*.png. Old runs are removed first, so that no plot
+# is drawn from the data of an earlier run.
+curves: seq gds
+	rm -rf build/curves/corners build/curves/typical
+	@status=0; \
+	signoff sim benches/curves.toml pulse rest --corner tt,ss_cold,ff_hot -j $(JOBS) \
+	  --out build/curves/corners || status=1; \
+	signoff sim benches/curves.toml enc wakeup supply --corner tt -j $(JOBS) \
+	  --out build/curves/typical || status=1; \
+	if [ $$status = 0 ]; then \
+	  $(PYTHON) benches/curves.py build/curves doc/figures > build/curves/figures.txt || status=1; \
+	  cat build/curves/figures.txt; \
+	fi; exit $$status
 
 # CI
 test: pytest signoff
