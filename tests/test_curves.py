@@ -97,9 +97,10 @@ def test_supply_log_figures_and_worst_node():
     assert size == pytest.approx(0.5e-3, abs=1e-9)
 
 
-def test_garbled_figure_fails():
+@pytest.mark.parametrize("name", ["curves_garbled.log", "curves_error.log", "curves_missing.log"])
+def test_bad_run_log_fails(name):
     with pytest.raises(curves.CurveError):
-        curves.read_figures(CASES / "curves_garbled.log")
+        curves.read_figures(CASES / name)
 
 
 def test_capacitance_from_name():

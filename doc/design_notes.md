@@ -547,3 +547,82 @@ core). The table holds the worst value of each row at each crossing.
 - The sink gate's filter must settle before `rst` falls, so that the crossing ss_cold_rc_low
   meets ready_after_settle.
 - The items of `signoff/pending` are open.
+
+## Datasheet curves
+
+`make curves` runs five decks of `benches/curves.toml`, which sits outside `signoff/` so that CI
+does not run it, and draws doc/figures/curves_*.png with benches/curves.py from the waveforms
+that the decks write with wrdata into their run folders. The core is simulated from its
+extraction, as in every bench. The pulse and rest benches run at tt, ss_cold and ff_hot
+(`signoff sim benches/curves.toml pulse rest --corner tt,ss_cold,ff_hot --out
+build/curves/corners`), and the ENC, wake-up and supply benches at tt (`signoff sim
+benches/curves.toml enc wakeup supply --corner tt --out build/curves/typical`). The whole
+target took 6 min 14 s and 8 min 26 s in two runs on two cores, with the same figures and
+plots. Every figure below comes from those runs.
+
+| figure | deck | corners |
+|---|---|---|
+| curves_pulse.png, vout less its baseline for 2 and 15 fC at 1 nA | curves_pulse.sp | all three |
+| curves_gain.png, peak gain from 0.5 to 15 fC at 1 nA | curves_pulse.sp | all three |
+| curves_enc.png, ENC from .noise against detector capacitance, 1 to 4 pF | curves_enc.sp | tt |
+| curves_baseline.png, vout at rest against leakage, 0 to 20 nA | curves_rest.sp | all three |
+| curves_wake.png, vout at 1 and 10 nA and `ready` after `pd` falls | curves_wakeup.sp | tt |
+| curves_supply.png, VDDA to vout, detector returned to VSSA and to VDDA | curves_supply.sp | tt |
+
+The ENC deck steps the capacitance of a detector model with a return node
+(benches/detector_return.spice) by alterparam, so the detector model of the other benches is
+unchanged. The supply deck prints the transient rest level and the .op level of eight nodes of
+each channel, and benches/curves.py refuses the AC run when any pair differs by more than 5 mV.
+They agree within 1 uV.
+
+### Figures
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak gain at 0.5 fC (mV/fC) | 29.20 | 26.03 | 32.95 |
+| peak gain at 2 fC (mV/fC) | 29.20 | 26.04 | 32.93 |
+| peak gain at 15 fC (mV/fC) | 29.38 | 26.23 | 33.07 |
+| baseline at 0 nA (mV) | 554.6 | 629.9 | 462.3 |
+| baseline at 10 nA (mV) | 777.3 | 873.0 | 662.5 |
+| baseline at 20 nA (mV) | 1001.5 | 1117.7 | 863.9 |
+
+| figure (tt, 1 nA) | value |
+|---|---|
+| ENC at 1, 2 and 4 pF (e- rms) | 200.0, 239.7, 326.5 |
+| `ready` after `pd` falls (us) | 17.90 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 8.7, -28.7, -36.2 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.2, -2.9 |
+
+PSRR is the ratio of the VDDA ripple to the vout ripple, so a negative value is gain.
+
+- The gains at 2 and 15 fC and the ENC at 2 pF repeat the gain and noise benches to the last
+  digit. `ready` at 17.90 us repeats the wake bench.
+- The baseline rises by 22.3 mV/nA at tt (24.4 at ss_cold, 20.1 at ff_hot), because the copies
+  put sixteen times the leakage into `x`. At 20 nA and ss_cold it is 1.12 V, so a 15 fC pulse
+  peaks near 1.51 V on a 1.62 V rail. 20 nA is twice the specified leakage, and no pulse was
+  run there.
+- The ENC grows by 42 e- per pF.
+
+### Supply rejection
+
+With the detector returned to VSSA, as in every bench, a ripple on VDDA reaches vout with a gain
+of up to 38.5 dB near 500 kHz, in the shaper's band. M1's source is on VDDA while the detector
+holds `vin` to VSSA, so the ripple acts on the input like a charge of C_det times the ripple,
+and the channel amplifies it as a signal. With the detector returned to VDDA the peak is 4.2 dB.
+At low frequency both returns give -12.3 dB, the baseline's own dependence on VDDA.
+
+A scratch transient with a 1 mV, 100 kHz sine on VDDA (not kept) gave 28.70 dB and -6.22 dB of
+gain for the two returns, the AC values to 0.01 dB. A 1 mV ripple near 500 kHz thus gives about
+85 mV at vout, the height of about 3 fC, so VDDA must be filtered, or the detector returned to
+VDDA, for the ENC to hold.
+
+### Failures and fixes
+
+- The first wake-up deck was named `wake` in `benches/curves.toml`. The locked row of that name
+  then looked for `wake_us` in it and reported the row as not measured. The bench is now
+  `wakeup`.
+- The first decks waited 30 us before the first pulse, as the gain and noise benches do, and
+  the tt benches alone took 3 min 41 s on two cores. The rest levels do not move from the start of the transient
+  (the largest drift between the last two 2 us spans is under 1 uV), so the pulses now start
+  at 10 us and the rest runs end at 20 us. benches/curves.py still refuses a run whose rest
+  level drifts by more than 1 mV.
