@@ -22,7 +22,7 @@ PULSE = 20e-9  # detector pulse length, as in the detector model
 # Core run. The 15 fC pulse comes first, alone on the settled channel like the transistor run's,
 # and the leakage then steps up for the baseline and for two pulses at 10 nA.
 CORE_PULSES = [(15.0, 30e-6), (0.5, 40e-6), (1.0, 48e-6), (2.0, 56e-6), (4.0, 64e-6),
-               (8.0, 72e-6), (2.0, 95e-6), (15.0, 101e-6)]
+               (8.0, 72e-6), (2.0, 94e-6), (15.0, 100.5e-6)]
 CORE_STEPS = [(80e-6, 1.0), (83e-6, 2.0), (86e-6, 6.0)]  # leakage added in nA, to 2, 4 and 10 nA
 CORE_END = 107e-6
 CORE_WINDOW = 6e-6
@@ -304,12 +304,12 @@ def shaper_parameters(data):
              "top_charge_fc": [c for c, _ in top], "top_ratio": [r for _, r in top],
              "top_added_na": sum(added for _, added in SHAPER_STEPS)}
 
-    added, levels = [0.0], [core.level(time, vout, SHAPER_STEPS[0][0] - 1e-6, SHAPER_STEPS[0][0])]
+    added, levels = [0.0], [core.level(time, vout, SHAPER_STEPS[0][0] - 1e-6, SHAPER_STEPS[0][0] - 0.05e-6)]
     edges = [start for start, _ in SHAPER_STEPS[1:]] + [SHAPER_TOP_PULSES[0][1]]
     for (start, step), end in zip(SHAPER_STEPS, edges):
         added.append(added[-1] + step)
-        levels.append(core.level(time, vout, end - 1e-6, end))
-    rest = core.level(time, drawn, SHAPER_STEPS[0][0] - 1e-6, SHAPER_STEPS[0][0])
+        levels.append(core.level(time, vout, end - 1e-6, end - 0.05e-6))
+    rest = core.level(time, drawn, SHAPER_STEPS[0][0] - 1e-6, SHAPER_STEPS[0][0] - 0.05e-6)
     return linear, large, {"added_na": added, "vout_v": levels, "injection_rest_na": rest / NA}
 
 
@@ -329,24 +329,34 @@ def core_parameters(data):
                        "rise_s": figures["rise"], "tail": figures["tail"],
                        "shape": [float(value) for value in current / (charge * FC)]})
     ends = [CORE_STEPS[0][0]] + [start for start, _ in CORE_STEPS[1:]] + [CORE_PULSES[-2][1]]
-    drawn_na = [core.level(time, drawn, end - 1e-6, end) / NA for end in ends]
+    drawn_na = [core.level(time, drawn, end - 1e-6, end - 0.05e-6) / NA for end in ends]
     return pulses, {"leakage_na": levels, "drawn_na": drawn_na, "reference_na": BASE_LEAKAGE}
 
 
-def noise_parameters(folder):
-    fits = []
+def noise_parameters(folder, shaping, rise):
+    """C_in, the series densities and the parallel density at each leakage, from the .noise runs."""
+    spectra = {}
+    frequency = None
     for k, (leakage, extra) in enumerate(NOISE_RUNS, 1):
         data = read_columns(folder / f"noise{k}.txt", ["density"])
-        fits.append((leakage, (DETECTOR_PF + extra) * 1e-12, noise.fit_spectrum(data["time"], data["density"])))
-    at_base = [(capacitance, fit) for leakage, capacitance, fit in fits if leakage == BASE_LEAKAGE]
-    input_capacitance, white, flicker = noise.series(*sorted(at_base)[:2])
-    parallel = sorted((leakage, fit[0]) for leakage, capacitance, fit in fits
-                      if capacitance == DETECTOR_PF * 1e-12)
-    return {"input_capacitance": input_capacitance, "white": white, "flicker": flicker,
-            "leakage": [leakage * NA for leakage, _ in parallel],
-            "parallel": [value for _, value in parallel],
-            "runs": [{"leakage_na": leakage, "detector_f": capacitance, "parallel": fit[0],
-                      "series_a": fit[1], "series_b": fit[2]} for leakage, capacitance, fit in fits]}
+        if frequency is not None and not numpy.array_equal(frequency, data["time"]):
+            raise ModelError(f"noise{k}.txt has its own frequencies")
+        frequency = data["time"]
+        spectra[(leakage, (DETECTOR_PF + extra) * 1e-12)] = data["density"] ** 2
+    detector = DETECTOR_PF * 1e-12
+    first = (detector, spectra[(BASE_LEAKAGE, detector)])
+    second = [(capacitance, spectrum) for (leakage, capacitance), spectrum in spectra.items()
+              if leakage == BASE_LEAKAGE and capacitance != detector][0]
+    capacitance = noise.input_capacitance(frequency, first, second)
+    series = noise.series_density(frequency, first, second, capacitance)
+    white, flicker = noise.fit_series(frequency, series)
+    weight = noise.shaping_weight(frequency, shaping, rise)
+    parallel = sorted((leakage * NA, noise.parallel_density(frequency, spectrum, series,
+                                                            detector + capacitance, weight))
+                      for (leakage, at), spectrum in spectra.items() if at == detector)
+    return {"input_capacitance": capacitance, "white": white, "flicker": flicker,
+            "leakage": [leakage for leakage, _ in parallel],
+            "parallel": [value for _, value in parallel]}
 
 
 def main():
@@ -365,7 +375,8 @@ def main():
     data["drawn"] = -data["drawn"]  # the source pushes into x what the core draws out of it
     pulses, drawn = core_parameters(data)
     simulate(folder, "noise", noise_deck(header, netlist))
-    noises = noise_parameters(folder)
+    reference = [pulse for pulse in pulses if pulse["charge_fc"] == 2.0][0]
+    noises = noise_parameters(folder, linear, reference["rise_s"])
 
     parameters = {
         "corner": {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in
@@ -392,6 +403,9 @@ def main():
         "model_gain_2fc_mv_fc": model.gain(2.0, BASE_LEAKAGE),
         "model_gain_15fc_10na_mv_fc": model.gain(15.0, 10.0),
         "rise_ns": 1e9 * model.rise(BASE_LEAKAGE),
+        "input_pf": 1e12 * noises["input_capacitance"],
+        "series_white_nv": 1e9 * noises["white"] ** 0.5,
+        "parallel_1na_fa": 1e15 * noises["parallel"][0] ** 0.5,
         "tail_1na_pct": 100 * pulses[0]["tail"],
         "baseline_1na_v": model.baseline(1.0),
         "baseline_10na_v": model.baseline(10.0),

@@ -88,10 +88,12 @@ class Channel:
         return self.height(charge, leakage) / charge
 
     # NOISE
-    def rise(self, leakage):
-        rows = sorted((pulse["charge_fc"], pulse["rise_s"]) for pulse in self.pulses
-                      if pulse["leakage_na"] == min(self.leakages, key=lambda v: abs(v - leakage)))
-        return rows[0][1]
+    def rise(self, leakage, charge=2.0):
+        """The amplifier's rise time constant at the simulated leakage and charge nearest."""
+        nearest = min(self.leakages, key=lambda value: abs(numpy.log(value / leakage)))
+        rows = [(abs(pulse["charge_fc"] - charge), pulse["rise_s"]) for pulse in self.pulses
+                if pulse["leakage_na"] == nearest]
+        return min(rows)[1]
 
     def enc(self, detector_pf, leakage):
         """Equivalent noise charge in electrons rms."""

@@ -10,37 +10,57 @@ ELECTRON = 1.602177e-19
 # with the parallel density i_p^2 against leakage, the series white e_w^2 and series 1/f e_f^2 of
 # the amplifier, and its input capacitance C_in. Each comes from the .noise runs of the core in the
 # model bench, at two detector capacitances and three leakages.
-BAND = (10e3, 5e6)
+SERIES_BAND = (30e3, 5e6)
+CAPACITANCE_BAND = (3e6, 10e6)
 
 
-def fit_spectrum(frequency, density):
-    """Parallel, series white and series 1/f coefficients of one input-referred spectrum.
+def input_capacitance(frequency, first, second):
+    """C_in from the spectra (A^2/Hz) at two detector capacitances, where series noise rules."""
+    (c1, s1), (c2, s2) = first, second
+    band = (frequency >= CAPACITANCE_BAND[0]) & (frequency <= CAPACITANCE_BAND[1])
+    if numpy.count_nonzero(band) < 3 or c2 <= c1:
+        raise ModelError("C_in needs two detector capacitances and points above 3 MHz")
+    ratio = float(numpy.median(numpy.sqrt(s2[band] / s1[band])))
+    if not 1 < ratio < c2 / c1:
+        raise ModelError(f"series noise grows {ratio:.3f} times from {c1:.3g} F to {c2:.3g} F")
+    return (c2 - ratio * c1) / (ratio - 1)
 
-    Returns (i_p^2, a, b) with S = i_p^2 + w^2 (a + b / f), where a = C_T^2 e_w^2 and
-    b = C_T^2 e_f^2."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    power = numpy.asarray(density, dtype=float) ** 2
-    band = (frequency >= BAND[0]) & (frequency <= BAND[1])
+
+def series_density(frequency, first, second, capacitance):
+    """The series voltage density e^2(f) in V^2/Hz, from the growth of S with C_det."""
+    (c1, s1), (c2, s2) = first, second
+    omega2 = (2 * numpy.pi * frequency) ** 2
+    return (s2 - s1) / (omega2 * ((c2 + capacitance) ** 2 - (c1 + capacitance) ** 2))
+
+
+def fit_series(frequency, series):
+    """e_w^2 and e_f^2 of e^2(f) = e_w^2 + e_f^2 / f, relative least squares in the shaping band."""
+    band = (frequency >= SERIES_BAND[0]) & (frequency <= SERIES_BAND[1])
     if numpy.count_nonzero(band) < 6:
-        raise ModelError("the noise spectrum has too few points in the shaping band")
-    omega2 = (2 * numpy.pi * frequency[band]) ** 2
-    design = numpy.column_stack([numpy.ones(omega2.size), omega2, omega2 / frequency[band]])
-    weight = 1 / power[band]
-    solution, *_ = numpy.linalg.lstsq(design * weight[:, None], power[band] * weight, rcond=None)
-    if not numpy.all(solution[:2] > 0):
-        raise ModelError(f"the noise fit gave {solution}, not positive densities")
-    return tuple(float(value) for value in solution)
+        raise ModelError("the series density has too few points in the shaping band")
+    design = numpy.column_stack([numpy.ones(numpy.count_nonzero(band)), 1 / frequency[band]])
+    weight = 1 / numpy.abs(series[band])
+    solution, *_ = numpy.linalg.lstsq(design * weight[:, None], series[band] * weight, rcond=None)
+    if solution[1] < 0:
+        # a falling density, not 1/f, so only the white part is kept
+        solution = numpy.array([numpy.sum(weight) / numpy.sum(weight ** 2), 0.0])
+    if not solution[0] > 0:
+        raise ModelError(f"the series white density came out {solution[0]:.3g} V^2/Hz")
+    return float(solution[0]), float(solution[1])
 
 
-def series(first, second):
-    """C_in, e_w^2 and e_f^2 from the fits at two detector capacitances (farads, (i_p^2, a, b))."""
-    (c1, (_, a1, b1)), (c2, (_, a2, b2)) = first, second
-    ratio = numpy.sqrt(a2 / a1)
-    if not ratio > 1 or c2 <= c1:
-        raise ModelError("series noise must grow with the detector capacitance")
-    input_capacitance = (c2 - ratio * c1) / (ratio - 1)
-    total = c1 + input_capacitance
-    return float(input_capacitance), float(a1 / total ** 2), float(max(b1, 0.0) / total ** 2)
+def parallel_density(frequency, spectrum, series, capacitance, weight):
+    """i_p^2 in A^2/Hz: what is left of S after the series part, averaged with the shaping weight."""
+    omega2 = (2 * numpy.pi * frequency) ** 2
+    left = spectrum - omega2 * capacitance ** 2 * series
+    value = numpy.trapezoid(left * weight, frequency) / numpy.trapezoid(weight, frequency)
+    if not value > 0:
+        raise ModelError(f"the parallel density came out {value:.3g} A^2/Hz")
+    return float(value)
+
+
+def shaping_weight(frequency, shaping, rise):
+    return numpy.abs(shaper.transfer(frequency, shaping) / (1 + 2j * numpy.pi * frequency * rise)) ** 2
 
 
 def density(frequency, parameters, detector, leakage):

@@ -116,23 +116,37 @@ def test_resample_outside_the_record_fails():
 
 
 # NOISE
-def test_noise_fit_recovers_the_three_densities():
+def spectra(parallel=1e-27, white=3e-17, flicker=2e-12, input_capacitance=1.4e-12):
     frequency = numpy.logspace(3, 8, 101)
-    parallel, white, flicker = 1e-27, 3e-34, 2e-29
-    density = numpy.sqrt(parallel + (2 * numpy.pi * frequency) ** 2 * (white + flicker / frequency))
-    fitted = noise.fit_spectrum(frequency, density)
-    assert fitted == pytest.approx((parallel, white, flicker), rel=1e-6)
+    omega2 = (2 * numpy.pi * frequency) ** 2
+    runs = [(detector, parallel + omega2 * (detector + input_capacitance) ** 2
+             * (white + flicker / frequency)) for detector in (2e-12, 4e-12)]
+    return frequency, runs
 
 
-def test_series_noise_gives_the_input_capacitance():
-    input_capacitance, white, flicker = 1.2e-12, 1e-17, 1e-12
-    runs = []
-    for detector in (2e-12, 4e-12):
-        total = detector + input_capacitance
-        runs.append((detector, (1e-27, total ** 2 * white, total ** 2 * flicker)))
-    assert noise.series(*runs) == pytest.approx((input_capacitance, white, flicker), rel=1e-9)
+def test_noise_decomposition_recovers_the_three_densities():
+    frequency, runs = spectra()
+    capacitance = noise.input_capacitance(frequency, *runs)
+    assert capacitance == pytest.approx(1.4e-12, rel=0.01)
+    series = noise.series_density(frequency, *runs, capacitance)
+    white, flicker = noise.fit_series(frequency, series)
+    assert white == pytest.approx(3e-17, rel=0.02)
+    assert flicker == pytest.approx(2e-12, rel=0.05)
+    weight = noise.shaping_weight(frequency, cr_rc2(), 1e-7)
+    parallel = noise.parallel_density(frequency, runs[0][1], series, 2e-12 + capacitance, weight)
+    assert parallel == pytest.approx(1e-27, rel=0.02)
+
+
+def test_noise_runs_in_the_wrong_order_fail():
+    frequency, runs = spectra()
     with pytest.raises(ModelError):
-        noise.series(runs[1], runs[0])
+        noise.input_capacitance(frequency, runs[1], runs[0])
+
+
+def test_series_noise_that_does_not_grow_with_capacitance_fails():
+    frequency, runs = spectra()
+    with pytest.raises(ModelError):
+        noise.input_capacitance(frequency, runs[0], (4e-12, runs[0][1]))
 
 
 def enc_parameters(parallel=0.0, white=0.0):
