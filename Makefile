@@ -7,7 +7,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings linearity test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings linearity model-run records test pytest signoff clean
 
 all: seq
 
@@ -51,6 +51,21 @@ linearity: seq gds
 	  $(PYTHON) benches/inl.py build/linearity/$$corner/spec/linearity/$$corner/run.log \
 	    > build/linearity/$$corner/inl.txt || status=1; \
 	  cat build/linearity/$$corner/inl.txt; \
+	done; exit $$status
+
+# MODEL RECORDS, OUTSIDE CI
+# Each record reads the parameter files that one model bench run leaves in MODEL_RUN.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_RUN ?= build/model
+RECORDS := linearity detector spectrum
+
+model-run: seq gds
+	signoff sim signoff/norsa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out $(MODEL_RUN)
+
+records: model-run
+	@status=0; for record in $(RECORDS); do \
+	  echo "record $$record"; \
+	  $(PYTHON) records/$$record.py $(MODEL_RUN) doc/model_$$record.png || status=1; \
 	done; exit $$status
 
 # CI

@@ -354,7 +354,7 @@ def noise_parameters(folder, shaping, rise):
     parallel = sorted((leakage * NA, noise.parallel_density(frequency, spectrum, series,
                                                             detector + capacitance, weight))
                       for (leakage, at), spectrum in spectra.items() if at == detector)
-    return {"input_capacitance": capacitance, "white": white, "flicker": flicker,
+    return {"detector": detector, "input_capacitance": capacitance, "white": white, "flicker": flicker,
             "leakage": [leakage for leakage, _ in parallel],
             "parallel": [value for _, value in parallel]}
 

@@ -23,6 +23,8 @@ class Channel:
             self.noise = parameters["noise"]
             self.step = self.core["step"]
             self.pulses = self.core["pulses"]
+            for name in ("detector", "input_capacitance", "white", "flicker", "leakage", "parallel"):
+                self.noise[name]
         except (KeyError, TypeError) as error:
             raise ModelError(f"parameters lack {error}") from None
         if not self.pulses:
@@ -71,21 +73,37 @@ class Channel:
         weight = numpy.clip(added / table["top_added_na"], 0.0, 1.0)
         return float(low + weight * (high - low))
 
-    def pulse(self, charge, leakage):
+    def pulse(self, charge, leakage, detector_pf=None):
         """Output above the baseline in volts, on the core's grid from its pulse start."""
         current = self.shape(charge, leakage) * charge * FC
+        if detector_pf is not None:
+            current = self.retimed(current, self.rise(leakage, charge), detector_pf)
         linear = shaper.respond(current, self.step, self.shaping)
         charge_at_x = numpy.sum(current) * self.step / FC
         added = self.rest_current(leakage) - self.rest_current(self.rest["reference_na"])
         return self.ratio(charge_at_x, added) * linear
 
-    def height(self, charge, leakage):
+    def height(self, charge, leakage, detector_pf=None):
         """Peak height in mV."""
-        value, _ = shaper.peak(self.pulse(charge, leakage), self.step)
+        value, _ = shaper.peak(self.pulse(charge, leakage, detector_pf), self.step)
         return 1e3 * value
 
-    def gain(self, charge, leakage):
-        return self.height(charge, leakage) / charge
+    def gain(self, charge, leakage, detector_pf=None):
+        return self.height(charge, leakage, detector_pf) / charge
+
+    # DETECTOR CAPACITANCE
+    # The amplifier's rise grows with the capacitance at the input, tau_r = tau_r0 C_T / C_T0 with
+    # C_T = C_det + C_in, so another detector moves the core's current through
+    # (1 + s tau_r0) / (1 + s tau_r). The block runs hold C_det at the detector model's value.
+    def rise_at(self, rise, detector_pf):
+        reference = self.noise["detector"] + self.noise["input_capacitance"]
+        return rise * (detector_pf * 1e-12 + self.noise["input_capacitance"]) / reference
+
+    def retimed(self, current, rise, detector_pf):
+        size = 1 << (2 * len(current) - 1).bit_length()
+        omega = 2 * numpy.pi * numpy.fft.rfftfreq(size, self.step)
+        change = (1 + 1j * omega * rise) / (1 + 1j * omega * self.rise_at(rise, detector_pf))
+        return numpy.fft.irfft(numpy.fft.rfft(current, size) * change, size)[:len(current)]
 
     # NOISE
     def rise(self, leakage, charge=2.0):
@@ -97,5 +115,5 @@ class Channel:
 
     def enc(self, detector_pf, leakage):
         """Equivalent noise charge in electrons rms."""
-        return noise.enc(self.noise, self.shaping, self.rise(leakage), detector_pf * 1e-12,
-                         leakage * NA)
+        rise = self.rise_at(self.rise(leakage), detector_pf)
+        return noise.enc(self.noise, self.shaping, rise, detector_pf * 1e-12, leakage * NA)

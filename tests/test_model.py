@@ -150,7 +150,7 @@ def test_series_noise_that_does_not_grow_with_capacitance_fails():
 
 
 def enc_parameters(parallel=0.0, white=0.0):
-    return {"input_capacitance": 0.0, "white": white, "flicker": 0.0,
+    return {"detector": 2e-12, "input_capacitance": 0.0, "white": white, "flicker": 0.0,
             "leakage": [1e-9, 10e-9], "parallel": [parallel, parallel]}
 
 
@@ -217,6 +217,22 @@ def test_baseline_follows_the_dc_current_out_of_x():
     assert model.baseline(1.0) == pytest.approx(0.5)
     assert model.baseline(10.0) == pytest.approx(0.8)
     assert model.baseline(5.5) == pytest.approx(0.65)
+
+
+def test_larger_detector_slows_the_rise_and_lowers_the_gain():
+    parameters = synthetic_parameters()
+    parameters["noise"]["input_capacitance"] = 1e-12
+    for pulse in parameters["core"]["pulses"]:
+        current = exponential_pulse(pulse["charge_fc"] * 1e-15, pulse["transfer"], 100e-9)
+        pulse["shape"] = list(current / (pulse["charge_fc"] * 1e-15))
+        pulse["rise_s"] = 100e-9
+    model = channel.Channel(parameters)
+    assert model.rise_at(100e-9, 5.0) == pytest.approx(200e-9)
+    assert model.gain(1.0, 1.0, 2.0) == pytest.approx(model.gain(1.0, 1.0), rel=1e-3)
+    slower = 16 * 1e-15 * numpy.exp(-numpy.arange(5000) * 1e-9 / 200e-9) * -numpy.expm1(-1e-9 / 200e-9) / 1e-9
+    expected = 1e3 * shaper.peak(shaper.respond(slower, 1e-9, cr_rc2()), 1e-9)[0]
+    assert model.height(1.0, 1.0, 5.0) == pytest.approx(expected, rel=5e-3)
+    assert model.enc(4.0, 1.0) > model.enc(1.0, 1.0)
 
 
 def test_channel_without_core_pulses_fails():
