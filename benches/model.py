@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import subprocess
@@ -28,7 +27,8 @@ CORE_END = 107e-6
 CORE_WINDOW = 6e-6
 BASE_LEAKAGE = 1.0
 
-# Shaper run, charges into x through a 50 ns source and DC steps for the baseline
+# Shaper run, with the core at rest: charges into x through a 100 ns source, then DC steps for
+# the baseline and two pulses on the highest step
 SHAPER_PULSES = [(8.0, 30e-6), (16.0, 35e-6), (32.0, 40e-6), (64.0, 45e-6), (128.0, 50e-6),
                  (240.0, 55e-6)]
 SHAPER_STEPS = [(60e-6, 16.0), (63e-6, 32.0), (66e-6, 96.0)]  # DC added out of x in nA, 16 to 144 nA
@@ -90,7 +90,7 @@ def piecewise(time, points, hold=False):
 
 # DECKS
 def preamble(title, header, netlist):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -274,6 +274,8 @@ def run_folder():
             raise ModelError(f"{name} names no file")
     if not folder.is_dir():
         raise ModelError("SIGNOFF_DIR names no folder")
+    if not os.environ.get("PDK_ROOT"):
+        raise ModelError("PDK_ROOT is not set")
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder, Path(header).resolve(), Path(netlist).resolve()
 

@@ -20,7 +20,8 @@ def resample(time, values, start, stop, step=STEP):
     """Values on a uniform grid from start to stop, linear between the simulator's points."""
     time = numpy.asarray(time, dtype=float)
     if time[0] > start or time[-1] < stop:
-        raise ModelError(f"the record covers {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
+        raise ModelError(f"the record covers {time[0]:.3g} to {time[-1]:.3g} s, "
+                         f"not {start:.3g} to {stop:.3g} s")
     grid = start + step * numpy.arange(int(round((stop - start) / step)) + 1)
     return grid, numpy.interp(grid, time, values)
 
