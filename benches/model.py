@@ -46,6 +46,7 @@ CHANNEL_END = 34e-6
 # .noise runs: (leakage nA, extra detector capacitance pF)
 NOISE_RUNS = [(1.0, 0.0), (1.0, 2.0), (3.0, 0.0), (10.0, 0.0)]
 DETECTOR_PF = 2.0
+NOISE_SWEEP = "dec 10 1k 100meg 1"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -183,14 +184,22 @@ wrdata shaper.txt i(vsense1) v(vout1)
 
 
 def channel_deck(header, netlist):
-    text = preamble("NORSA model, the channel on transistors at 15 fC and 1 nA", header, netlist)
+    text = preamble("NORSA model, the channel on transistors at 15 fC and 1 nA, and its .noise",
+                    header, netlist)
     text += f"""
 * CHANNEL
 xdet vin detector il={BASE_LEAKAGE}n q1={CHANNEL_CHARGE}f t1={CHANNEL_TIME:.6g} q2=0
 xdut vdda 0 vin vout pd rst norsa
 cload vout 0 2p
 
+* NOISE REFERENCE
+* The channel's input noise, less the core's, gives the noise of the shaper and buffer
+iac 0 vin dc 0 ac 1
+
 .control
+noise v(vout) iac {NOISE_SWEEP}
+setplot noise1
+wrdata noise{len(NOISE_RUNS) + 1}.txt inoise_spectrum
 save v(vout)
 tran 2n {CHANNEL_END:.6g} 0 2n
 meas tran base avg v(vout) from={CHANNEL_TIME - 2e-6:.6g} to={CHANNEL_TIME:.6g}
@@ -209,7 +218,7 @@ def noise_deck(header, netlist):
         text += held_core(k, leakage, (), extra_pf=extra, ac=True)
     text += "\n.control\n"
     for k in range(1, len(NOISE_RUNS) + 1):
-        text += f"""noise v(nout{k}) iac{k} dec 20 1k 100meg 1
+        text += f"""noise v(nout{k}) iac{k} {NOISE_SWEEP}
 setplot noise{2 * k - 1}
 wrdata noise{k}.txt inoise_spectrum
 """
@@ -356,7 +365,12 @@ def noise_parameters(folder, shaping, rise):
     parallel = sorted((leakage * NA, noise.parallel_density(frequency, spectrum, series,
                                                             detector + capacitance, weight))
                       for (leakage, at), spectrum in spectra.items() if at == detector)
+    whole = read_columns(folder / f"noise{len(NOISE_RUNS) + 1}.txt", ["density"])
+    if not numpy.array_equal(frequency, whole["time"]):
+        raise ModelError(f"noise{len(NOISE_RUNS) + 1}.txt has its own frequencies")
+    shaper_parallel, shaper_series = noise.fit_shaper(frequency, whole["density"] ** 2 - first[1])
     return {"detector": detector, "input_capacitance": capacitance, "white": white, "flicker": flicker,
+            "shaper_parallel": shaper_parallel, "shaper_series": shaper_series,
             "leakage": [leakage for leakage, _ in parallel],
             "parallel": [value for _, value in parallel]}
 
@@ -408,6 +422,7 @@ def main():
         "input_pf": 1e12 * noises["input_capacitance"],
         "series_white_nv": 1e9 * noises["white"] ** 0.5,
         "parallel_1na_fa": 1e15 * noises["parallel"][0] ** 0.5,
+        "shaper_parallel_fa": 1e15 * noises["shaper_parallel"] ** 0.5,
         "tail_1na_pct": 100 * pulses[0]["tail"],
         "baseline_1na_v": model.baseline(1.0),
         "baseline_10na_v": model.baseline(10.0),

@@ -23,7 +23,8 @@ class Channel:
             self.noise = parameters["noise"]
             self.step = self.core["step"]
             self.pulses = self.core["pulses"]
-            for name in ("detector", "input_capacitance", "white", "flicker", "leakage", "parallel"):
+            for name in ("detector", "input_capacitance", "white", "flicker", "leakage", "parallel",
+                         "shaper_parallel", "shaper_series"):
                 self.noise[name]
         except (KeyError, TypeError) as error:
             raise ModelError(f"parameters lack {error}") from None

@@ -6,11 +6,14 @@ from model.parameters import ModelError
 ELECTRON = 1.602177e-19
 
 # Noise at the input, as a current density in A^2/Hz
-#   S(f) = i_p^2(IL) + (2 pi f)^2 (C_det + C_in)^2 (e_w^2 + e_f^2 / f)
+#   S(f) = i_p^2(IL) + (2 pi f)^2 (C_det + C_in)^2 (e_w^2 + e_f^2 / f) + i_s^2 + (2 pi f)^2 q_s^2
 # with the parallel density i_p^2 against leakage, the series white e_w^2 and series 1/f e_f^2 of
 # the amplifier, and its input capacitance C_in. Each comes from the .noise runs of the core in the
-# model bench, at two detector capacitances and three leakages.
+# model bench, at two detector capacitances and three leakages. The shaper and buffer add i_s^2
+# (R1 and the level shift at x) and q_s^2 (the op amp's voltage noise on the capacitance at x),
+# both divided by N^2, from a .noise run of the channel at 2 pF and 1 nA less that of the core.
 SERIES_BAND = (30e3, 5e6)
+SHAPER_BAND = (10e3, 2e6)
 CAPACITANCE_BAND = (3e6, 10e6)
 
 
@@ -59,6 +62,20 @@ def parallel_density(frequency, spectrum, series, capacitance, weight):
     return float(value)
 
 
+def fit_shaper(frequency, other):
+    """i_s^2 and q_s^2 of other(f) = i_s^2 + w^2 q_s^2, relative least squares in the shaping band."""
+    band = (frequency >= SHAPER_BAND[0]) & (frequency <= SHAPER_BAND[1])
+    if numpy.count_nonzero(band) < 6 or not numpy.all(other[band] > 0):
+        raise ModelError("the channel's noise must exceed the core's in the shaping band")
+    omega2 = (2 * numpy.pi * frequency[band]) ** 2
+    design = numpy.column_stack([numpy.ones(omega2.size), omega2])
+    weight = 1 / other[band]
+    solution, *_ = numpy.linalg.lstsq(design * weight[:, None], other[band] * weight, rcond=None)
+    if not numpy.all(solution >= 0):
+        raise ModelError(f"the shaper's noise fit gave {solution}, not two densities")
+    return float(solution[0]), float(solution[1])
+
+
 def shaping_weight(frequency, shaping, rise):
     return numpy.abs(shaper.transfer(frequency, shaping) / (1 + 2j * numpy.pi * frequency * rise)) ** 2
 
@@ -69,7 +86,8 @@ def density(frequency, parameters, detector, leakage):
     parallel = numpy.interp(leakage, parameters["leakage"], parameters["parallel"])
     total = detector + parameters["input_capacitance"]
     omega2 = (2 * numpy.pi * frequency) ** 2
-    return parallel + omega2 * total ** 2 * (parameters["white"] + parameters["flicker"] / frequency)
+    series = omega2 * total ** 2 * (parameters["white"] + parameters["flicker"] / frequency)
+    return parallel + series + parameters["shaper_parallel"] + omega2 * parameters["shaper_series"]
 
 
 def enc(parameters, shaping, rise, detector, leakage):

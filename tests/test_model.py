@@ -149,8 +149,30 @@ def test_series_noise_that_does_not_grow_with_capacitance_fails():
         noise.input_capacitance(frequency, runs[0], (4e-12, runs[0][1]))
 
 
+def test_shaper_noise_fit_recovers_its_two_terms():
+    frequency = numpy.logspace(3, 8, 101)
+    other = 4e-28 + (2 * numpy.pi * frequency) ** 2 * 9e-41
+    assert noise.fit_shaper(frequency, other) == pytest.approx((4e-28, 9e-41), rel=1e-6)
+
+
+def test_channel_noise_below_the_core_noise_fails():
+    frequency = numpy.logspace(3, 8, 101)
+    with pytest.raises(ModelError):
+        noise.fit_shaper(frequency, numpy.full(101, -1e-28))
+
+
+def test_shaper_noise_adds_to_the_enc_in_quadrature():
+    density = 2 * ELECTRON * 1e-9
+    alone = noise.enc(enc_parameters(parallel=density), cr_rc2(), 1e-11, 2e-12, 1e-9)
+    parameters = enc_parameters(parallel=density)
+    parameters["shaper_parallel"] = 3 * density
+    both = noise.enc(parameters, cr_rc2(), 1e-11, 2e-12, 1e-9)
+    assert both == pytest.approx(2 * alone, rel=1e-6)
+
+
 def enc_parameters(parallel=0.0, white=0.0):
     return {"detector": 2e-12, "input_capacitance": 0.0, "white": white, "flicker": 0.0,
+            "shaper_parallel": 0.0, "shaper_series": 0.0,
             "leakage": [1e-9, 10e-9], "parallel": [parallel, parallel]}
 
 

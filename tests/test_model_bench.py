@@ -154,6 +154,9 @@ def write_noise(folder, parallel=(1e-27, 3e-27, 1e-26)):
         power = by_leakage[leakage] + omega2 * (detector + 1.4e-12) ** 2 * 3e-17
         rows = "".join(f" {f:.10e} {p ** 0.5:.10e}\n" for f, p in zip(frequency, power))
         (folder / f"noise{k}.txt").write_text(" frequency inoise_spectrum\n" + rows)
+    channel = by_leakage[1.0] + 5e-28 + omega2 * ((2e-12 + 1.4e-12) ** 2 * 3e-17 + 8e-41)
+    rows = "".join(f" {f:.10e} {p ** 0.5:.10e}\n" for f, p in zip(frequency, channel))
+    (folder / f"noise{len(bench.NOISE_RUNS) + 1}.txt").write_text(" frequency inoise_spectrum\n" + rows)
 
 
 def test_noise_runs_give_input_capacitance_and_parallel_density_by_leakage(tmp_path):
@@ -163,10 +166,14 @@ def test_noise_runs_give_input_capacitance_and_parallel_density_by_leakage(tmp_p
     assert result["white"] == pytest.approx(3e-17, rel=0.02)
     assert result["leakage"] == pytest.approx([1e-9, 3e-9, 1e-8])
     assert result["parallel"] == pytest.approx([1e-27, 3e-27, 1e-26], rel=0.02)
+    assert result["shaper_parallel"] == pytest.approx(5e-28, rel=0.02)
+    assert result["shaper_series"] == pytest.approx(8e-41, rel=0.02)
 
 
 def test_missing_noise_run_fails(tmp_path):
     write_noise(tmp_path)
-    (tmp_path / "noise3.txt").unlink()
-    with pytest.raises(ModelError):
-        bench.noise_parameters(tmp_path, LINEAR, 1e-7)
+    for name in ("noise3.txt", "noise5.txt"):
+        write_noise(tmp_path)
+        (tmp_path / name).unlink()
+        with pytest.raises(ModelError):
+            bench.noise_parameters(tmp_path, LINEAR, 1e-7)
