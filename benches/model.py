@@ -424,6 +424,7 @@ def main():
         "parallel_1na_fa": 1e15 * noises["parallel"][0] ** 0.5,
         "shaper_parallel_fa": 1e15 * noises["shaper_parallel"] ** 0.5,
         "tail_1na_pct": 100 * pulses[0]["tail"],
+        "tail_10na_pct": 100 * pulses[-1]["tail"],
         "baseline_1na_v": model.baseline(1.0),
         "baseline_10na_v": model.baseline(10.0),
         "enc_e": model.enc(DETECTOR_PF, BASE_LEAKAGE),

@@ -550,13 +550,13 @@ core). The table holds the worst value of each row at each crossing.
 
 ## Model
 
-The Python model (`model/`) builds the channel's pulse from two block runs at the same corner,
+The Python model (`model/`) builds the channel's pulse from block runs at the same corner,
 which the command bench `model` (`benches/model.py`) simulates with the core extracted, like
 every other bench.
 
 - The core run holds `x` at `vrep` with a voltage source and records the current that the core
-  draws out of `x`. It gives the charge transfer A(Q, IL) into x, the shape of that current (the
-  amplifier's rise and the residual pole-zero tail) and the DC current against leakage. The
+  draws out of `x`. It gives the charge transfer A(Q, IL) into `x`, the shape of that current
+  (the amplifier's rise and the residual pole-zero tail) and the DC current against leakage. The
   shaper, buffer and level shift stay in the run on a node of their own with 4 pF in place of
   the sixteen Cc units, so the bias lines and `vrep` carry their real loads.
 - The shaper run is the channel at rest with a charge drawn out of `x` through a 100 ns source,
@@ -567,18 +567,20 @@ every other bench.
 - The model's pulse is the core's current for Q and IL, interpolated between the simulated
   charges and leakages, through H and scaled by the shaper's ratio at the charge that reaches
   `x`. The nonlinearity therefore comes from both block runs, never from a fitted line.
-- Three .noise runs of the held core (2 and 4 pF at 1 nA, 2 pF at 3 and 10 nA) give the input
-  capacitance from the growth of the series part, the series density and the parallel density
+- Four .noise runs of the held core (2 and 4 pF at 1 nA, 2 pF at 3 and 10 nA) give the input
+  capacitance from the growth of the series part, the series densities and the parallel density
   against leakage. The parallel density is averaged with the shaping weight, because it is not
-  flat below 100 kHz (bias filters and replica loops).
+  flat below 100 kHz (bias filters and replica loops). A .noise run of the whole channel at
+  2 pF and 1 nA, less the core's, gives the shaper's and buffer's share as one parallel and one
+  series term at the input.
 
-The bench then simulates the channel on transistors at 15 fC and 1 nA and prints the model's
+The bench also simulates the channel on transistors at 15 fC and 1 nA and prints the model's
 gain against it. The fitted parameters go to `model_parameters.json` in the run folder.
 
 ### Results
 
 `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model`, as
-run by `make records`. One corner takes 138 s on one core.
+run by `make records`. One corner takes 121 to 128 s, three corners on three cores 2 min 14 s.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -590,22 +592,28 @@ run by `make records`. One corner takes 138 s on one core.
 | model gain at 15 fC, 10 nA (mV/fC) | 30.37 | 27.12 | 34.08 |
 | amplifier rise at 2 fC, 1 nA (ns) | 116.7 | 138.6 | 96.8 |
 | tail after 2 us, 15 fC at 1 nA (% of charge) | 0.24 | 0.18 | 0.33 |
+| tail after 2 us, 15 fC at 10 nA (% of charge) | -0.11 | -0.20 | -0.04 |
 | output baseline at 1 and 10 nA (V) | 0.577, 0.777 | 0.654, 0.873 | 0.482, 0.662 |
 | input capacitance (pF) | 1.45 | 1.43 | 1.48 |
-| series white density (nV/√Hz) | 5.21 | 5.64 | 4.89 |
-| parallel density at 1 nA (fA/√Hz) | 34.2 | 33.6 | 35.4 |
-| ENC at 2 pF, 1 nA (e- rms) | 216 | 218 | 220 |
+| series white density (nV/√Hz) | 5.18 | 5.61 | 4.86 |
+| parallel density at 1 nA (fA/√Hz) | 34.2 | 33.6 | 35.5 |
+| shaper and buffer, parallel term at the input (fA/√Hz) | 21.8 | 19.4 | 24.9 |
+| ENC at 2 pF, 1 nA (e- rms) | 238 | 241 | 241 |
 
 - The gain bench gives 29.21, 26.05 and 32.94 mV/fC at 2 fC and 30.25 mV/fC at 15 fC and 10 nA
   (tt), so the model is within 0.2% at 2 fC and 0.4% at 10 nA as well. At tt its baselines at 1
   and 10 nA are those of the gain bench within 1 mV.
 - The transistor linearity runs under "Linearity" above gave 0.16 to 0.17% on an earlier core,
   with the worst deviation at 8 fC, the same charge as the model's.
-- The model's ENC is 216 to 220 e- against 240 to 245 e- from the noise bench. Its noise runs
-  hold the core alone, so the op amp, R1, the level-shift copy and the follower are missing.
-  They add about 105 e- in quadrature at tt.
-- The series 1/f density fits to zero at every corner. Below 30 kHz the series part falls
-  faster than 1/f, and the fit keeps the white part alone (see the failures below).
+- The model's ENC is 238 to 241 e- against 240 to 245 e- from the noise bench. At tt the series
+  white part gives 152 e-, the series 1/f part 107 e-, the core's parallel part 109 e- and the
+  shaper and buffer 70 and 72 e-.
+- The series part below 100 kHz falls faster than 1/f, which points at bias-line noise more
+  than at the flicker of M1. The split between the white and 1/f terms moves with the frequency
+  grid (at 20 points a decade the 1/f term fitted to zero), while the ENC stays within 1% of the
+  integral of the simulated spectrum.
+- The tail changes sign between 1 and 10 nA, a positive tail at 1 nA and a small undershoot at
+  10 nA, as the undershoot bench shows.
 
 ### Records
 
@@ -627,13 +635,13 @@ kept) gave 26.37 mV/fC at 4 pF, against 26.52 from the model.
 
 | C_det | tt gain, ENC | ss_cold gain, ENC | ff_hot gain, ENC |
 |---|---|---|---|
-| 1 pF | 30.54, 172 e- | 27.18, 176 e- | 34.53, 173 e- |
-| 2 pF | 29.19, 216 e- | 26.04, 218 e- | 32.88, 220 e- |
-| 3 pF | 27.82, 261 e- | 24.88, 263 e- | 31.25, 267 e- |
-| 4 pF | 26.52, 307 e- | 23.77, 308 e- | 29.72, 315 e- |
+| 1 pF | 30.54, 199 e- | 27.18, 204 e- | 34.53, 199 e- |
+| 2 pF | 29.19, 238 e- | 26.04, 241 e- | 32.88, 241 e- |
+| 3 pF | 27.82, 280 e- | 24.88, 282 e- | 31.25, 285 e- |
+| 4 pF | 26.52, 323 e- | 23.76, 324 e- | 29.72, 330 e- |
 
-- At 4 pF and ss_cold the gain falls to 23.77 mV/fC, below the 24 mV/fC that the specification
-  sets for the 2 pF detector. The ENC passes 250 e- near 2.8 pF, and 350 e- near 4.8 pF by
+- At 4 pF and ss_cold the gain falls to 23.76 mV/fC, below the 24 mV/fC that the specification
+  sets for the 2 pF detector. The ENC passes 250 e- near 2.3 pF, and 350 e- near 4.5 pF by
   extrapolation. A 4 pF detector is not specified, so no row is missed.
 
 The spectrum holds 100,000 events at 5,000 per second and tt, 1 nA and 2 pF, with seed 1
@@ -645,16 +653,21 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
 |---|---|
 | events with another within the pulse | 3.79% |
 | line centroid | 59.54 keV |
-| line FWHM from the events | 1.85 keV |
-| line FWHM from 2.355 ENC | 1.84 keV |
-| events more than 3 sigma above the line | 0.55% |
+| line FWHM from the events | 2.03 keV |
+| line FWHM from 2.355 ENC | 2.03 keV |
+| events more than 3 sigma above the line | 0.53% |
 
 ### Failures and fixes
 
 - **A model bench of 187 s at tt.** With the gain bench's 2 ns largest step, the core and
   shaper runs took 75 s and 60 s. A 5 ns largest step in the two block runs moved the charge
-  transfer and the predicted heights by less than 0.01% and brought one corner to 138 s. The
-  transistor run keeps 2 ns.
+  transfer and the predicted heights by less than 0.01%. The transistor run keeps 2 ns.
+- **ENC of 216 e- against 240 e-.** The first noise runs held the core alone, so the shaper's
+  and buffer's noise was missing. A .noise run of a whole channel in the noise deck added it,
+  but took the noise deck from 32 to 66 s, because every noise sweep covers every instance. The
+  channel's .noise now runs in the transistor deck, which needs no further instance.
+- **No data saved for the noise analysis.** A `save v(vout)` ahead of the channel's .noise left
+  it nothing to record, and the bench stopped on ngspice's error. The save now follows it.
 - **Large-swing ratio of the shaper rising 1.6%.** The first shaper run drew the charge through
   a 50 ns source, sharper than the core's current, whose mean delay is 117 ns, and its ratio
   rose by 1.6% from 8 to 240 fC at tt. The 100 ns source gives 1.3%.
@@ -663,14 +676,13 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
 - **Negative 1/f density.** A three-term fit of white parallel, white series and 1/f series to
   the input spectrum at 2 pF gave a negative 1/f term, because the spectrum at 1 nA rises from
   1.3 to 2.7e-27 A²/Hz between 1 and 10 kHz and falls again by 100 kHz. The second capacitance
-  separates series and parallel at each frequency. The series part falls as steeply as 1/f^3
-  between 10 and 60 kHz, which no 1/f term fits, so the fit still gives a negative term and
-  the white part is kept alone.
+  now separates series and parallel at each frequency, and a negative 1/f fit falls back to the
+  white term alone.
 - **Pulse windows overlapping.** The 2 fC pulse at 10 nA first came 6 us before the 15 fC pulse,
   so its window ended on the next edge. It now comes 6.5 us ahead.
 - **The bench imported itself.** `benches/model.py` and the package `model/` share a name, so
   the script puts the project root ahead of its own folder on the path.
 - The 0.5 fC pulse of the core run follows the 15 fC pulse by 10 us, and its charge transfer
   reads 1.5% high (1.015 against 0.996 to 0.998 for the others), because the last of the 15 fC
-  tail is still settling. A line through the 1.5 us before each pulse removes most of it, and
-  the INL moves by less than 0.01% of full scale.
+  tail is still settling. A line through the 1.5 us before each pulse removes most of it. It
+  stays in the INL, which matches the transistors' to 0.01% of full scale.
