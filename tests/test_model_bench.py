@@ -177,3 +177,22 @@ def test_missing_noise_run_fails(tmp_path):
         (tmp_path / name).unlink()
         with pytest.raises(ModelError):
             bench.noise_parameters(tmp_path, LINEAR, 1e-7)
+
+
+# DECKS
+@pytest.mark.parametrize("deck", ["channel_deck", "shaper_deck", "core_deck", "noise_deck"])
+def test_every_deck_includes_the_corner_and_the_extracted_cells(deck, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = getattr(bench, deck)("/run/header.spice", "/run/cells.spice")
+    assert text.startswith("* NORSA model")
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
+    assert "/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in text
+    assert "vdda vdda 0 {vdd}" in text and text.rstrip().endswith(".end")
+
+
+def test_core_deck_holds_x_at_vrep_and_the_shaper_apart(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = bench.core_deck("h", "n")
+    assert "ehold1 xh1 0 vrep1 0 1" in text
+    assert "xcore1 vdda 0 vin1 vin1 csa1 x1 " in text
+    assert "xshaper1 vdda 0 xs1 xs1 vrep1 " in text
