@@ -603,8 +603,10 @@ run by `make records`. One corner takes 121 to 128 s, three corners on three cor
 - The gain bench gives 29.21, 26.05 and 32.94 mV/fC at 2 fC and 30.25 mV/fC at 15 fC and 10 nA
   (tt), so the model is within 0.2% at 2 fC and 0.4% at 10 nA as well. At tt its baselines at 1
   and 10 nA are those of the gain bench within 1 mV.
-- The transistor linearity runs under "Linearity" above gave 0.16 to 0.17% on an earlier core,
-  with the worst deviation at 8 fC, the same charge as the model's.
+- The transistor linearity bench on the present core (`signoff sim benches/linearity.toml
+  linearity --corner tt`, then benches/inl.py) gives 0.138% at tt with its worst deviation at
+  8 fC, the same charge as the model's 0.167%. The model's heights are within 0.12% of the
+  transistors' at each of the six charges (-0.11% at 0.5 fC to +0.12% at 15 fC).
 - The model's ENC is 238 to 241 e- against 240 to 245 e- from the noise bench. At tt the series
   white part gives 152 e-, the series 1/f part 107 e-, the core's parallel part 109 e- and the
   shaper and buffer 70 and 72 e-.
@@ -684,5 +686,5 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
   the script puts the project root ahead of its own folder on the path.
 - The 0.5 fC pulse of the core run follows the 15 fC pulse by 10 us, and its charge transfer
   reads 1.5% high (1.015 against 0.996 to 0.998 for the others), because the last of the 15 fC
-  tail is still settling. A line through the 1.5 us before each pulse removes most of it. It
-  stays in the INL, which matches the transistors' to 0.01% of full scale.
+  tail is still settling. A line through the 1.5 us before each pulse removes most of it, and
+  the rest stays in the model's INL.
