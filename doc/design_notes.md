@@ -580,7 +580,7 @@ gain against it. The fitted parameters go to `model_parameters.json` in the run 
 ### Results
 
 `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model`, as
-run by `make records`. One corner takes 121 to 128 s, three corners on three cores 2 min 14 s.
+run by `make records`. One corner takes 116 to 127 s, three corners on three cores 2 min 12 s.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
