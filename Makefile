@@ -7,7 +7,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings linearity curves flow test pytest signoff clean
+.PHONY: all seq gds layout-png channel bench crossings linearity curves model-run records flow test pytest signoff clean
 
 all: seq
 
@@ -72,6 +72,21 @@ curves: seq gds
 	  $(PYTHON) benches/curves.py build/curves doc/figures > build/curves/figures.txt || status=1; \
 	  cat build/curves/figures.txt; \
 	fi; exit $$status
+
+# MODEL RECORDS, OUTSIDE CI
+# Each record reads the parameter files that one model bench run leaves in MODEL_RUN.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_RUN ?= build/model
+RECORDS := linearity detector spectrum
+
+model-run: seq gds
+	signoff sim signoff/norsa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out $(MODEL_RUN)
+
+records: model-run
+	@status=0; for record in $(RECORDS); do \
+	  echo "record $$record"; \
+	  $(PYTHON) records/$$record.py $(MODEL_RUN) doc/model_$$record.png || status=1; \
+	done; exit $$status
 
 # CI
 test: pytest signoff
