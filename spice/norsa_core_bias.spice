@@ -13,6 +13,7 @@ xmsinkf2 nsink vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 xrsinkf nsink gsink vssa sky130_fd_pr__res_high_po w=0.35 l=1720 $ 1.6 Mohm
 xcsinkf vssa gsink vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=20 nf=3 ad=8.7 as=11.6 pd=65 ps=87 $ 10 pF of inverted gate
 xmsinkb nsink rsw gsink vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ only 0.8 V of V_GS at ss_cold, gsink must track nsink through the reset
+xmsinkbd gsink rswb gsink vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ dummy, takes back the channel charge that the bypass leaves on gsink
 
 * For about 2 us after pd falls, six more diode cells fed from a resistor charge the filter at
 * about four times the current. The feed stays off the shared bias lines, so ending the boost

@@ -455,6 +455,14 @@ ss_cold_rc_low the output still settled 1.46 us after it (`make crossings`).
   signoff/crossings/norsa_crossings.toml wake --corner ss_cold_rc_low` gives the output settled
   13.2 us (1 nA) and 13.8 us (10 nA) after `pd`, and ready_after_settle 4.06 us. What is left
   of the error is the slow drift of `nsink` itself, about 2 mV over 20 us after `rst` falls.
+- **The wider bypass's channel charge.** The same change cut ready_after_settle at ff_hot_rc_high
+  from 5.42 to 1.85 us and at ff_hot from 3.21 to 2.50 us. When `rst` falls, the 8 um switch
+  leaves about half its channel charge on `gsink` (a few fC on 12 pF), and the 1.6 Mohm filter
+  takes some 20 us to restore it. A dummy nfet of half the width with drain and source on
+  `gsink` and its gate on `rswb` now takes that charge back. The wake bench at the crossings
+  then gives 4.20 us at ss_cold_rc_low, 5.41 us at ff_hot_rc_high and 3.17 us at ff_hot_low
+  (`signoff sim signoff/crossings/norsa_crossings.toml wake --corner
+  ss_cold_rc_low,ff_hot_rc_high,ff_hot_low --samples 0`).
 
 ## Start-up
 
@@ -555,17 +563,12 @@ core). The table holds the worst value of each row at each crossing.
 - Every locked row that binds at every corner is met. active_power and peaking_tt are rows at
   tt alone, so the 178 uW at ff_cold_high is no miss.
 - ready_after_settle was missed at ss_cold_rc_low, where the output settled 1.46 us after
-  `ready`. The cause and the fix (a wider sink bypass) are in "Wake-up settling at the
-  crossings" above. The table holds the run before the fix, and only the wake bench was run
-  again at that crossing after it (4.06 us).
+  `ready`. The cause and the fix (a wider sink bypass with a dummy) are in "Wake-up settling at
+  the crossings" above. The table holds the run before the fix. After it only the wake bench
+  was run again, at ss_cold_rc_low, ff_hot_rc_high and ff_hot_low (4.20, 5.41 and 3.17 us).
 - The first crossing run, before the 250 fF units and with the ready count at 6, missed the same
   row there by 2.3 us, which found the problem that D3 of the review names.
 - The ENC reaches 253 e- at the hot crossings, above the 250 e- stretch and far under 350.
-
-## Open
-
-- The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
-- The items of `signoff/pending` are open.
 
 ## Wake-up sequencer
 
@@ -868,3 +871,8 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
   reads 1.5% high (1.015 against 0.996 to 0.998 for the others), because the last of the 15 fC
   tail is still settling. A line through the 1.5 us before each pulse removes most of it, and
   the rest stays in the model's INL.
+
+## Open
+
+- The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
+- The items of `signoff/pending` are open.
