@@ -661,8 +661,10 @@ extraction, as in every bench. The pulse and rest benches run at tt, ss_cold and
 (`signoff sim benches/curves.toml pulse rest --corner tt,ss_cold,ff_hot --out
 build/curves/corners`), and the ENC, wake-up and supply benches at tt (`signoff sim
 benches/curves.toml enc wakeup supply --corner tt --out build/curves/typical`). The whole
-target took 6 min 14 s and 8 min 26 s in two runs on two cores, with the same figures and
-plots. Every figure below comes from those runs.
+target took 6 min 14 s and 8 min 26 s in two runs on two cores. It was run a third time after
+the sink bypass of the core's bias gained its dummy, and every figure and plot below comes
+from that last run. Only the ENC at 2 pF (239.7 to 239.6 e-) and the VDDA return at 100 kHz
+(6.2 to 6.3 dB) moved.
 
 | figure | deck | corners |
 |---|---|---|
@@ -692,10 +694,10 @@ They agree within 1 uV.
 
 | figure (tt, 1 nA) | value |
 |---|---|
-| ENC at 1, 2 and 4 pF (e- rms) | 200.0, 239.7, 326.5 |
+| ENC at 1, 2 and 4 pF (e- rms) | 200.0, 239.6, 326.5 |
 | `ready` after `pd` falls (us) | 17.90 |
 | PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 8.7, -28.7, -36.2 |
-| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.2, -2.9 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.3, -2.9 |
 
 PSRR is the ratio of the VDDA ripple to the vout ripple, so a negative value is gain.
 
@@ -871,6 +873,29 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
   reads 1.5% high (1.015 against 0.996 to 0.998 for the others), because the last of the 15 fC
   tail is still settling. A line through the 1.5 us before each pulse removes most of it, and
   the rest stays in the model's INL.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each
+names the row that must fail.
+
+| fault | slip | configuration | caught by |
+|---|---|---|---|
+| long_mc | the sixteen Mc drawn at L = 10 um while Mf stays at 5 um | norsa | undershoot_1na |
+| missing_mc | one Mc left off the `x` track | norsa | not caught, a listed miss (LVS of norsa_core refuses the layout) |
+| open_startup | the start-up injector's drain on a net of its own | norsa | bias_startup |
+| half_c1 | the shaper's C1 drawn with one side at half its length | norsa | gain_2fc |
+| single_sync | a release synchroniser of one flip-flop | norsa | sequencer_bench |
+| open_cc | one Cc's top plate left off the `x` line | norsa_core | lvs |
+
+- half_c1 is the fault that moves a figure of the model. Its patch reaches the model's block
+  runs as well as the transistor runs, so the model follows it and model_gain cannot see it.
+  At tt the model bench on a patched copy gave 41.11 mV/fC from the model against 41.01 mV/fC
+  from the transistors (0.23%), and the gain bench gave 40.55 mV/fC at 2 fC, against a limit
+  of 36 (`signoff sim signoff/norsa.toml model gain --corner tt` on a copy with the patch
+  applied). At ss_cold the gain stays near 36.2 mV/fC, so the fault is caught at tt and ff_hot,
+  where it clears the limit by 13% and more.
+- single_sync gave 1765 failures in the sequencer's bench.
 
 ## Open
 
