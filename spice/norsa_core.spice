@@ -53,22 +53,24 @@ xcc13 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
 xcc14 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
 xcc15 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
 xcc16 x csa sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
-xmc1 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc2 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc3 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc4 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc5 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc6 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc7 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc8 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc9 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc10 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc11 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc12 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc13 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc14 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc15 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmc16 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* Each Mc is 2.5% wider than Mf. Over the mismatch run at 1 nA the ratio fell short more often
+* than it overshot, and an undershoot is what the shaper's output can't hide.
+xmc1 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc2 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc3 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc4 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc5 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc6 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc7 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc8 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc9 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc10 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc11 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc12 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc13 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc14 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc15 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
+xmc16 x vgf csa vssa sky130_fd_pr__nfet_01v8_lvt w=4.1 l=5 ad=1.19 as=1.19 pd=8.8 ps=8.8
 
 * RESET SWITCHES
 * minimum switches, the same unit across Mf and each Mc so the injected charge scales with N

@@ -517,6 +517,29 @@ undershoot_1na_mismatch judges each of the 40 samples at ss_cold.
 - The units went back to 4/5 um, the replica diode's unit, at a cost of about 0.1% of gain
   spread on the extraction.
 
+The sink bypass's dummy device (see Wake-up settling at the crossings) shifted the mismatch
+draws of every later device, and the whole `signoff run signoff/norsa.toml` then failed the row:
+1.26% at sample 39 and 1.19% at sample 15, with 27 of the 40 samples undershooting. The two
+40-sample sets together put the pole-zero ratio short of 16 in most samples, so the row had no
+margin with the units matched exactly. A rerun of sample 39 by hand showed `x` 2.2 mV below
+`vin`, as in other samples, so the spread is not in the offset at `x` alone. With the sixteen
+Mc 5% wider in that deck the sample gave 0.19%, and with 10% none, so each percent of ratio is
+about 0.2% of undershoot there.
+
+| Mc against Mf | worst of 40 samples | undershoot at 10 nA | gain_spread | run |
+|---|---|---|---|---|
+| equal, 4/5 um | 1.26% | 0.106 to 0.163% | 3.1 to 3.6% | whole `signoff run` |
+| 4.2/5 um, 5% wider | 0.019% | 0.0004% | 4.7 to 6.0% | polezero, undershoot and gain benches |
+| 4.1/5 um, 2.5% wider (kept) | 0.28% | 0.020 to 0.035% | 3.9 to 4.8% | polezero, undershoot and gain benches |
+
+- Each row of the table comes from `signoff sim signoff/norsa.toml polezero --corner ss_cold
+  --samples 40` and `signoff sim signoff/norsa.toml undershoot gain --corner
+  tt,ss_cold,ff_hot`, on the extracted core, with LVS and DRC passing on each version
+  (`signoff run signoff/norsa_core.toml`).
+- A wider Mc leaves a positive tail at 10 nA, where the reset pole is as fast as the shaping,
+  and the tail adds to the peak. That is why the gain at 10 nA and with it gain_spread rise.
+  The 2.5% step keeps four times the margin on the mismatch row and costs about 1% of spread.
+
 ## Power-down with a low digital rail
 
 In power-down the sequencer holds `rst` at VDDD. With VDDD at 1.78 V at ff_hot, the replica's
