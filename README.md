@@ -25,49 +25,59 @@ and a small sequencer on its own rail brings the channel out of power-down and r
 All figures come from the last whole `signoff run signoff/norsa.toml` and `signoff run
 signoff/norsa_core.toml`. The drawn core (norsa_core) is simulated from Magic's extraction of
 its GDS in every bench, and the other blocks from their schematics with estimated wire loads, so
-each figure is of the channel with its core extracted. The corners are tt (1.80 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C,
-resistors and capacitors low).
+each figure is of the channel with its core extracted. The model's figures come from the model
+bench in the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors
+and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_2fc (mV/fC) | 24 to 36 | 29.21 | 26.05 | 32.94 |
-| gain_15fc (mV/fC) | 24 to 36 | 29.38 | 26.22 | 33.07 |
-| peaking_tt (ns) | 475 to 525 | 508.0 | | |
-| peaking (ns) | 325 to 675 | 508.0 | 629.2 | 401.8 |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.129 | 0.106 | 0.163 |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 239.7 | 241.7 | 244.9 |
-| baseline_sigma, 40 samples (mV rms) | at most 10 | | 3.96 | |
+| gain_2fc (mV/fC) | 24 to 36 | 29.22 | 26.07 | 32.94 |
+| gain_15fc (mV/fC) | 24 to 36 | 29.40 | 26.26 | 33.07 |
+| peaking_tt (ns) | 475 to 525 | 508.7 | | |
+| peaking (ns) | 325 to 675 | 508.7 | 630.2 | 402.2 |
+| undershoot at 10 nA (% of peak) | at most 1 | 0.029 | 0.020 | 0.035 |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 239.8 | 241.8 | 245.0 |
+| baseline_sigma, 40 samples (mV rms) | at most 10 | | 4.69 | |
 | active_power (uW) | at most 150 | 145.2 | | |
 | powerdown_current (nA) | at most 200 | | | 27.0 |
 | wake (us) | at most 20 | 17.90 | 17.90 | 17.90 |
 | csa_stability (deg) | at least 60 | 106.3 | 110.0 | 103.5 |
 | shaper_stability (deg) | at least 60 | 86.9 | 92.9 | 81.1 |
 | bias_startup, the later of two starts (us) | at most 5 | 0.46 | 0.61 | 0.38 |
+| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.14 | 0.22 | 0.03 |
+| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.173 | 0.176 | 0.153 |
+| sequencer_bench, failures | 0 | 0 | | |
+| sequencer_reset, unknown outputs | 0 | 0 | | |
+| sequencer_violations, stock flow | 0 | 0 | | |
+| sequencer_setup, slow and fast, 5% derate (ns) | at least 0 | 991.3 | | |
+| sequencer_hold, slow and fast, 5% derate (ns) | at least 0 | 0.209 | | |
 | core_stability, core alone (deg) | at least 60 | 106.3 | 110.0 | 103.5 |
 
-The project's own rows, on the same runs:
+The sequencer's rows are judged once, with no analog corner, and the flow sets its own slow and
+fast Liberty corners. The project's own rows, on the same runs:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | undershoot_1na (% of peak) | at most 1 | 0 | 0 | 0 |
-| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.58 | |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 5.85 | 1.97 | 3.21 |
+| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.28 | |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 4.96 | 4.06 | 5.91 |
 | wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 |
 | powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 39.8 |
 | vrep_stability (deg) | at least 45 | 70.4 | 70.6 | 70.4 |
-| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
+| vgf_stability (deg) | at least 45 | 74.8 | 73.7 | 83.3 |
 | shift_stability (deg) | at least 45 | 55.2 | 59.7 | 52.4 |
-| csa_x_coupling, from the extraction (fF) | at most 16 | 13.7 | | |
-| gain_spread, stretch (%) | at most 1.5 | 3.56 | 3.63 | 3.12 |
+| sequencer_gates, bench failures on the routed netlist | 0 | 0 | | |
+| csa_x_coupling, from the extraction (fF) | at most 16 | 13.8 | | |
+| gain_spread, stretch (%) | at most 1.5 | 4.59 | 4.78 | 3.93 |
 
 The wake-up figure is the time to `ready`, since the output settles within 5 mV before it at
-every corner. The drawn core is 17,461 um2, and its picture is doc/norsa_core_layout.png
-(`make layout-png`). The gain spread misses its stretch row, and ready_after_settle is missed
-at one crossing of the ranges (ss, 1.62 V, 0 C, resistors and capacitors low) that CI does not
-run. The model, the sequencer's bench, reset test and flow and the datasheet are not built yet.
-These stand in `signoff/pending` with every other open item, so the channel's run ends in
-SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in SIGNOFF PASS.
+every corner. The drawn core is 17,519 um2, and its picture is doc/norsa_core_layout.png
+(`make layout-png`). The datasheet (doc/datasheet.md) gives the same figures as minimum,
+typical and maximum, with its curves and application notes.
+
+The gain spread misses its stretch row. The planted fault missing_mc is not caught by the
+channel's benches and stays a listed miss. Both stand in `signoff/pending`, so the channel's
+run ends in SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in SIGNOFF PASS.
 
 ## Pins
 
@@ -97,6 +107,15 @@ its configuration is `benches/linearity.toml`, and the design notes record its r
 ranges, also outside CI. `make gds` draws the core into build/gds/norsa_core.gds, which every
 sign-off run extracts.
 
+The datasheet (doc/datasheet.md) takes its curves from `make curves`, which runs the decks of
+`benches/curves.toml` outside CI and draws doc/figures/curves_*.png with `benches/curves.py`.
+`make records` runs the model bench at tt, ss_cold and ff_hot into build/model and then the
+model's records in `records/`: the linearity sweep, gain and ENC against detector capacitance
+from 1 to 4 pF, and a pulse-height spectrum of 100,000 events (doc/model_*.png). `make flow`
+takes the sequencer through OpenROAD-flow-scripts into build/flow and prints its violations,
+slacks and the failures of the self-checking bench on the routed netlist. CI runs the model,
+sequencer and flow benches as part of `signoff run signoff/norsa.toml`.
+
 The project needs these tools on the path:
 
 - `signoff`, the project's sign-off command. It simulates the benches at every corner, holds
@@ -105,7 +124,10 @@ The project needs these tools on the path:
 - ngspice with its XSPICE code models and the Icarus co-simulation library, and Icarus Verilog.
 - Magic and Netgen, which signoff runs for the core's DRC, LVS and extraction, and KLayout
   with its Python module (`$PYTHON_EXE`, or `python3` where that has it) for the layout script.
-- Python 3 with pytest, and make.
+- OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD, Yosys and KLayout, for the sequencer's
+  flow.
+- Python 3 with pytest, numpy and matplotlib, and make. The command benches run the `python3`
+  on the path, which needs numpy.
 
 ## Layout of the repository
 
@@ -114,7 +136,10 @@ The project needs these tools on the path:
 | spice/ | one subcircuit a block, and the top level `norsa.spice` |
 | rtl/ | the wake-up sequencer |
 | layout/ | the drawn core's klayout.db script (`make gds`) and the script of its picture (`make layout-png`) |
-| benches/ | ngspice testbenches, the detector model, the loop-gain, coupling and linearity scripts |
+| benches/ | ngspice testbenches, the detector model, the sequencer's testbenches, the loop-gain, coupling, linearity, model, sequencer, flow and curve scripts |
+| model/ | the Python model of the channel, whose parameters come from the model bench |
+| records/ | the model's records, which `make records` runs |
+| flow/ | the sequencer's flow settings, constraints and final timing script |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossings configuration that `make crossings` uses |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | the datasheet, the design notes, the design review, and the plots of the datasheet (doc/figures, `make curves`), of the model's records (`make records`) and of the core's layout (`make layout-png`) |

@@ -539,6 +539,8 @@ about 0.2% of undershoot there.
 - A wider Mc leaves a positive tail at 10 nA, where the reset pole is as fast as the shaping,
   and the tail adds to the peak. That is why the gain at 10 nA and with it gain_spread rise.
   The 2.5% step keeps four times the margin on the mismatch row and costs about 1% of spread.
+- At 1 nA the positive tail 2 us after a 15 fC pulse grew from 0.24% to 1.44% of the charge at
+  tt (model bench). It decays with the reset pole, which is slow at 1 nA, and no row limits it.
 
 ## Power-down with a low digital rail
 
@@ -684,10 +686,9 @@ extraction, as in every bench. The pulse and rest benches run at tt, ss_cold and
 (`signoff sim benches/curves.toml pulse rest --corner tt,ss_cold,ff_hot --out
 build/curves/corners`), and the ENC, wake-up and supply benches at tt (`signoff sim
 benches/curves.toml enc wakeup supply --corner tt --out build/curves/typical`). The whole
-target took 6 min 14 s and 8 min 26 s in two runs on two cores. It was run a third time after
-the sink bypass of the core's bias gained its dummy, and every figure and plot below comes
-from that last run. Only the ENC at 2 pF (239.7 to 239.6 e-) and the VDDA return at 100 kHz
-(6.2 to 6.3 dB) moved.
+target took 6 min 14 s and 8 min 26 s in two runs on two cores. It was run again after the sink
+bypass gained its dummy and after Mc was drawn 2.5% over Mf, and every figure and plot below
+comes from that last run.
 
 | figure | deck | corners |
 |---|---|---|
@@ -708,27 +709,26 @@ They agree within 1 uV.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak gain at 0.5 fC (mV/fC) | 29.20 | 26.03 | 32.95 |
-| peak gain at 2 fC (mV/fC) | 29.20 | 26.04 | 32.93 |
-| peak gain at 15 fC (mV/fC) | 29.38 | 26.23 | 33.07 |
+| peak gain at 2 fC (mV/fC) | 29.21 | 26.05 | 32.92 |
+| peak gain at 15 fC (mV/fC) | 29.41 | 26.27 | 33.07 |
 | baseline at 0 nA (mV) | 554.6 | 629.9 | 462.3 |
-| baseline at 10 nA (mV) | 777.3 | 873.0 | 662.5 |
-| baseline at 20 nA (mV) | 1001.5 | 1117.7 | 863.9 |
+| baseline at 10 nA (mV) | 786.1 | 883.1 | 669.7 |
+| baseline at 20 nA (mV) | 1018.9 | 1137.5 | 878.4 |
 
 | figure (tt, 1 nA) | value |
 |---|---|
-| ENC at 1, 2 and 4 pF (e- rms) | 200.0, 239.6, 326.5 |
+| ENC at 1, 2 and 4 pF (e- rms) | 200.1, 239.8, 326.6 |
 | `ready` after `pd` falls (us) | 17.90 |
-| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 8.7, -28.7, -36.2 |
-| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.3, -2.9 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 8.5, -28.7, -36.2 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.2, -2.8 |
 
 PSRR is the ratio of the VDDA ripple to the vout ripple, so a negative value is gain.
 
 - The gains at 2 and 15 fC and the ENC at 2 pF repeat the gain and noise benches to the last
   digit. `ready` at 17.90 us repeats the wake bench.
-- The baseline rises by 22.3 mV/nA at tt (24.4 at ss_cold, 20.1 at ff_hot), because the copies
-  put sixteen times the leakage into `x`. At 20 nA and ss_cold it is 1.12 V, so a 15 fC pulse
-  peaks near 1.51 V on a 1.62 V rail. 20 nA is twice the specified leakage, and no pulse was
+- The baseline rises by 23.2 mV/nA at tt (25.4 at ss_cold, 20.8 at ff_hot), because the copies
+  put sixteen times the leakage into `x`. At 20 nA and ss_cold it is 1.14 V, so a 15 fC pulse
+  peaks near 1.53 V on a 1.62 V rail. 20 nA is twice the specified leakage, and no pulse was
   run there.
 - The ENC grows by 42 e- per pF.
 
@@ -789,27 +789,29 @@ gain against it. The fitted parameters go to `model_parameters.json` in the run 
 
 `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model`, as
 run by `make records`. One corner takes 116 to 127 s, three corners on three cores 2 min 12 s.
+The table and the records below come from the run after Mc was drawn 2.5% over Mf (see Pole-zero
+matching over the mismatch run).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model gain at 15 fC, 1 nA (mV/fC) | 29.42 | 26.27 | 33.08 |
-| transistor gain at 15 fC, 1 nA (mV/fC) | 29.38 | 26.22 | 33.07 |
-| gain_error_pct (row model_gain, at most 3%) | 0.13 | 0.21 | 0.02 |
-| inl_pct, six charges (stretch row model_inl, 0.5%) | 0.167 | 0.168 | 0.151 |
-| model gain at 2 fC, 1 nA (mV/fC) | 29.19 | 26.04 | 32.88 |
-| model gain at 15 fC, 10 nA (mV/fC) | 30.37 | 27.12 | 34.08 |
-| amplifier rise at 2 fC, 1 nA (ns) | 116.7 | 138.6 | 96.8 |
-| tail after 2 us, 15 fC at 1 nA (% of charge) | 0.24 | 0.18 | 0.33 |
-| tail after 2 us, 15 fC at 10 nA (% of charge) | -0.11 | -0.20 | -0.04 |
-| output baseline at 1 and 10 nA (V) | 0.577, 0.777 | 0.654, 0.873 | 0.482, 0.662 |
+| model gain at 15 fC, 1 nA (mV/fC) | 29.44 | 26.32 | 33.08 |
+| transistor gain at 15 fC, 1 nA (mV/fC) | 29.40 | 26.26 | 33.08 |
+| gain_error_pct (row model_gain, at most 3%) | 0.14 | 0.22 | 0.03 |
+| inl_pct, six charges (stretch row model_inl, 0.5%) | 0.173 | 0.176 | 0.153 |
+| model gain at 2 fC, 1 nA (mV/fC) | 29.19 | 26.06 | 32.87 |
+| model gain at 15 fC, 10 nA (mV/fC) | 30.68 | 27.45 | 34.34 |
+| amplifier rise at 2 fC, 1 nA (ns) | 129.0 | 150.9 | 108.3 |
+| tail after 2 us, 15 fC at 1 nA (% of charge) | 1.44 | 1.53 | 1.38 |
+| tail after 2 us, 15 fC at 10 nA (% of charge) | -0.05 | -0.11 | 0.01 |
+| output baseline at 1 and 10 nA (V) | 0.578, 0.778 | 0.655, 0.874 | 0.483, 0.663 |
 | input capacitance (pF) | 1.45 | 1.43 | 1.48 |
-| series white density (nV/√Hz) | 5.18 | 5.61 | 4.86 |
-| parallel density at 1 nA (fA/√Hz) | 34.2 | 33.6 | 35.5 |
-| shaper and buffer, parallel term at the input (fA/√Hz) | 21.8 | 19.4 | 24.9 |
-| ENC at 2 pF, 1 nA (e- rms) | 238 | 241 | 241 |
+| series white density (nV/√Hz) | 5.18 | 5.61 | 4.87 |
+| parallel density at 1 nA (fA/√Hz) | 34.2 | 33.6 | 35.4 |
+| shaper and buffer, parallel term at the input (fA/√Hz) | 21.7 | 19.3 | 24.8 |
+| ENC at 2 pF, 1 nA (e- rms) | 237 | 241 | 240 |
 
-- The gain bench gives 29.21, 26.05 and 32.94 mV/fC at 2 fC and 30.25 mV/fC at 15 fC and 10 nA
-  (tt), so the model is within 0.2% at 2 fC and 0.4% at 10 nA as well. At tt its baselines at 1
+- Before the change to Mc the gain bench gave 29.21, 26.05 and 32.94 mV/fC at 2 fC and 30.25 mV/fC
+  at 15 fC and 10 nA (tt), so the model is within 0.2% at 2 fC and 0.4% at 10 nA as well. At tt its baselines at 1
   and 10 nA are those of the gain bench within 1 mV.
 - The transistor linearity bench on the present core (`signoff sim benches/linearity.toml
   linearity --corner tt`, then benches/inl.py) gives 0.138% at tt with its worst deviation at
@@ -834,23 +836,23 @@ The linearity sweep takes 30 charges from 0.5 to 15 fC at 1 nA (doc/model_linear
 
 | corner | slope (mV/fC) | worst charge | INL (% of 15 fC) |
 |---|---|---|---|
-| tt | 29.42 | 15 fC | 0.170 |
-| ss_cold | 26.28 | 15 fC | 0.173 |
-| ff_hot | 33.08 | 15 fC | 0.152 |
+| tt | 29.46 | 0.5 fC | 0.167 |
+| ss_cold | 26.33 | 0.5 fC | 0.182 |
+| ff_hot | 33.09 | 14.5 fC | 0.137 |
 
 Gain at 2 fC and ENC at 1 nA against the detector capacitance (doc/model_detector.png). The
 amplifier's rise is scaled by (C_det + C_in)/(2 pF + C_in), since the block runs hold the
 detector model's 2 pF. A scratch copy of the channel deck at tt with 2 pF more at `vin` (not
-kept) gave 26.37 mV/fC at 4 pF, against 26.52 from the model.
+kept), before the change to Mc, gave 26.37 mV/fC at 4 pF, against 26.52 from the model then.
 
 | C_det | tt gain, ENC | ss_cold gain, ENC | ff_hot gain, ENC |
 |---|---|---|---|
-| 1 pF | 30.54, 199 e- | 27.18, 204 e- | 34.53, 199 e- |
-| 2 pF | 29.19, 238 e- | 26.04, 241 e- | 32.88, 241 e- |
-| 3 pF | 27.82, 280 e- | 24.88, 282 e- | 31.25, 285 e- |
-| 4 pF | 26.52, 323 e- | 23.76, 324 e- | 29.72, 330 e- |
+| 1 pF | 30.79, 199 e- | 27.37, 204 e- | 34.84, 199 e- |
+| 2 pF | 29.19, 237 e- | 26.06, 241 e- | 32.87, 240 e- |
+| 3 pF | 27.64, 279 e- | 24.77, 281 e- | 31.01, 283 e- |
+| 4 pF | 26.20, 321 e- | 23.54, 323 e- | 29.30, 328 e- |
 
-- At 4 pF and ss_cold the gain falls to 23.76 mV/fC, below the 24 mV/fC that the specification
+- At 4 pF and ss_cold the gain falls to 23.54 mV/fC, below the 24 mV/fC that the specification
   sets for the 2 pF detector. The ENC passes 250 e- near 2.3 pF, and 350 e- near 4.5 pF by
   extrapolation. A 4 pF detector is not specified, so no row is missed.
 
@@ -864,8 +866,8 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
 | events with another within the pulse | 3.79% |
 | line centroid | 59.54 keV |
 | line FWHM from the events | 2.03 keV |
-| line FWHM from 2.355 ENC | 2.03 keV |
-| events more than 3 sigma above the line | 0.53% |
+| line FWHM from 2.355 ENC | 2.02 keV |
+| events more than 3 sigma above the line | 0.54% |
 
 ### Failures and fixes
 
@@ -916,9 +918,12 @@ names the row that must fail.
   At tt the model bench on a patched copy gave 41.11 mV/fC from the model against 41.01 mV/fC
   from the transistors (0.23%), and the gain bench gave 40.55 mV/fC at 2 fC, against a limit
   of 36 (`signoff sim signoff/norsa.toml model gain --corner tt` on a copy with the patch
-  applied). At ss_cold the gain stays near 36.2 mV/fC, so the fault is caught at tt and ff_hot,
-  where it clears the limit by 13% and more.
-- single_sync gave 1765 failures in the sequencer's bench.
+  applied). In the whole `signoff run signoff/norsa.toml` the fault gave 36.09 to 45.80 mV/fC
+  at 2 fC, outside the limit at all three corners, though by only 0.3% at ss_cold.
+- In the same run single_sync gave 1765 failures in the sequencer's bench, open_startup left the
+  bias unsettled after 20 us, and long_mc gave 5.28 to 5.75% for undershoot_1na.
+- missing_mc leaves fifteen Mc of 4.1 um against sixteen of 4 um, a ratio 3.9% short, and at
+  10 nA the tail merges into the pulse, so the locked undershoot row does not see it.
 
 ## Open
 
