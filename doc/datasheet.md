@@ -166,7 +166,7 @@ charge quickly to their working levels.
 - Return the cathode to VDDA, or to a bias filtered against VDDA, rather than to ground. M1's
   source is on VDDA, so any ripple between VDDA and the detector's return reaches the input as
   a charge of C_det times the ripple, and the channel shapes it as a signal. With the return on
-  VSSA, VDDA reaches `vout` with a gain of 38.5 dB near 500 kHz, so a ripple of 8 uV there
+  VSSA, VDDA reaches `vout` with a gain of 38.5 dB near 500 kHz (`make curves`, tt), so a ripple of 8 uV there
   gives as much output as 150 electrons. With the return on VDDA the peak gain is 4.2 dB, and
   the same output needs 0.4 mV of ripple.
 - Keep `vin` short and away from `vout`, `clk` and `ready`. Coupling from `vout` feeds the
