@@ -14,7 +14,7 @@ all: seq
 # SEQUENCER IMAGE FOR D_COSIM
 seq: build/seq/norsa_seq.vvp
 
-build/seq/norsa_seq.vvp: benches/norsa_seq_cosim.sv rtl/norsa_seq.sv
+build/seq/norsa_seq.vvp: rtl/tb/norsa_seq_cosim.sv rtl/norsa_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -Wall -Wno-timescale -s norsa_seq_cosim -o $@ $^
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl/norsa_seq.sv"]
-BENCH = ROOT / "benches/sequencer_tb.sv"
-RESET = ROOT / "benches/sequencer_reset.sv"
+BENCH = ROOT / "rtl/tb/sequencer_tb.sv"
+RESET = ROOT / "rtl/tb/sequencer_reset.sv"
 
 
 class SimulationError(Exception):

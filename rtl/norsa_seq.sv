@@ -1,6 +1,6 @@
-// Wake-up sequencer that releases rst and then raises ready after power-down.
+// Wake-up sequencer that releases rst, holds blf high and then raises ready after power-down.
 module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
-  (input logic clk, input logic pd, output logic rst, output logic ready);
+  (input logic clk, input logic pd, output logic rst, output logic ready, output logic blf);
 
   localparam int LAST = RST_CYCLES + READY_CYCLES - 1;
   localparam int WIDTH = $clog2(LAST + 1);
@@ -38,11 +38,16 @@ module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
     if (pd) begin
       rst <= 1'b1;
       ready <= 1'b0;
+      blf <= 1'b0;
     end else if (released) begin
-      if (count == WIDTH'(RST_CYCLES - 1))
+      if (count == WIDTH'(RST_CYCLES - 1)) begin
         rst <= 1'b0;
-      if (count == WIDTH'(LAST))
+        blf <= 1'b1;
+      end
+      if (count == WIDTH'(LAST)) begin
         ready <= 1'b1;
+        blf <= 1'b0;
+      end
     end
   end
 

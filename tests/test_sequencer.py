@@ -48,6 +48,10 @@ def test_reset_counts_unknowns():
     assert sequencer.reset_unknowns(case("sequencer_reset_pass.log")) == 0
 
 
+def test_reset_counts_unknown_blf():
+    assert sequencer.reset_unknowns(case("sequencer_reset_blf_unknown.log")) == 25
+
+
 @pytest.mark.parametrize("name", ["sequencer_reset_empty.log", "sequencer_reset_twice.log",
                                   "sequencer_pass.log"])
 def test_reset_rejects_bad_log(name):

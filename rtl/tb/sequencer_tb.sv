@@ -18,6 +18,7 @@ module sequencer_tb;
   logic pd = 1'b1;
   wire  rst;
   wire  ready;
+  wire  blf;
 
   int seed = 1;
   int cycles = 200000;
@@ -32,7 +33,7 @@ module sequencer_tb;
   int short_pulses = 0;
   int long_idles = 0;
 
-  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready));
+  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready), .blf(blf));
 
   // CLOCK
   // Rising edges fall at 500 ns plus whole periods.
@@ -43,6 +44,7 @@ module sequencer_tb;
   // REFERENCE MODEL
   // The model counts the clock edges seen with pd low since pd was last high. The release takes
   // SYNC_STAGES of them, rst then holds for RST_CYCLES and ready follows READY_CYCLES later.
+  // blf is high from the edge on which rst falls to the edge on which ready rises.
   int edges = 0;
 
   always @(posedge pd) edges = 0;
@@ -62,18 +64,25 @@ module sequencer_tb;
     return !pd && edges >= READY_EDGES;
   endfunction
 
+  function automatic logic model_blf();
+    return !pd && edges >= RELEASE_EDGES && edges < READY_EDGES;
+  endfunction
+
   // COMPARISON
   task automatic check(input string where);
     logic want_rst;
     logic want_ready;
+    logic want_blf;
     want_rst = model_rst();
     want_ready = model_ready();
+    want_blf = model_blf();
     checks++;
-    if (rst !== want_rst || ready !== want_ready) begin
+    if (rst !== want_rst || ready !== want_ready || blf !== want_blf) begin
       failures++;
       if (failures <= 20)
-        $display("mismatch at %0.3f ns (%s): rst %b ready %b, model %b %b, %0d edges since pd",
-                 $realtime, where, rst, ready, want_rst, want_ready, edges);
+        $display({"mismatch at %0.3f ns (%s): rst %b ready %b blf %b, model %b %b %b, ",
+                  "%0d edges since pd"},
+                 $realtime, where, rst, ready, blf, want_rst, want_ready, want_blf, edges);
     end
   endtask
 

@@ -10,27 +10,29 @@ module sequencer_reset;
   logic pd = 1'bx;
   wire  rst;
   wire  ready;
+  wire  blf;
 
   logic armed = 1'b0;
   int   samples = 0;
   int   unknowns = 0;
   int   readies = 0;
 
-  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready));
+  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready), .blf(blf));
 
   // UNKNOWN OUTPUTS
   task automatic sample(input string where);
     samples++;
     // Icarus 13 returns true from $isunknown on a known concatenation, so an x or z is found
     // by a reduction XOR instead.
-    if ((^{rst, ready}) === 1'bx) begin
+    if ((^{rst, ready, blf}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 20)
-        $display("unknown output at %0.3f ns (%s): rst %b ready %b", $realtime, where, rst, ready);
+        $display("unknown output at %0.3f ns (%s): rst %b ready %b blf %b", $realtime, where, rst,
+                 ready, blf);
     end
   endtask
 
-  always @(rst or ready)
+  always @(rst or ready or blf)
     if (armed)
       sample("output change");
 

@@ -1,8 +1,0 @@
-`timescale 1ns / 1ps
-
-module norsa_seq_cosim (input logic [1:0] drive, output logic [1:0] sense);
-
-  // d_cosim maps the first node of a vector to its highest bit
-  norsa_seq sequencer (.clk(drive[1]), .pd(drive[0]), .rst(sense[1]), .ready(sense[0]));
-
-endmodule

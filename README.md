@@ -17,7 +17,7 @@ and a small sequencer on its own rail brings the channel out of power-down and r
  2 pF   +-[M1 folded cascode]   16 Cf   |  [ Miller  ]        C2     C3       follower    2 pF
  IL     |          |----Mc----(x16)    vrep (replica of the input branch)
         +--- vgf: replica diode of Mf units, source at vrep, native follower
- norsa_bias: beta multiplier, start-up, filtered unit lines    norsa_seq: pd, clk -> rst, ready
+ norsa_bias: beta multiplier, start-up, filtered unit lines    norsa_seq: pd, clk -> rst, ready, blf
 ```
 
 ## Results
@@ -95,6 +95,25 @@ run ends in SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in
 The analog top level (`spice/norsa.spice`) takes `pd` and the sequencer's `rst`; the sequencer
 is `rtl/norsa_seq.sv`.
 
+## Sequencer
+
+The sequencer runs on VDDD from `clk`. A fall of `pd` is retimed by two flip-flops, and the
+count that follows releases `rst` and then raises `ready`. Every output is a flip-flop, reset
+at once while `pd` is high.
+
+| port | direction | in power-down | function |
+|---|---|---|---|
+| clk | input | | clock, 1 MHz |
+| pd | input | | power-down, asynchronous reset of every register |
+| rst | output | high | falls on the 10th clock edge after `pd` falls (2 of synchronisation, RST_CYCLES = 8) |
+| ready | output | low | rises 8 edges after `rst` falls (READY_CYCLES = 8) |
+| blf | output | low | high from the edge on which `rst` falls to the edge on which `ready` rises |
+
+`blf` lets the baseline holder run its loop fast after the reset. The analog top level does not
+take it yet. The wake benches run the sequencer in d_cosim through `rtl/tb/norsa_seq_cosim.sv`
+(`make seq`), whose input vector is [clk_d pd_d] and whose output vector is
+[rst_d ready_d blf_d].
+
 ## Building and testing
 
 The test command is `make test`. It runs the pytest tests and then `signoff run` on every
@@ -134,9 +153,9 @@ The project needs these tools on the path:
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level `norsa.spice` |
-| rtl/ | the wake-up sequencer |
+| rtl/ | the wake-up sequencer, and in rtl/tb/ its self-checking testbench, its reset test and the d_cosim wrapper of the wake benches |
 | layout/ | the drawn core's klayout.db script (`make gds`) and the script of its picture (`make layout-png`) |
-| benches/ | ngspice testbenches, the detector model, the sequencer's testbenches, the loop-gain, coupling, linearity, model, sequencer, flow and curve scripts |
+| benches/ | ngspice testbenches, the detector model, the loop-gain, coupling, linearity, model, sequencer, flow and curve scripts |
 | model/ | the Python model of the channel, whose parameters come from the model bench |
 | records/ | the model's records, which `make records` runs |
 | flow/ | the sequencer's flow settings, constraints and final timing script |

@@ -597,8 +597,10 @@ core). The table holds the worst value of each row at each crossing.
 
 ## Wake-up sequencer
 
-`rtl/norsa_seq.sv` was complete as it stood, and is unchanged. Its ports and counts are those
-of the wake bench.
+`rtl/norsa_seq.sv` has the ports (clk, pd, rst, ready, blf) and the counts of the wake bench.
+`blf` was added for the baseline holder, which runs its loop fast between the release of the
+reset and `ready`. It is a flip-flop of its own, so it cannot glitch, and `rst` and `ready` kept
+their timing.
 
 | register | width | reset by pd | function |
 |---|---|---|---|
@@ -607,16 +609,18 @@ of the wake bench.
 | count | 4 | 0 | clock edges since the release, stops at 15 |
 | rst | 1 | 1 | falls 8 edges after the release |
 | ready | 1 | 0 | rises 8 edges after `rst` falls |
+| blf | 1 | 0 | rises on the edge on which `rst` falls, falls on the edge on which `ready` rises |
 
 ### Testbench and reset test
 
-`benches/sequencer_tb.sv` holds a reference model of its own, which counts the clock edges
-seen with `pd` low since `pd` was last high. `rst` is expected low from the 10th such edge and
-`ready` high from the 18th. The bench runs 200,000 clock cycles of 1 us with seed 1. Every pd
-pulse starts after an idle stretch drawn from four classes (during the rst count, during the
-ready count, up to 300 cycles, 1000 to 2000 cycles), and lasts from 5 ns to 200 cycles. Outputs
-are compared with the model 600 ns after every rising clock edge and 20 ns after every rise of
-`pd`.
+The testbenches are in `rtl/tb/`. `rtl/tb/sequencer_tb.sv` holds a reference model of its own,
+which counts the clock edges seen with `pd` low since `pd` was last high. `rst` is expected low
+from the 10th such edge, `ready` high from the 18th, and `blf` high from the 10th to the 17th.
+The bench runs 200,000 clock cycles of 1 us with seed 1. Every pd pulse starts after an idle
+stretch drawn from four classes (during the rst count, during the ready count, up to 300
+cycles, 1000 to 2000 cycles), and lasts from 5 ns to 200 cycles. Outputs are compared with the
+model 600 ns after every rising clock edge and 20 ns after every rise of `pd`, and a check
+fails when any of the three outputs differs.
 
 - A falling `pd` is kept at least 5 ns from a rising clock edge. Closer than that, the
   synchroniser may take either edge, and the model has no single answer.
@@ -624,15 +628,15 @@ are compared with the model 600 ns after every rising clock edge and 20 ns after
 - The bench prints how often each stimulus class occurred, and a class that never occurred
   counts as a failure.
 
-The last run (`signoff sim signoff/norsa.toml sequencer flow --corner tt --out build/logicsim`)
-drew 506 rises during the rst count, 495 during the ready count, 869 rises and 351 falls within
-50 ns of a clock edge, 537 pulses between two clock edges and 77 idle stretches of 1000 cycles
-or more, with 202,054 checks.
+The last run (`signoff sim signoff/norsa.toml sequencer`, after `blf` was added) drew 506
+rises during the rst count, 495 during the ready count, 869 rises and 351 falls within 50 ns of
+a clock edge, 537 pulses between two clock edges and 77 idle stretches of 1000 cycles or more,
+with 202,054 checks.
 
-`benches/sequencer_reset.sv` starts with `clk`, `pd` and every register unknown, raises `pd`
-with the clock running, and from 20 ns later counts every sample and every change at which `rst`
-or `ready` is x or z. It runs a long `pd`, a 10 ns pulse and a `pd` across three clock edges,
-and the run is void unless `ready` rises after each.
+`rtl/tb/sequencer_reset.sv` starts with `clk`, `pd` and every register unknown, raises `pd`
+with the clock running, and from 20 ns later counts every sample and every change at which
+`rst`, `ready` or `blf` is x or z. It runs a long `pd`, a 10 ns pulse and a `pd` across three
+clock edges, and the run is void unless `ready` rises after each.
 
 `benches/sequencer.py` compiles both with Icarus and prints `failures` and `unknown_outputs`.
 It exits non-zero when a compile or a run fails, or a summary line is missing, doubled or not
@@ -661,8 +665,10 @@ parasitics with each corner's Liberty loaded.
 - The self-checking bench then runs on the routed netlist (`6_final.v`) with the kit's
   functional cell models and a unit delay, which reports `gate_failures`.
 
-The last run gave 0 violations, 991.31 ns of setup slack (slow) and 0.209 ns of hold slack
-(fast), with 0 failures on the gate netlist, from 28 cells.
+The last run (`signoff sim signoff/norsa.toml flow`, after `blf` was added) gave 0 violations,
+991.37 ns of setup slack (slow) and 0.198 ns of hold slack (fast), with 0 failures on the gate
+netlist, from 32 cells in the routed netlist. Before `blf` the same flow gave 991.31 and
+0.209 ns from 28 cells.
 
 ### Failures and fixes
 
@@ -674,8 +680,8 @@ The last run gave 0 violations, 991.31 ns of setup slack (slow) and 0.209 ns of 
 - Icarus 13 returns 1 from `$isunknown` on a concatenation of known values, as noted above, so
   the reset test checks a reduction XOR against x.
 - The planted fault `single_sync` (`tests/faults/single_sync.patch`) feeds `released` from a
-  constant, which leaves a one-flop synchroniser. `rst` and `ready` then move one edge early,
-  and the bench reports 1765 failures.
+  constant, which leaves a one-flop synchroniser. `rst`, `blf` and `ready` then move one edge
+  early, and the bench reports 1765 failures (checked on a copy with the patch applied).
 
 ## Datasheet curves
 
