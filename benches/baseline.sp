@@ -9,28 +9,37 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=1n q1=0 q2=0
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
 
 .control
-save v(vout) v(vin) v(xdut.vrep) v(xdut.x) v(xdut.o)
+save v(vout) v(vin) v(xdut.vrep) v(xdut.x) v(xdut.o) v(xdut.vbl)
 tran 5n 30u 0 5n
 meas tran baseline avg v(vout) from=28u to=30u
 meas tran vin_vrep avg v(vin) from=28u to=30u
 meas tran vrep_v avg v(xdut.vrep) from=28u to=30u
 meas tran x_v avg v(xdut.x) from=28u to=30u
 meas tran o_v avg v(xdut.o) from=28u to=30u
+meas tran vbl_v avg v(xdut.vbl) from=28u to=30u
 let vout_mv = baseline * 1e3
 let vin_vrep_mv = (vin_vrep - vrep_v) * 1e3
 let x_vrep_mv = (x_v - vrep_v) * 1e3
+let holder_offset_mv = (baseline - vbl_v) * 1e3
+let holder_offset_sq_mv2 = holder_offset_mv * holder_offset_mv
+let vbl_mv = vbl_v * 1e3
 echo "vout_mv = $&vout_mv"
 echo "vin_vrep_mv = $&vin_vrep_mv"
 echo "x_vrep_mv = $&x_vrep_mv"
 echo "o_v = $&o_v"
+echo "vbl_mv = $&vbl_mv"
+echo "holder_offset_mv = $&holder_offset_mv"
+echo "holder_offset_sq_mv2 = $&holder_offset_sq_mv2"
 .endc
 .end

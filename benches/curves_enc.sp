@@ -10,14 +10,16 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 * 2 fC at 10 us from a bench source of the detector's 20 ns shape, for the gain.
 xdet vin 0 detector_return il=1n cdet={cdet}
 iq 0 vin pwl(0 0 10u 0 {10u+2n} {2f/20n} {10u+20n} {2f/20n} {10u+22n} 0)
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
 
 * NOISE REFERENCE

@@ -9,16 +9,18 @@ vdda vdda 0 dc {vdd} ac 1
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNELS
 * Channel a has its detector returned to VSSA as in every other bench, channel b to VDDA.
 xdeta vina 0 detector_return il=1n
-xduta vdda 0 vina vouta pd rst norsa
+xduta vdda 0 vina vouta pd rst blf norsa
 cloada vouta 0 2p
 xdetb vinb vdda detector_return il=1n
-xdutb vdda 0 vinb voutb pd rst norsa
+xdutb vdda 0 vinb voutb pd rst blf norsa
 cloadb voutb 0 2p
 
 .control

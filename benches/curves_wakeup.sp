@@ -31,10 +31,10 @@ cready ready 0 20f
 * CHANNELS
 * Two channels share the sequencer, one at each end of the leakage range.
 xdet1 vin1 detector il=1n q1=0 q2=0
-xdut1 vdda 0 vin1 vout1 pd rst norsa
+xdut1 vdda 0 vin1 vout1 pd rst blf norsa
 cload1 vout1 0 2p
 xdet10 vin10 detector il=10n q1=0 q2=0
-xdut10 vdda 0 vin10 vout10 pd rst norsa
+xdut10 vdda 0 vin10 vout10 pd rst blf norsa
 cload10 vout10 0 2p
 
 .control

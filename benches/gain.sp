@@ -9,19 +9,21 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=1n q1=2f t1=30u q2=15f t2=50u
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
 xdet10 vin10 detector il=10n q1=2f t1=30u q2=15f t2=50u
-xdut10 vdda 0 vin10 vout10 pd rst norsa
+xdut10 vdda 0 vin10 vout10 pd rst blf norsa
 cload10 vout10 0 2p
 
 .control
-save v(vout) v(vout10) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
+save v(vout) v(vout10) v(xdut.vbl) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
 tran 2n 56u 0 2n
 
 * REST LEVELS
@@ -67,6 +69,10 @@ let gains[2] = gain_2fc_10na
 let gains[3] = gain_15fc_10na
 let gain_spread_pct = 100 * (vecmax(gains) / vecmin(gains) - 1)
 
+* BASELINE AGAINST LEAKAGE
+let baseline_leakage_mv = (base2_10na - base2) * 1e3
+meas tran vbl_v find v(xdut.vbl) at=29u
+
 echo "gain_2fc = $&gain_2fc"
 echo "gain_15fc = $&gain_15fc"
 echo "peak_ns = $&peak_ns"
@@ -83,5 +89,7 @@ echo "x_swing_mv = $&x_swing_mv"
 echo "gain_2fc_10na = $&gain_2fc_10na"
 echo "gain_15fc_10na = $&gain_15fc_10na"
 echo "gain_spread_pct = $&gain_spread_pct"
+echo "baseline_leakage_mv = $&baseline_leakage_mv"
+echo "vbl_v = $&vbl_v"
 .endc
 .end

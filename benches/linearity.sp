@@ -9,8 +9,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 * The detector model carries two pulses, so the six charges come from a bench source of the
@@ -23,7 +25,7 @@ iq 0 vin pwl(0 0
 + 90u 0 {90u+2n} {4f/20n} {90u+20n} {4f/20n} {90u+22n} 0
 + 110u 0 {110u+2n} {8f/20n} {110u+20n} {8f/20n} {110u+22n} 0
 + 130u 0 {130u+2n} {15f/20n} {130u+20n} {15f/20n} {130u+22n} 0)
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
 
 .control

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-LOOPS = ("csa", "shaper", "vrep", "vgf", "shift")
+LOOPS = ("csa", "shaper", "vrep", "vgf", "holder", "holder_fast")
 
 
 class ProbeError(Exception):

@@ -1,4 +1,4 @@
-* NORSA equivalent noise charge at 1 nA, an estimate from .noise and a 2 fC transient
+* NORSA equivalent noise charge at 1 nA and 10 nA, an estimate from .noise and a 2 fC transient
 .include spice/norsa.spice
 .include benches/detector.spice
 .include benches/driver.spice
@@ -9,13 +9,18 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=1n q1=2f t1=30u q2=0
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
+xdet10 vin10 detector il=10n q1=2f t1=30u q2=0
+xdut10 vdda 0 vin10 vout10 pd rst blf norsa
+cload10 vout10 0 2p
 
 * NOISE REFERENCE
 * .noise needs an input source with an AC value; this one drives nothing of the channel
@@ -27,14 +32,22 @@ rreference reference 0 1k
 noise v(vout) vreference dec 20 10 1g 1
 setplot noise2
 let output_rms = onoise_total
+noise v(vout10) vreference dec 20 10 1g 1
+setplot noise4
+let output_rms = onoise_total
 
 * GAIN FOR 2 FC
-save v(vout)
+save v(vout) v(vout10)
 tran 2n 34u 0 2n
 meas tran base avg v(vout) from=28u to=30u
 meas tran peak max v(vout) from=30u to=34u
 let volts_per_electron = (peak - base) / 2e-15 * 1.602177e-19
 let enc_e = noise2.output_rms / volts_per_electron
+meas tran base10 avg v(vout10) from=28u to=30u
+meas tran peak10 max v(vout10) from=30u to=34u
+let volts_per_electron10 = (peak10 - base10) / 2e-15 * 1.602177e-19
+let enc_10na_e = noise4.output_rms / volts_per_electron10
 echo "enc_e = $&enc_e"
+echo "enc_10na_e = $&enc_10na_e"
 .endc
 .end

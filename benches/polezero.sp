@@ -9,13 +9,15 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 * 1 nA, where the reset pole is slowest and a ratio error between Mc and Mf shows as a tail
 xdet vin detector il=1n q1=15f t1=20u q2=0
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
 
 .control

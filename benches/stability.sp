@@ -8,8 +8,12 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+* blf_on selects the holder's fast mode for its second probe
+.param blf_on=0
+vblf blfin 0 {blf_on*vddd}
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNEL
 * The top level is wired here block by block, so that each loop can be opened at a probe.
@@ -17,16 +21,19 @@ xdet vin detector il=1n q1=0 q2=0
 xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
 xcorebias vdda 0 csa rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
 xcore vdda 0 vin vfb csa x vgf rsw gsink gload vcn vcp norsa_core
-xreplica vdda 0 vrep vgf x rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd vt vtg norsa_replica
+xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd norsa_replica
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
+xvbl vdda 0 vbl pd_a norsa_vbl
+xholder vdda 0 vsense vbl x blf rst pd_a pdb_a vbn vbp norsa_blh
 cload vout 0 2p
 
 * LOOP PROBES
 * Each probe is a 0 V source from the forward input to the returning node and a current into
 * the returning node. Charge amplifier: the gate of M1 against the feedback pair. Shaper: the
 * inverting input of the op amp against the x network. Replica: the gate of the M1 copy against
-* vrep, the gates of the diode against the follower's vgf, and the level-shift input against vt.
+* vrep, and the gates of the diode against the follower's vgf. Holder: its input against vout,
+* with blf low and then high.
 vpcsa vin vfb dc 0 ac 1
 ipcsa 0 vfb dc 0 ac 0
 vpshaper xin x dc 0 ac 0
@@ -35,8 +42,8 @@ vpvrep vrepg vrep dc 0 ac 0
 ipvrep 0 vrep dc 0 ac 0
 vpvgf vgfd vgf dc 0 ac 0
 ipvgf 0 vgf dc 0 ac 0
-vpshift vtg vt dc 0 ac 0
-ipshift 0 vt dc 0 ac 0
+vpholder vsense vout dc 0 ac 0
+ipholder 0 vout dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -56,14 +63,15 @@ let vb1 = ac1.vb1
 wrdata csa_loop.txt va1 vb1 ip2
 
 * SHAPER
+* Below about 10 kHz the holder's integrator, which also feeds x, sets this probe's gain.
 alter ipcsa ac = 0
 alter vpshaper ac = 1
-ac dec 40 100 1g
+ac dec 40 10k 1g
 let va1 = v(x)
 let vb1 = v(xin)
 alter vpshaper ac = 0
 alter ipshaper ac = 1
-ac dec 40 100 1g
+ac dec 40 10k 1g
 let ip2 = i(vpshaper)
 let va1 = ac3.va1
 let vb1 = ac3.vb1
@@ -97,18 +105,35 @@ let va1 = ac7.va1
 let vb1 = ac7.vb1
 wrdata vgf_loop.txt va1 vb1 ip2
 
-* LEVEL SHIFT
+* HOLDER, WORKING MODE
 alter ipvgf ac = 0
-alter vpshift ac = 1
-ac dec 40 100 1g
-let va1 = v(vt)
-let vb1 = v(vtg)
-alter vpshift ac = 0
-alter ipshift ac = 1
-ac dec 40 100 1g
-let ip2 = i(vpshift)
+alter vpholder ac = 1
+ac dec 40 1 100meg
+let va1 = v(vout)
+let vb1 = v(vsense)
+alter vpholder ac = 0
+alter ipholder ac = 1
+ac dec 40 1 100meg
+let ip2 = i(vpholder)
 let va1 = ac9.va1
 let vb1 = ac9.vb1
-wrdata shift_loop.txt va1 vb1 ip2
+wrdata holder_loop.txt va1 vb1 ip2
+
+* HOLDER WITH BLF HIGH
+* reset also undoes the earlier alter lines, so the charge amplifier's probe is turned off again
+alterparam blf_on=1
+reset
+alter vpcsa ac = 0
+alter vpholder ac = 1
+ac dec 40 1 100meg
+let va1 = v(vout)
+let vb1 = v(vsense)
+alter vpholder ac = 0
+alter ipholder ac = 1
+ac dec 40 1 100meg
+let ip2 = i(vpholder)
+let va1 = ac11.va1
+let vb1 = ac11.vb1
+wrdata holder_fast_loop.txt va1 vb1 ip2
 .endc
 .end

@@ -11,10 +11,12 @@ vdda_pd vdda_pd 0 {vdd}
 vddd_pd vddd_pd 0 {vddd}
 vpd_pd pdin_pd 0 pwl(0 {vddd} 2u {vddd} 2.003u 0)
 vrst_pd rstin_pd 0 0
+vblf_pd blfin_pd 0 0
 xpd_pd pdin_pd pd_pd vddd_pd driver
 xrst_pd rstin_pd rst_pd vddd_pd driver
+xblf_pd blfin_pd blf_pd vddd_pd driver
 xdet_pd vin_pd detector il=1n q1=0 q2=0
-xdut_pd vdda_pd 0 vin_pd vout_pd pd_pd rst_pd norsa
+xdut_pd vdda_pd 0 vin_pd vout_pd pd_pd rst_pd blf_pd norsa
 cload_pd vout_pd 0 2p
 
 * SUPPLY RAMP, PD LOW
@@ -22,10 +24,12 @@ vdda_ramp vdda_ramp 0 pwl(0 0 1u {vdd})
 vddd_ramp vddd_ramp 0 pwl(0 0 1u {vddd})
 vpd_ramp pdin_ramp 0 0
 vrst_ramp rstin_ramp 0 0
+vblf_ramp blfin_ramp 0 0
 xpd_ramp pdin_ramp pd_ramp vddd_ramp driver
 xrst_ramp rstin_ramp rst_ramp vddd_ramp driver
+xblf_ramp blfin_ramp blf_ramp vddd_ramp driver
 xdet_ramp vin_ramp detector il=1n q1=0 q2=0
-xdut_ramp vdda_ramp 0 vin_ramp vout_ramp pd_ramp rst_ramp norsa
+xdut_ramp vdda_ramp 0 vin_ramp vout_ramp pd_ramp rst_ramp blf_ramp norsa
 cload_ramp vout_ramp 0 2p
 
 .control

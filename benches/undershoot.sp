@@ -1,4 +1,4 @@
-* NORSA undershoot after a 15 fC pulse at 10 nA leakage, and at 1 nA where the reset pole is slowest
+* NORSA undershoot after a 15 fC pulse at 10 nA leakage and at 1 nA, and the recovery from 150 fC
 .include spice/norsa.spice
 .include benches/detector.spice
 .include benches/driver.spice
@@ -9,20 +9,22 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pdin 0 0
 vrst rstin 0 0
+vblf blfin 0 0
 xpd pdin pd vddd driver
 xrst rstin rst vddd driver
+xblf blfin blf vddd driver
 
 * CHANNELS
 xdet vin detector il=10n q1=15f t1=40u q2=0
-xdut vdda 0 vin vout pd rst norsa
+xdut vdda 0 vin vout pd rst blf norsa
 cload vout 0 2p
-xdet1 vin1 detector il=1n q1=15f t1=40u q2=0
-xdut1 vdda 0 vin1 vout1 pd rst norsa
+xdet1 vin1 detector il=1n q1=15f t1=40u q2=150f t2=62u
+xdut1 vdda 0 vin1 vout1 pd rst blf norsa
 cload1 vout1 0 2p
 
 .control
 save v(vout) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(vout1)
-tran 2n 60u 0 2n
+tran 2n 80u 0 2n
 
 * REST LEVELS AT 10 NA
 meas tran vin_10n_v find v(vin) at=39u
@@ -54,6 +56,18 @@ if depth1 < 0
 end
 let undershoot_1na_pct = 100 * depth1 / (peak1 - base1)
 
+* RECOVERY FROM 150 FC
+* An output still outside its band at the end of the run counts as recovering at the end.
+let recovery_error = abs(v(vout1) - base1) - 5e-3
+meas tran recovered when recovery_error=0 cross=LAST from=62u to=80u
+meas tran end_recovery_error find recovery_error at=80u
+if end_recovery_error > 0
+  let recovered = 80e-6
+end
+let overload_recovery_us = (recovered - 62e-6) * 1e6
+meas tran overload_min min v(vout1) from=62u to=80u
+let overload_dip_mv = (base1 - overload_min) * 1e3
+
 echo "undershoot_pct = $&undershoot_pct"
 echo "vin_10n_v = $&vin_10n_v"
 echo "csa_10n_v = $&csa_10n_v"
@@ -63,5 +77,7 @@ echo "csa_min_10n_v = $&csa_min_10n_v"
 echo "o_max_10n_v = $&o_max_10n_v"
 echo "vout_peak_v = $&vout_peak_v"
 echo "undershoot_1na_pct = $&undershoot_1na_pct"
+echo "overload_recovery_us = $&overload_recovery_us"
+echo "overload_dip_mv = $&overload_dip_mv"
 .endc
 .end

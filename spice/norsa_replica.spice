@@ -1,5 +1,5 @@
-.subckt norsa_replica vdda vssa vrep vgf xls rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd vt vtg
-* vrepg, vgfd and vtg are the gates of the three loops, joined to vrep, vgf and vt at the top level;
+.subckt norsa_replica vdda vssa vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd
+* vrepg and vgfd are the gates of the two loops, joined to vrep and vgf at the top level;
 * the stability testbench opens the loops there
 
 * INPUT BRANCH COPY
@@ -55,42 +55,6 @@ xmfols1 vgf vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6
 xmfols2 vgf vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * holds vgf against the pulse on csa through the gates of Mf and Mc
 xcvgf vgf vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* LEVEL SHIFT
-* Rt is the six segments of R1 and two more, so o rests at vrep/4
-xrls1 vt nls1 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls2 nls1 nls2 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls3 nls2 nls3 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls4 nls3 nls4 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls5 nls4 nls5 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls6 nls5 nls6 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls7 nls6 nls7 vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-xrls8 nls7 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=243.37
-* A full unit in the tail slews the loop pfet gates at wake-up. The 300 kohm of degeneration brings
-* the transconductance down to about 3 uS by hand estimate, near what a 0.12 uA tail gave.
-* The mirror is degenerated as much as the pair, because an undegenerated mirror put its own
-* offset at the input four to five times over.
-xmlsa nota vtg nsa vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 64 um2, 1.4 mV sigma(VT)
-xmlsb ota vrep nsb vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xrlsa ntail nsa vssa sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kohm
-xrlsb ntail nsb vssa sky130_fd_pr__res_high_po w=0.35 l=322
-xmlst ntail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmlsma nota nota nma vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 32 um2, 0.6 mV sigma(VT)
-xmlsmb ota nota nmb vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrlsma nma vssa vssa sky130_fd_pr__res_high_po w=0.35 l=322 $ 300 kohm, 0.15 V at tt
-xrlsmb nmb vssa vssa sky130_fd_pr__res_high_po w=0.35 l=322
-* The copy gates at ota set the dominant pole and the Rt node the second, near 1 MHz. This
-* capacitor brings the crossing well under it and filters the loop's noise in the shaping band.
-xcota ota vdda sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
-* long pfet pair for a 0.3% copy into x
-* The stacks are cut at their sources in power-down. Pulling ota high instead fed a current
-* loop back through the input pair into the mirror.
-xmlsswp nlstop pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmlsp1 nlsp ota nlstop vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=7.6 ps=7.6
-xmlsp2 vt ota nlsp vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=7.6 ps=7.6
-xmlsswc nlctop pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmlsc1 nlsc ota nlctop vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=7.6 ps=7.6
-xmlsc2 xls ota nlsc vdda sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=7.6 ps=7.6
 
 * RESET AND POWER-DOWN
 xrstp rstb_a rst vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ long, rst from VDDD may sit 0.2 V below VDDA

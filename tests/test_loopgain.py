@@ -169,7 +169,7 @@ def test_known_loops_through_ngspice(tmp_path):
         return lambda s: gm * 1e5 / (1 + s * 1e-6) * s_load(s) / (5e4 + s_load(s))
 
     for loop, gm in (("csa", 1e-3), ("shaper", 2e-3), ("vrep", 0.5e-3), ("vgf", 1.5e-3),
-                     ("shift", 3e-3)):
+                     ("holder", 3e-3), ("holder_fast", 0.8e-3)):
         margin, crossing = exact_margin(known(gm))
         assert float(figures[f"{loop}_pm_deg"]) == pytest.approx(margin, abs=0.3)
         assert float(figures[f"{loop}_crossing_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)

@@ -1,6 +1,6 @@
-* loop-gain probe on five loops of known return ratio, written as the stability testbench writes them
+* loop-gain probe on six loops of known return ratio, written as the stability testbench writes them
 * each loop: a -1 VCVS behind 50 kohm after a transconductor into 100 kohm || 10 pF, its forward
-* input loaded by 200 kohm || 5 pF; the transconductance is 1, 2, 0.5, 1.5 and 3 mS in turn
+* input loaded by 200 kohm || 5 pF; the transconductance is 1, 2, 0.5, 1.5, 3 and 0.8 mS in turn
 
 g1 0 n1 b 0 1m
 r1 n1 0 100k
@@ -52,6 +52,16 @@ iprobe5 0 e5 dc 0 ac 0
 rb5 f5 0 200k
 cb5 f5 0 5p
 
+g6 0 n6 f6 0 0.8m
+r6 n6 0 100k
+c6 n6 0 10p
+e6 drive6 0 n6 0 -1
+ro6 drive6 e6 50k
+vprobe6 f6 e6 dc 0 ac 1
+iprobe6 0 e6 dc 0 ac 0
+rb6 f6 0 200k
+cb6 f6 0 5p
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -64,8 +74,10 @@ let va_vrep = v(e3)
 let vb_vrep = v(f3)
 let va_vgf = v(e4)
 let vb_vgf = v(f4)
-let va_shift = v(e5)
-let vb_shift = v(f5)
+let va_holder = v(e5)
+let vb_holder = v(f5)
+let va_holder_fast = v(e6)
+let vb_holder_fast = v(f6)
 alter vprobe ac = 0
 alter iprobe ac = 1
 alter vprobe2 ac = 0
@@ -76,6 +88,8 @@ alter vprobe4 ac = 0
 alter iprobe4 ac = 1
 alter vprobe5 ac = 0
 alter iprobe5 ac = 1
+alter vprobe6 ac = 0
+alter iprobe6 ac = 1
 ac dec 20 1k 10g
 let ip2 = i(vprobe)
 let va1 = ac1.va_csa
@@ -94,8 +108,12 @@ let va1 = ac1.va_vgf
 let vb1 = ac1.vb_vgf
 wrdata vgf_loop.txt va1 vb1 ip2
 let ip2 = i(vprobe5)
-let va1 = ac1.va_shift
-let vb1 = ac1.vb_shift
-wrdata shift_loop.txt va1 vb1 ip2
+let va1 = ac1.va_holder
+let vb1 = ac1.vb_holder
+wrdata holder_loop.txt va1 vb1 ip2
+let ip2 = i(vprobe6)
+let va1 = ac1.va_holder_fast
+let vb1 = ac1.vb_holder_fast
+wrdata holder_fast_loop.txt va1 vb1 ip2
 .endc
 .end
