@@ -60,8 +60,14 @@ xmloadoff gload pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * CASCODE GATES
 * The replica takes all four gate levels of the core, so its branch copies one finger exactly.
 * vcn puts the fold node near 0.33 V, so the degenerated sink stays saturated.
-xmcnd vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=16 ad=0.2 as=0.2 pd=2 ps=2
-xmcnf vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmcnd ncn ncn vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=16 ad=0.2 as=0.2 pd=2 ps=2
+xmcnf ncn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* The white noise of the vcn diode and its feed cost 95 e- of ENC, most of it between
+* 0.3 and 3 MHz, so vcn is filtered near 20 kHz and bypassed during reset like the sink gate.
+xrcnf ncn vcn vssa sky130_fd_pr__res_high_po w=0.35 l=3550 $ 3.5 Mohm
+xccnf vssa vcn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=14 nf=2 ad=2.9 as=5.8 pd=21.6 ps=43.2 $ 2 pF, small enough for the 1 uA diode to charge within the reset
+xmcnb ncn rsw vcn vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ vcn near 1 V at ss_cold leaves it little V_GS, hence the width
+xmcnbd vcn rswb vcn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ dummy, takes back the bypass's channel charge
 xmcpd vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmcpf vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmcpoff vcp pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

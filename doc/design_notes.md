@@ -75,6 +75,156 @@ are:
   scales to 2qI_L, so it is independent of the corner temperature. A pytest case checks it at
   0, 27 and 70 C against sqrt(2qI_L) on the diode's 2 pF.
 
+## Noise at 10 nA
+
+At 10 nA of leakage the ENC estimate is 372.3 e- at tt, 391.8 at ss_cold and 357.2 at ff_hot,
+against 350 e- at every corner. These come from hand reruns of the noise bench's deck with
+`il=10n`, which also takes the 2 fC gain at 10 nA. Each rerun copies run.sp and cells.spice from
+`signoff sim signoff/norsa.toml noise --corner CORNER` into a scratch folder, with signoff's
+.spiceinit, and writes the integrated noise of every device to a file. The rerun at 1 nA gives
+the same figure as signoff, 239.78 e- at tt and 241.82 e- at ss_cold. Every table below divides
+the output noise of one group of devices by the volts per electron of its own run.
+
+### Breakdown
+
+The groups before the change below, in e- rms (hand reruns at `il=1n` and `il=10n` of the
+noise decks at tt and ss_cold).
+
+| group | tt, 1 nA | tt, 10 nA | ss_cold, 1 nA | ss_cold, 10 nA |
+|---|---|---|---|---|
+| Mf | 82.5 | 236.9 | 89.3 | 252.5 |
+| detector shot noise | 56.9 | 182.2 | 63.1 | 201.8 |
+| M1 | 108.8 | 107.1 | 100.7 | 99.5 |
+| fold sink, device and resistors | 100.9 | 99.6 | 98.2 | 97.3 |
+| vcn line, diode and feed | 95.2 | 95.2 | 95.7 | 96.7 |
+| shaper | 82.1 | 77.6 | 85.9 | 81.1 |
+| sixteen Mc | 21.3 | 59.0 | 23.1 | 62.6 |
+| level-shift loop (replica) | 55.0 | 54.1 | 51.6 | 50.6 |
+| bias block | 45.4 | 45.6 | 50.5 | 50.6 |
+| input branch copy (replica) | 33.5 | 31.3 | 35.0 | 32.6 |
+| pfet load | 33.1 | 32.6 | 32.7 | 32.2 |
+| sink gate, diodes, feeds and filter | 29.4 | 30.1 | 31.9 | 32.6 |
+| vgf line, replica diode and follower | 18.5 | 26.8 | 18.2 | 26.8 |
+| cascodes | 18.6 | 18.5 | 20.1 | 20.1 |
+| load gate | 13.7 | 14.0 | 15.1 | 15.4 |
+| buffer | 11.5 | 11.2 | 12.0 | 11.7 |
+| vcp line | 4.0 | 4.0 | 4.7 | 4.7 |
+| total | 239.8 | 372.3 | 241.8 | 391.8 |
+| gain (uV/e-) | 4.681 | 4.787 | 4.176 | 4.291 |
+
+- The level-shift loop of the replica is 54 e- at tt and 51 e- at ss_cold at 10 nA. Its share
+  leaves with the loop, and the holder that replaces it brings noise of its own.
+- The first-cut list in the Noise section put the shaper at 51 e- and vcn at 80 e-. These
+  groups take every device of the block, on today's channel with its core extracted.
+
+### Cause of the excess
+
+A fit of ENC² = A + B·I_L through 1 and 10 nA puts the leakage part at 10 nA at 300.3 e- at tt
+and 324.9 e- at ss_cold, with A at 220 and 219 e-. Split by group (the difference of the squares
+of the two columns, scaled by 10/9), the tt part is made of:
+
+| group | part that grows with I_L, tt | ss_cold |
+|---|---|---|
+| Mf | 234.1 e- | 248.9 e- |
+| detector | 182.5 e- | 202.1 e- |
+| sixteen Mc | 58.0 e- | 61.4 e- |
+| vgf line | 20.4 e- | 20.6 e- |
+| every other group, lower in e- because the gain at 10 nA is 2.3% (tt) and 2.8% (ss_cold) higher | -41.5 e- | -37.3 e- |
+
+Mf is the cause. The channel's per-device noise puts Mf at (236.9/182.2)² = 1.69 times the
+detector's 2qI at 10 nA and 2.10 times at 1 nA, and the two currents reach the output the same
+way, since Mf's noise current enters at `vin`. A single 4/5 um nfet_01v8_lvt at Mf's operating
+point (a scratch deck that reads the drain noise current through a zero-volt source) gives the same
+ratios from the kit model.
+
+| corner, leakage | V_GS | V_DS | kit S_id / 2qI | 2qI·coth(V_DS/2U_T) / 2qI |
+|---|---|---|---|---|
+| tt, 1 nA | 0.392 V | 43 mV | 2.10 | 1.46 |
+| tt, 10 nA | 0.454 V | 105 mV | 1.69 | 1.04 |
+| ss_cold, 1 nA | 0.406 V | 39 mV | 2.01 | 1.47 |
+| ss_cold, 10 nA | 0.463 V | 96 mV | 1.57 | 1.03 |
+
+- Mf runs at 105 mV of V_DS at 10 nA, not the 0.12 V of its sizing note. That is four U_T, so
+  a weak-inversion device is nearly saturated and its channel noise should be close to 2qI.
+- The kit uses tnoimod = 1. With V_GS held at the tt 10 nA point, the model gives 1.78 and 1.83
+  times 2qI at 0.2 and 0.4 V of V_DS, where shot noise is the textbook value. Near V_DS = 0 it
+  is 0.79 times 4kT·g_ds. The excess is a property of the kit's thermal noise model in weak
+  inversion. We have no measurement that says which is right for silicon.
+- The sixteen Mc carry 16·I_L into `x`, referred to the input through 1/N², which is 1/16 of the
+  detector's power at 2qI (45.6 e- at tt). At the kit's 1.69 it is 59 e-, as in the table.
+- The vgf line grows from 18.5 to 26.8 e-, because Mf's gm grows with I_L. With the Mc gates fed
+  from a noiseless copy of `vgf` (a scratch variant of the 10 nA deck), the vgf line gives
+  254 e- at 10 nA and 39.9 e- at 1 nA, so the pole-zero copy leaves about a tenth of it at
+  10 nA and half of it at 1 nA.
+- The peaking time of the 2 fC pulse moves from 509 to 519 ns at tt and from 629 to 643 ns at
+  ss_cold between 1 and 10 nA (the same reruns), about 1% of the parallel noise. The longer
+  peaking time of ss_cold (630 against 509 ns) is why its parallel part is 11% above tt.
+- If Mf and the Mc had 2qI, the arithmetic on the tt rows gives a leakage part of 259 e- and
+  about 340 e- at 10 nA. This is an estimate from the table, not a run.
+
+### Change
+
+The vcn diode and its feed (xmcnd 61 e-, xmcnf 73 e- at tt) were the largest group in our own
+blocks. Their noise is white and 89% of it lies between 0.3 and 3 MHz, above the shaping band.
+The diode node is now `ncn`, and `vcn` follows it through 3.5 Mohm and 2.1 pF of inverted lvt
+gate (a scratch deck at tt), a corner near 20 kHz. An 8/0.15 um nfet bypasses the filter while `rsw` is high, as at the sink
+gate, and a dummy of half its width on `rswb` takes back its channel charge.
+
+| run | before | after |
+|---|---|---|
+| ENC at 1 nA, tt, ss_cold, ff_hot (`signoff sim signoff/norsa.toml noise --corner tt,ss_cold`, and `--corner ff_hot`) | 239.8, 241.8, 245.0 e- | 219.5, 221.5, 222.7 e- |
+| ENC at 10 nA, tt, ss_cold, ff_hot (hand reruns of those decks with `il=10n`) | 372.3, 391.8, 357.2 e- | 360.0, 379.7, 343.0 e- |
+| vcn line at 10 nA, tt and ss_cold (same reruns) | 95.2, 96.7 e- | 8.1, 9.3 e- |
+| bias block at 10 nA, tt and ss_cold (same reruns) | 45.6, 50.6 e- | 42.3, 47.4 e- |
+| wake_us, tt and ss_cold (`signoff sim signoff/norsa.toml wake --corner tt` and `--corner ss_cold`) | 17.90, 17.90 us | 17.90, 17.90 us |
+| ready_margin_us, least of 1 and 10 nA, tt and ss_cold (same runs) | 4.96, 4.06 us | 5.03, 4.32 us |
+| active_uw, tt (`signoff sim signoff/norsa.toml gain power --corner tt,ss_cold`) | 145.2 | 145.2 |
+| gain_2fc, tt and ss_cold (same run) | 29.22, 26.07 mV/fC | 29.20, 26.05 mV/fC |
+| peak_ns, tt and ss_cold (same run) | 508.7, 630.2 ns | 509.1, 630.8 ns |
+| baseline_sigma (`signoff sim signoff/norsa.toml baseline --corner ss_cold --samples 40`) | 4.69 mV | 5.18 mV |
+
+The "before" figures of wake are from the same commands on a copy of the previous commit, and
+those of gain, peak_ns and baseline_sigma are the README's. The cascode gates are a matched path
+of core and replica, and the four added devices shift the mismatch draws of every later device,
+so the baseline figure moves within the 11% uncertainty of a 40-sample sigma and more. The ENC
+at 10 nA still misses 350 e- at tt and ss_cold, and meets it at ff_hot.
+
+### Attempts
+
+| attempt | ENC at 10 nA, tt | wake at ss_cold | result |
+|---|---|---|---|
+| vcn filter of 1 Mohm and 6.5 pF (lvt 40/20, two fingers) | 359.9 e- (219.4 at 1 nA), 379.6 at ss_cold | ready_margin_us 0.42, wake_us 17.90 | not kept |
+| vcn filter of 3.5 Mohm and 2.1 pF | 360.0 e- | ready_margin_us 4.32 | kept |
+| with it, a second 10 pF lvt capacitor on the sink gate | 357.4 e- | wake_us 34.2, ready_margin_us -16.3 | not kept |
+
+- ENC figures at 10 nA are hand reruns with `il=10n`, and the wake figures come from `signoff
+  sim signoff/norsa.toml wake --corner ss_cold`. The first and third attempts' noise was taken
+  on scratch copies of the 10 nA deck with the devices added to cells.spice.
+- **6.5 pF on vcn.** A hand rerun of the ss_cold wake deck with `vcn` and `ncn` saved showed
+  `vcn` 44 mV low when `rst` fell, 21 mV under `ncn`. At ss_cold `vcn` sits near 0.99 V, so the
+  bypass has little V_GS, and the 0.79 uA diode could not charge 6.5 pF within the reset. `vcn`
+  then relaxed through 1 Mohm, and the 10 nA output settled 0.42 us before `ready`. The same rerun on
+  the kept version gives `vcn` 8 mV low at the end of the reset.
+- **A second sink gate capacitor.** It cut the sink gate group from 30.1 to 16.1 e- and the bias
+  block from 42.3 to 31.1 e- at tt, but the tt margin fell to 2.03 us as well. The filter charges
+  from the same diodes and boost with twice the capacitance. The waveforms were not examined.
+
+### What is left
+
+- In our own blocks, after the change, the bias block is 42 e-, the sink gate 30 e-, the load
+  gate 14 e- and vcp 4 e- at tt and 10 nA. Removing all of them would bring 360 e- to about
+  356 e-. The tt figure needs about 84 e- out in quadrature and ss_cold 147 e-.
+- Most of the bias block's share reaches the output through the feed devices of the core's gate
+  levels. With those feeds driven from a noiseless copy of `vbp` and `vbn` (a scratch variant),
+  the group fell from 42.3 to 13.4 e-, and with the buffer's source also quiet to 5.2 e-.
+  Doubling both line filter capacitors gave 358.9 e- in a scratch rerun, which was not run on
+  the wake bench.
+- The leakage part is set by Mf and the Mc in the kit model and by the peaking time, both outside
+  these blocks. With the kept version (A = 198 e-, leakage part 301 e- at tt), if all of A were
+  white series noise the best peaking time at 10 nA would be 0.66 of today's, for about 345 e-.
+  The 1/f and parallel shares of A make the gain smaller, and the locked peaking_tt row (475 to
+  525 ns) leaves no room for it. This is arithmetic on the table, not a run.
+
 ## Design failures and fixes
 
 - **Replica offset.** The first replica was one tenth of the core, with 0.8 um load fingers. It
@@ -927,5 +1077,6 @@ names the row that must fail.
 
 ## Open
 
-- The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
+- The ENC share of the level-shift amplifier can be filtered or degenerated.
+- The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - The items of `signoff/pending` are open.
