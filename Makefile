@@ -77,7 +77,7 @@ curves: seq gds
 # Each record reads the parameter files that one model bench run leaves in MODEL_RUN.
 MODEL_CORNERS ?= tt,ss_cold,ff_hot
 MODEL_RUN ?= build/model
-RECORDS := linearity detector spectrum
+RECORDS := linearity detector spectrum train
 
 model-run: seq gds
 	signoff sim signoff/norsa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out $(MODEL_RUN)

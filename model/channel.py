@@ -1,16 +1,17 @@
 import numpy
 
-from model import noise, shaper
+from model import core, holder, noise, shaper
 from model.parameters import ModelError
 
 FC = 1e-15
 NA = 1e-9
 
 # The output pulse for a charge Q at leakage IL is the core's current into x through the shaper,
-#   v(t) = r(Q_x, dI) (h * i_x)(t),   Q_x = N A(Q, IL) Q
+#   v(t) = r(Q_x) (h * i_x)(t),   Q_x = N A(Q, IL) Q
 # where r is the shaper's large-signal ratio, measured peak over the linear H, at the charge
-# reaching x and at the rise dI of the DC current out of x above its level at 1 nA. The output
-# rests at V_b(dI), from the shaper run's DC steps, with dI = I_x(IL) - I_x(1 nA) from the core run.
+# reaching x. The holder supplies the rise dI = I_x(IL) - I_x(1 nA) of the DC current out of x,
+# so the shaper keeps its operating point and the output rests at the held level, which moves by
+# dI over the holder's DC gain. Over a pulse train the baseline follows the holder's state.
 
 
 class Channel:
@@ -20,6 +21,7 @@ class Channel:
             self.shaping = parameters["shaper"]["linear"]
             self.large = parameters["shaper"]["large_signal"]
             self.rest = parameters["baseline"]
+            self.holder = holder.Holder(parameters["holder"])
             self.noise = parameters["noise"]
             self.step = self.core["step"]
             self.pulses = self.core["pulses"]
@@ -62,17 +64,17 @@ class Channel:
         return float(numpy.interp(leakage, self.rest["leakage_na"], self.rest["drawn_na"]))
 
     # OUTPUT
+    def added(self, leakage):
+        """DC current out of x above its level at the reference leakage, in amperes."""
+        return (self.rest_current(leakage) - self.rest_current(self.rest["reference_na"])) * NA
+
     def baseline(self, leakage):
         """Output rest level in volts."""
-        added = self.rest_current(leakage) - self.rest_current(self.rest["reference_na"])
-        return float(numpy.interp(added, self.rest["added_na"], self.rest["vout_v"]))
+        return self.holder.level(self.added(leakage))
 
-    def ratio(self, charge_at_x, added):
+    def ratio(self, charge_at_x):
         table = self.large
-        low = numpy.interp(charge_at_x, table["charge_fc"], table["ratio"])
-        high = numpy.interp(charge_at_x, table["top_charge_fc"], table["top_ratio"])
-        weight = numpy.clip(added / table["top_added_na"], 0.0, 1.0)
-        return float(low + weight * (high - low))
+        return float(numpy.interp(charge_at_x, table["charge_fc"], table["ratio"]))
 
     def pulse(self, charge, leakage, detector_pf=None):
         """Output above the baseline in volts, on the core's grid from its pulse start."""
@@ -81,8 +83,29 @@ class Channel:
             current = self.retimed(current, self.rise(leakage, charge), detector_pf)
         linear = shaper.respond(current, self.step, self.shaping)
         charge_at_x = numpy.sum(current) * self.step / FC
-        added = self.rest_current(leakage) - self.rest_current(self.rest["reference_na"])
-        return self.ratio(charge_at_x, added) * linear
+        return self.ratio(charge_at_x) * linear
+
+    def train(self, charge, leakage, starts, end, step=holder.STEP):
+        """Output in volts from rest for pulses at the given starts, with the holder's response."""
+        stride = int(round(step / self.step))
+        if stride < 1 or abs(stride * self.step - step) > 1e-3 * step:
+            raise ModelError(f"a train step of {step:.3g} s is not a multiple of {self.step:.3g} s")
+        shape = self.pulse(charge, leakage)[::stride]
+        time = numpy.arange(int(round(end / step)) + 1) * step
+        pulses = numpy.zeros(time.size)
+        for start in starts:
+            first = int(round((start - self.core["before"]) / step))
+            if first < 0 or first >= time.size:
+                raise ModelError(f"a pulse at {start:.3g} s lies outside the train")
+            span = min(shape.size, time.size - first)
+            pulses[first:first + span] += shape[:span]
+        output, _, _ = self.holder.respond(pulses, step, self.added(leakage))
+        return time, output
+
+    def baselines(self, charge, leakage, starts, window=(1e-6, 0.05e-6)):
+        """Output ahead of each pulse of a train, averaged from window[0] to window[1] before it."""
+        time, output = self.train(charge, leakage, starts, starts[-1] + window[1])
+        return [core.level(time, output, start - window[0], start - window[1]) for start in starts]
 
     def height(self, charge, leakage, detector_pf=None):
         """Peak height in mV."""

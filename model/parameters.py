@@ -7,7 +7,7 @@ class ModelError(Exception):
     pass
 
 
-SECTIONS = ("corner", "core", "shaper", "baseline", "noise")
+SECTIONS = ("corner", "core", "shaper", "baseline", "holder", "noise")
 
 
 def save(path, parameters):

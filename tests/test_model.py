@@ -202,13 +202,21 @@ def synthetic_parameters(transfers=None, ratios=(1.0, 1.0)):
         "corner": {"corner": "tt"},
         "core": {"step": core.STEP, "before": core.BEFORE, "copies": 16, "pulses": pulses},
         "shaper": {"linear": cr_rc2(),
-                   "large_signal": {"charge_fc": [8.0, 240.0], "ratio": list(ratios),
-                                    "top_charge_fc": [8.0, 240.0], "top_ratio": [1.1, 1.1],
-                                    "top_added_na": 144.0}},
+                   "large_signal": {"charge_fc": [8.0, 240.0], "ratio": list(ratios)}},
         "baseline": {"leakage_na": [1.0, 10.0], "drawn_na": [16.0, 160.0], "reference_na": 1.0,
-                     "added_na": [0.0, 144.0], "vout_v": [0.5, 0.8]},
+                     "added_na": [0.0, 144.0], "vout_v": [0.5, 0.7]},
+        "holder": holder_parameters(),
         "noise": enc_parameters(parallel=2 * ELECTRON * 1e-9),
     }
+
+
+def holder_parameters(**changes):
+    """A holder near the one at tt, with 1.44e-4 A/V of DC gain, so 144 nA moves it by 1 mV."""
+    values = {"vbl": 0.733, "offset": 2e-3, "current": 336e-9, "gain": 1.44e-4, "rise": 4.2e3,
+              "slope": 0.031, "reference": 2e-3, "rate": 5.7e-3, "slow_lag": 16e-6,
+              "fast_lag": 5e-6, "positive": 6e-4, "negative": 5e-4, "output": 1.4e6}
+    values.update(changes)
+    return values
 
 
 def test_channel_height_is_16_charges_through_the_shaper():
@@ -234,11 +242,42 @@ def test_large_signal_ratio_follows_the_charge_at_x_in_both_orders():
         assert (large > small) == (ratios[1] > ratios[0])
 
 
-def test_baseline_follows_the_dc_current_out_of_x():
+def test_baseline_is_the_held_level_moved_by_the_added_current_over_the_gain():
     model = channel.Channel(synthetic_parameters())
-    assert model.baseline(1.0) == pytest.approx(0.5)
-    assert model.baseline(10.0) == pytest.approx(0.8)
-    assert model.baseline(5.5) == pytest.approx(0.65)
+    assert model.baseline(1.0) == pytest.approx(0.735)
+    assert model.baseline(10.0) == pytest.approx(0.736)
+    assert model.baseline(5.5) == pytest.approx(0.7355)
+
+
+def test_train_lowers_the_baseline_by_the_mean_of_the_pulses():
+    # With a limiter that g follows within a nanosecond and a linear transconductor, the mean of vout returns
+    # to the held level, so the baseline falls by K tau1 Q_x f, less 1 / (1 + R G).
+    parameters = synthetic_parameters()
+    parameters["holder"] = holder_parameters(rise=1e9, slope=1.0, positive=1.0, negative=1.0)
+    model = channel.Channel(parameters)
+    starts = [1.5e-6 + 10e-6 * k for k in range(300)]
+    levels = model.baselines(1.0, 1.0, starts)
+    loop = 1.4e6 * 1.44e-4
+    expected = -4e12 * TAU * 16e-15 / 10e-6 * loop / (1 + loop)
+    assert levels[-1] - model.baseline(1.0) == pytest.approx(expected, rel=0.02)
+    assert levels[0] == pytest.approx(model.baseline(1.0), abs=1e-9)
+
+
+def test_slow_limiter_lowers_the_baseline_less_than_a_fast_one():
+    fast = synthetic_parameters()
+    fast["holder"] = holder_parameters(rise=1e9, slope=1.0)
+    starts = [1.5e-6 + 10e-6 * k for k in range(200)]
+    shifts = [channel.Channel(parameters).baselines(1.0, 1.0, starts)[-1] - 0.735
+              for parameters in (synthetic_parameters(), fast)]
+    assert shifts[1] < shifts[0] < 0
+
+
+def test_train_step_off_the_core_grid_fails():
+    model = channel.Channel(synthetic_parameters())
+    with pytest.raises(ModelError):
+        model.train(1.0, 1.0, [1e-6], 5e-6, step=3e-9)
+    with pytest.raises(ModelError):
+        model.train(1.0, 1.0, [9e-6], 5e-6)
 
 
 def test_larger_detector_slows_the_rise_and_lowers_the_gain():
@@ -267,6 +306,16 @@ def test_channel_without_core_pulses_fails():
         channel.Channel(parameters)
 
 
+def test_channel_without_its_holder_fails():
+    parameters = synthetic_parameters()
+    del parameters["holder"]["rate"]
+    with pytest.raises(ModelError):
+        channel.Channel(parameters)
+    del parameters["holder"]
+    with pytest.raises(ModelError):
+        channel.Channel(parameters)
+
+
 # PARAMETER FILE
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "model_parameters.json"
@@ -285,9 +334,10 @@ def test_garbled_parameter_file_fails():
         load(CASES / "model_parameters_garbled.json")
 
 
-def test_parameter_file_without_a_section_fails(tmp_path):
+@pytest.mark.parametrize("section", ["noise", "holder"])
+def test_parameter_file_without_a_section_fails(tmp_path, section):
     parameters = synthetic_parameters()
-    del parameters["noise"]
+    del parameters[section]
     path = tmp_path / "model_parameters.json"
     path.write_text(json.dumps(parameters))
     with pytest.raises(ModelError):
@@ -296,6 +346,6 @@ def test_parameter_file_without_a_section_fails(tmp_path):
 
 def test_parameter_file_with_a_nan_fails(tmp_path):
     path = tmp_path / "model_parameters.json"
-    path.write_text(json.dumps(synthetic_parameters()).replace("0.8]", "NaN]"))
+    path.write_text(json.dumps(synthetic_parameters()).replace("0.7]", "NaN]"))
     with pytest.raises(ModelError):
         load(path)

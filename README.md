@@ -130,7 +130,8 @@ The datasheet (doc/datasheet.md) takes its curves from `make curves`, which runs
 `benches/curves.toml` outside CI and draws doc/figures/curves_*.png with `benches/curves.py`.
 `make records` runs the model bench at tt, ss_cold and ff_hot into build/model and then the
 model's records in `records/`: the linearity sweep, gain and ENC against detector capacitance
-from 1 to 4 pF, and a pulse-height spectrum of 100,000 events (doc/model_*.png). `make flow`
+from 1 to 4 pF, a pulse-height spectrum of 100,000 events, and the baseline under 15 fC at
+100 kHz with the holder's response (doc/model_*.png). `make flow`
 takes the sequencer through OpenROAD-flow-scripts into build/flow and prints its violations,
 slacks and the failures of the self-checking bench on the routed netlist. CI runs the model,
 sequencer and flow benches as part of `signoff run signoff/norsa.toml`.

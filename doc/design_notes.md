@@ -772,12 +772,16 @@ every other bench.
   draws out of `x`. It gives the charge transfer A(Q, IL) into `x`, the shape of that current
   (the amplifier's rise and the residual pole-zero tail) and the DC current against leakage. The
   shaper, buffer and level shift stay in the run on a node of their own with 4 pF in place of
-  the sixteen Cc units, so the bias lines and `vrep` carry their real loads.
+  the sixteen Cc units, so the bias lines and `vrep` carry their real loads. The holder runs
+  on that node and keeps the shaper's output at `vbl`, as in the channel.
 - The shaper run is the channel at rest with a charge drawn out of `x` through a 100 ns source,
   near the core's own rise. A sharper edge lets the op amp's slewing add to the large-swing
   error. The run fits H(s) = K τ1 / ((1 + s τ1)(1 + s τa)(1 + s τ2)(1 + s τ3)) to the 32 fC
-  pulse and keeps the ratio of each measured peak to the linear prediction, from 8 to 240 fC
-  and on the highest DC step. DC steps out of `x` give the output baseline.
+  pulse and keeps the ratio of each measured peak to the linear prediction, from 8 to 240 fC.
+  DC steps out of `x` give the output's DC transfer. A running holder would cancel them, so in
+  this run it is held at its preset with its output on a copy of `x`, and an ideal source feeds
+  `x` the holder's current at rest, read from an operating point of the channel. The output
+  then rests within 0.1 mV of the channel's.
 - The model's pulse is the core's current for Q and IL, interpolated between the simulated
   charges and leakages, through H and scaled by the shaper's ratio at the charge that reaches
   `x`. The nonlinearity therefore comes from both block runs, never from a fitted line.
@@ -788,15 +792,82 @@ every other bench.
   2 pF and 1 nA, less the core's, gives the shaper's and buffer's share as one parallel and one
   series term at the input.
 
-The bench also simulates the channel on transistors at 15 fC and 1 nA and prints the model's
-gain against it. The fitted parameters go to `model_parameters.json` in the run folder.
+The bench also simulates the channel on transistors with ten 15 fC pulses at 100 kHz and 1 nA
+and prints the model's gain against the first of them. The fitted parameters go to
+`model_parameters.json` in the run folder.
+
+### Baseline holder
+
+The holder enters the model as the circuit's three stages, and its state is `g`, the holder
+current I into `x` and the transconductor's rate.
+
+- The limiter is a weak-inversion nfet from `vout` into `g`. Its forward current saturates and
+  its reverse current grows exponentially as `vout` falls below `g`, so
+  dg/dt = r_up (exp(-(g - g_ref)/V_s) - exp(-(vout - g_ref)/V_s)). Under a pulse `g` rises at
+  r_up, after a small drop it settles with V_s/r_up (about 7 us), and a large drop it follows
+  within a microsecond or two.
+- The transconductor drives dI/dt towards F(v) = R± tanh(k v / R±) through two lags, one for
+  each mirror node, with v = g - vbl - u0 - (I - I0)/G. u0 is the held offset at the channel's
+  holder current I0, and G the integrator's finite DC gain.
+- The output moves by R_dc (I - I0) the other way, with R_dc from the first DC step of the
+  shaper run.
+
+The baseline against leakage is therefore vbl + u0 + ΔI_x/G, where ΔI_x is the rise of the core's
+current out of `x`. Over a pulse train the model integrates the three stages from rest in 10 ns
+steps, with the model's pulses added to `vout`. The holder also holds the shaper's operating
+point, so the large-signal ratio no longer depends on leakage.
+
+The figures come from a holder block run, which contains the holder with its own bias block and
+`vbl` source. `x` is held at the channel's rest level by a source whose current is read, and
+`vout` is driven from `vbl` through 10 kohm onto 2 pF. An operating point of the channel gives
+I0 and the level of `x`. A DC sweep of `vout` over ±0.5 mV about the channel's rest gives u0
+and G. A 205 us transient from there steps `vout` by +3, -3, +200 and -100 mV. The ramp of `g`
+under the large step up gives r_up and V_s, the two small steps give k and the lags, and the
+whole record gives R+ and R-.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| holder current at rest, I0 (nA) | 335.6 | 293.8 | 380.4 |
+| held offset u0, vout less vbl (mV) | 1.68 | 1.67 | 13.13 |
+| DC gain G (nA/mV) | 148.1 | 137.8 | 57.8 |
+| limiter rise r_up (mV/us) | 4.23 | 3.09 | 4.43 |
+| limiter slope V_s (mV) | 31.3 | 28.8 | 35.2 |
+| transconductor k (nA/ms per mV) | 5.79 | 5.47 | 9.55 |
+| lags (us) | 16.1, 5.0 | 16.0, 4.0 | 9.9, 3.9 |
+| limits R+, R- (nA/us) | 0.43, 0.49 | 0.40, 0.47 | 0.62, 1.43 |
+| R_dc (mV/nA) | 1.39 | 1.50 | 1.26 |
+| model baseline at 10 nA less at 1 nA (mV) | 1.01 | 1.09 | 2.58 |
+
+The gain bench gives 0.90 mV for the last line at tt, against 1.01 mV from the model.
+
+The rate rows hold at every corner. rate_baseline is the baseline ahead of the last pulse of a
+3 ms train of 15 fC at 100 kHz, from the model, less the baseline at rest. rate_gain is the
+tenth of ten such pulses on transistors against the first, each height taken above the rest
+before the train. rate_model is the model's baseline ahead of the tenth pulse less the
+transistors'. Each baseline is the mean over the microsecond that ends 50 ns ahead of its pulse.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rate_baseline (mV) | ±8 | -6.40 | -7.17 | -5.66 |
+| rate_gain (%) | ±1 | -0.58 | -0.71 | -0.76 |
+| rate_model (mV) | ±1 | -0.21 | -0.29 | -0.10 |
+| baseline ahead of the tenth pulse less rest, transistors (mV) | | -2.70 | -2.96 | -3.71 |
+
+Both tables come from `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 2
+--out build/model`, the run of `make records`. It took 7 min 36 s on two cores, of which the
+ten-pulse transistor run (93 us with its .noise) takes about a minute a corner. The ten pulses
+start 1.5 us into the transient, since the run starts from the settled operating point with
+`rst` and `blf` low, and the first of them gives the same 15 fC gain as the gain bench's pulse
+at 50 us (29.56 mV/fC at tt). The rows model_gain and model_inl gave 0.13, 0.22 and 0.02% and
+0.153, 0.176 and 0.113% in the same run.
 
 ### Results
 
 `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model`, as
 run by `make records`. One corner takes 116 to 127 s, three corners on three cores 2 min 12 s.
-The table and the records below come from the run after Mc was drawn 2.5% over Mf (see Pole-zero
-matching over the mismatch run).
+The table comes from the run after Mc was drawn 2.5% over Mf (see Pole-zero matching over the
+mismatch run), before the holder took the place of the level-shift loop. The holder's run is
+under Baseline holder.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -835,16 +906,16 @@ matching over the mismatch run).
 
 ### Records
 
-Each record reads the parameter files of the run above. `make records` runs that bench and the
-three scripts in `records/`, and writes the figures into doc/.
+Each record reads the parameter files of the holder's run (see Baseline holder). `make records`
+runs that bench and the four scripts in `records/`, and writes the figures into doc/.
 
 The linearity sweep takes 30 charges from 0.5 to 15 fC at 1 nA (doc/model_linearity.png).
 
 | corner | slope (mV/fC) | worst charge | INL (% of 15 fC) |
 |---|---|---|---|
-| tt | 29.46 | 0.5 fC | 0.167 |
-| ss_cold | 26.33 | 0.5 fC | 0.182 |
-| ff_hot | 33.09 | 14.5 fC | 0.137 |
+| tt | 29.61 | 0.5 fC | 0.145 |
+| ss_cold | 26.34 | 0.5 fC | 0.187 |
+| ff_hot | 33.42 | 14.5 fC | 0.101 |
 
 Gain at 2 fC and ENC at 1 nA against the detector capacitance (doc/model_detector.png). The
 amplifier's rise is scaled by (C_det + C_in)/(2 pF + C_in), since the block runs hold the
@@ -853,13 +924,13 @@ kept), before the change to Mc, gave 26.37 mV/fC at 4 pF, against 26.52 from the
 
 | C_det | tt gain, ENC | ss_cold gain, ENC | ff_hot gain, ENC |
 |---|---|---|---|
-| 1 pF | 30.79, 199 e- | 27.37, 204 e- | 34.84, 199 e- |
-| 2 pF | 29.19, 237 e- | 26.06, 241 e- | 32.87, 240 e- |
-| 3 pF | 27.64, 279 e- | 24.77, 281 e- | 31.01, 283 e- |
-| 4 pF | 26.20, 321 e- | 23.54, 323 e- | 29.30, 328 e- |
+| 1 pF | 30.98, 192 e- | 27.35, 198 e- | 35.29, 191 e- |
+| 2 pF | 29.37, 231 e- | 26.05, 235 e- | 33.29, 233 e- |
+| 3 pF | 27.81, 273 e- | 24.75, 276 e- | 31.40, 277 e- |
+| 4 pF | 26.36, 316 e- | 23.53, 318 e- | 29.67, 322 e- |
 
-- At 4 pF and ss_cold the gain falls to 23.54 mV/fC, below the 24 mV/fC that the specification
-  sets for the 2 pF detector. The ENC passes 250 e- near 2.3 pF, and 350 e- near 4.5 pF by
+- At 4 pF and ss_cold the gain falls to 23.53 mV/fC, below the 24 mV/fC that the specification
+  sets for the 2 pF detector. The ENC passes 250 e- near 2.45 pF at tt, and 350 e- near 4.8 pF by
   extrapolation. A 4 pF detector is not specified, so no row is missed.
 
 The spectrum holds 100,000 events at 5,000 per second and tt, 1 nA and 2 pF, with seed 1
@@ -871,9 +942,21 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
 |---|---|
 | events with another within the pulse | 3.79% |
 | line centroid | 59.54 keV |
-| line FWHM from the events | 2.03 keV |
-| line FWHM from 2.355 ENC | 2.02 keV |
+| line FWHM from the events | 1.98 keV |
+| line FWHM from 2.355 ENC | 1.97 keV |
 | events more than 3 sigma above the line | 0.54% |
+
+The long train is 15 fC at 100 kHz for 3 ms at tt and 1 nA (doc/model_train.png), with the
+baseline ahead of each pulse. It settles within 0.5 ms, with the loop's time constant of about
+0.12 ms.
+
+| pulse | time | baseline less rest |
+|---|---|---|
+| 2 | 11.5 us | -0.03 mV |
+| 10 | 91.5 us | -2.91 mV |
+| 20 | 191.5 us | -5.28 mV |
+| 50 | 491.5 us | -6.36 mV |
+| 300 | 2,991.5 us | -6.40 mV |
 
 ### Failures and fixes
 
@@ -900,6 +983,11 @@ every pulse within 6 us before and 1.5 us after, and its peak carries the model'
   so its window ended on the next edge. It now comes 6.5 us ahead.
 - **The bench imported itself.** `benches/model.py` and the package `model/` share a name, so
   the script puts the project root ahead of its own folder on the path.
+- **A holder rate 10% high.** A single lag fitted to the small steps of the holder run gave k
+  10% above the settled rate and 1.8% rms, because the mirror nodes add a delay of a few
+  microseconds ahead of the main lag. Two lags (16 and 5 us at tt) leave 0.1% rms, and k is
+  within 1% of the rate that a 200 us step settles to (a scratch copy of the holder deck, not
+  kept).
 - The 0.5 fC pulse of the core run follows the 15 fC pulse by 10 us, and its charge transfer
   reads 1.5% high (1.015 against 0.996 to 0.998 for the others), because the last of the 15 fC
   tail is still settling. A line through the 1.5 us before each pulse removes most of it, and
@@ -934,4 +1022,8 @@ names the row that must fail.
 ## Open
 
 - The ENC shares of `vcn` and of the level-shift amplifier can be filtered or degenerated.
+- At ff_hot the output rests 13.1 mV above `vbl`, against 1.7 mV at tt and ss_cold, and `g`
+  sits within 3 uV of `vout`, so the offset is the transconductor's, not the limiter's (rest
+  and holder runs of the model bench). The holder's DC gain there is 58 nA/mV against 148 at
+  tt. No row covers the systematic offset at ff_hot.
 - The items of `signoff/pending` are open.
