@@ -1,6 +1,8 @@
 PYTHON ?= python3
-# klayout.db for the layout script: the machine's Python, which has it, not the test venv
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# klayout.db for the layout script: the first of PYTHON_EXE and python3 that imports it, as an
+# absolute path, so that a venv first on the path does not change it
+LAYOUT_PYTHON ?= $(shell for candidate in $(PYTHON_EXE) python3; do \
+  $$candidate -c 'import sys, klayout.db; print(sys.executable)' 2>/dev/null && break; done)
 CORNER ?= tt
 BENCH ?= gain
 JOBS ?= 2
@@ -22,6 +24,7 @@ build/seq/norsa_seq.vvp: rtl/tb/norsa_seq_cosim.sv rtl/norsa_seq.sv
 gds: build/gds/norsa_core.gds
 
 build/gds/norsa_core.gds: layout/norsa_core.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with klayout.db for the layout script" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/norsa_core.py
 
 layout-png: doc/norsa_core_layout.png

@@ -25,7 +25,11 @@ xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd n
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
 xvbl vdda 0 vbl pd_a norsa_vbl
-xholder vdda 0 vsense vbl x blf rst pd_a pdb_a vbn vbp norsa_blh
+xholder vdda 0 vholder vbl x blf rst pd_a pdb_a vbn vbp norsa_blh
+* The holder also feeds x. For every probe but its own, the inductor and capacitor take away its
+* input's AC, so that the other loops read as they do at the holder's bandwidth and above.
+lholder vsense vholder 1e6
+cholder vholder 0 1
 cload vout 0 2p
 
 * LOOP PROBES
@@ -63,15 +67,14 @@ let vb1 = ac1.vb1
 wrdata csa_loop.txt va1 vb1 ip2
 
 * SHAPER
-* Below about 10 kHz the holder's integrator, which also feeds x, sets this probe's gain.
 alter ipcsa ac = 0
 alter vpshaper ac = 1
-ac dec 40 10k 1g
+ac dec 40 100 1g
 let va1 = v(x)
 let vb1 = v(xin)
 alter vpshaper ac = 0
 alter ipshaper ac = 1
-ac dec 40 10k 1g
+ac dec 40 100 1g
 let ip2 = i(vpshaper)
 let va1 = ac3.va1
 let vb1 = ac3.vb1
@@ -107,6 +110,8 @@ wrdata vgf_loop.txt va1 vb1 ip2
 
 * HOLDER, WORKING MODE
 alter ipvgf ac = 0
+alter lholder = 1e-15
+alter cholder = 1e-21
 alter vpholder ac = 1
 ac dec 40 1 100meg
 let va1 = v(vout)
@@ -124,6 +129,8 @@ wrdata holder_loop.txt va1 vb1 ip2
 alterparam blf_on=1
 reset
 alter vpcsa ac = 0
+alter lholder = 1e-15
+alter cholder = 1e-21
 alter vpholder ac = 1
 ac dec 40 1 100meg
 let va1 = v(vout)
