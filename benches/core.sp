@@ -7,4 +7,6 @@
 .include spice/norsa_replica.spice
 .include spice/norsa_shaper.spice
 .include spice/norsa_buffer.spice
+.include spice/norsa_vbl.spice
+.include spice/norsa_blh.spice
 .include benches/stability.sp

@@ -168,13 +168,15 @@ whole ``signoff run signoff/norsa.toml`` are on the drawn core's extraction.
      - ringing at wake-up and after pulses
      - Each loop has a probe at a gate port of the replica. The level-shift amplifier has 3 pF
        at ``ota``, which brings the crossing down to about 0.26 MHz and lowers the ENC.
-     - stability bench, own rows vrep_stability, vgf_stability and shift_stability, at least
-       45 degrees at every corner
+     - stability bench, own rows vrep_stability and vgf_stability, at least 45 degrees at every
+       corner. The level-shift loop left with the baseline holder, and with it shift_stability,
+       whose figure is no longer printed. holder_stability and holder_fast_stability take its
+       place (E2).
    * - D6
      - One Mf against sixteen Mc in weak inversion has a current ratio error of a few percent a
        sample, which no nominal run shows.
      - undershoot in part of the production
-     - Mf and Mc stay 4/5 um units, the replica diode's unit. Units of 3/3.75 um gave a worst sample of 1.48% before the baseline work, 4/5 um gave 1.06%, and with the baseline work the worst sample is 0.58%.
+     - Mf and Mc stay 4/5 um units, the replica diode's unit. Units of 3/3.75 um gave a worst sample of 1.48% before the baseline work and 4/5 um gave 1.06%. With each Mc 2.5% wider than Mf the worst sample is 0.28% (polezero bench, 40 samples at ss_cold, the last whole ``signoff run signoff/norsa.toml`` of the channel with the level-shift loop).
      - polezero bench, own row undershoot_1na_mismatch, 40 samples at ss_cold
    * - D7
      - The wake-up had not been run with VDDD 0.2 V below VDDA.
@@ -189,3 +191,91 @@ whole ``signoff run signoff/norsa.toml`` are on the drawn core's extraction.
      - The inverter's pfet is 1/1 um and its nfet 1/0.5 um, as the bias's ``pd`` inverter.
        The other gates that ``rst`` drives sit in NORs whose pfet stack ``pd_a`` opens.
      - own row powerdown_low_vddd at ff_hot with VDDD 1.78 V
+
+Review of the plan for the extensions
+-------------------------------------
+
+The extension plan was reviewed before the holder was built, and the finished channel again
+afterwards. Figures name the run that made them. Items marked pending stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A fit of ENC² = A + B·I_L puts the leakage part at 300 e- at tt and 325 e- at ss_cold at
+       10 nA, above the 255 e- of the detector and Mf at 2qI, so the holder alone does not bring
+       the ENC at 10 nA under 350 e-.
+     - the 10 nA noise row fails at tt and ss_cold
+     - The excess is Mf's noise in the kit model, 1.69 times 2qI at 10 nA. The level-shift loop
+       left, and the vcn line got a filter with a reset bypass (95 to 8 e- at 10 nA). The budget
+       and three attempts are in the design notes, section Noise at 10 nA.
+     - own row enc_10na at every corner, pending with its best figures
+   * - E2
+     - A holder that runs while ``rst`` is high winds up, and one sized for 500 ns has little
+       margin when R1 grows.
+     - the locked wake-up
+     - The holder is held at a preset while ``rst`` is high and is off in power-down. ``blf``
+       runs it fast from the fall of ``rst`` to ``ready``, with its limiter bypassed and a fast
+       tail. Its working tail is a separate device that a later peaking-time bit can scale.
+     - own rows holder_stability and holder_fast_stability at every corner; the wake bench. The
+       hand-over at ``ready`` still moves the output by 5 to 10 mV (pending, F1 below)
+   * - E4
+     - A linear holder slow enough for the undershoot target sits 35 mV under rest at 100 kHz,
+       and ten pulses cannot show it.
+     - the rate row is blind
+     - The limiter lets ``g`` rise by only a few mV under a pulse, so the holder does not follow
+       the pulses. The equilibrium comes from the model with the holder's rates from a block run.
+     - own rows rate_baseline, rate_gain and rate_model of the model bench
+   * - P4
+     - The wake bench took the final value from its last 5 us, which a millisecond loop reads as
+       settled with a residue left.
+     - a late residue reads as settled
+     - Two reference channels stay enabled from the start, and their operating point, with the
+       holder in its working mode, is the rest level. Their drift is printed.
+     - own row wake_rest_converged; wake and ready_after_settle against that level
+   * - P5
+     - With the venv first on the path, the layout builds run a Python without klayout.db.
+     - every layout fault build crashes
+     - The Makefile and .ci/run resolve the layout interpreter to an absolute path that imports
+       klayout.db before the path changes, and CI exports it to every build.
+     - .ci/run on a fresh clone; the layout faults long_mc and missing_mc
+   * - F1
+     - The output baseline rose 23 mV/nA with leakage.
+     - a fixed threshold moves by 7 fC
+     - The baseline holder fixes ``vout`` at ``vbl``, 0.4 of VDDA. The baseline moves 0.94 mV
+       from 1 to 10 nA at tt (``signoff sim signoff/norsa.toml stability gain --corner tt``).
+       Its hand-over at ``ready`` misses the wake-up rows (design notes, Baseline holder).
+     - own rows baseline_leakage, holder_offset, overload_recovery; wake rows pending
+   * - F2
+     - The ENC estimate at 10 nA was 357 to 392 e-.
+     - a warm badge misses 350 e-
+     - as E1
+     - own row enc_10na, pending
+   * - F3
+     - .ci/run installed numpy into the system python3, which fails where that Python is
+       externally managed.
+     - CI passes here by luck
+     - .ci/run puts the venv first on the path and installs nothing into the system Python.
+     - .ci/run on a fresh clone with an empty HOME
+   * - F4
+     - D6 gave 0.58% as the worst pole-zero sample where the last whole run gave 0.28%.
+     - a stale figure
+     - D6 now gives 0.28% with its run.
+     - this table
+   * - F5
+     - ``ready`` comes 18 clocks after ``pd`` falls, and the datasheet gave no range for ``clk``.
+     - the wake-up row depends on an unstated clock
+     - The datasheet states 0.9 to 1.0 MHz. The wake bench takes the period as a parameter.
+     - own row wake_slow_clock at 0.9 MHz at ss_cold, pending with the wake rows
+   * - F6
+     - The crossings left 29 ns of peaking margin and 3 e- over the ENC stretch row.
+     - thin margins at the crossings
+     - ``make crossings`` has not been rerun with the holder.
+     - pending (crossings_rerun)

@@ -79,6 +79,17 @@ The gain spread misses its stretch row. The planted fault missing_mc is not caug
 channel's benches and stays a listed miss. Both stand in `signoff/pending`, so the channel's
 run ends in SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in SIGNOFF PASS.
 
+## Baseline holder
+
+The replica's level-shift loop has been replaced by a baseline holder, `spice/norsa_blh.spice`,
+which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
+`spice/norsa_vbl.spice`. It moves the baseline by 0.94 mV from 1 to 10 nA at tt, where the
+channel above moved 208 mV. Its hand-over from the fast to the working mode at `ready` still
+moves the output by 5 to 10 mV for some 20 us, so the wake-up rows are missed with it, the
+locked wake row among them. The results table above is of the channel before the holder. The
+design notes (section Baseline holder) give the holder's figures, the runs behind them and
+every attempt on the hand-over, and `signoff/pending` lists what is open.
+
 ## Pins
 
 | pin | direction | domain | function |
@@ -92,7 +103,7 @@ run ends in SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in
 | vddd, vssd | supply | | within 0.2 V of vdda |
 
 `pd` must stay high until both rails are in range, because it is the sequencer's only reset.
-The analog top level (`spice/norsa.spice`) takes `pd` and the sequencer's `rst`; the sequencer
+The analog top level (`spice/norsa.spice`) takes `pd` and the sequencer's `rst` and `blf`; the sequencer
 is `rtl/norsa_seq.sv`.
 
 ## Sequencer
@@ -109,8 +120,7 @@ at once while `pd` is high.
 | ready | output | low | rises 8 edges after `rst` falls (READY_CYCLES = 8) |
 | blf | output | low | high from the edge on which `rst` falls to the edge on which `ready` rises |
 
-`blf` lets the baseline holder run its loop fast after the reset. The analog top level does not
-take it yet. The wake benches run the sequencer in d_cosim through `rtl/tb/norsa_seq_cosim.sv`
+`blf` lets the baseline holder run its loop fast after the reset. The wake benches run the sequencer in d_cosim through `rtl/tb/norsa_seq_cosim.sv`
 (`make seq`), whose input vector is [clk_d pd_d] and whose output vector is
 [rst_d ready_d blf_d].
 

@@ -49,7 +49,7 @@ two-stage Miller amplifier, and a pfet source follower drives the output.
 | detector capacitance | | 2 | | pF |
 | detector leakage, into vin | 0 | 1 | 10 | nA |
 | input charge, holes | 0.5 | | 15 | fC |
-| clk frequency | | 1 | | MHz |
+| clk frequency | 0.9 | 1 | 1.0 | MHz |
 | load on vout | | | 2 | pF |
 
 ## Electrical characteristics
@@ -180,6 +180,12 @@ sequencer's only reset. VDDD must stay within 0.2 V of VDDA. Once `pd` falls, th
 needs no further control, and pulses are valid from the rise of `ready`.
 
 ### Baseline and leakage
+
+This section describes the channel of the tables above, with the replica's level-shift loop.
+The baseline holder that replaces it (design notes, section Baseline holder) holds the output
+at 0.4 of VDDA and moves it by 0.94 mV from 1 to 10 nA at tt, and its wake-up is not yet within
+the specification. The clock range of 0.9 to 1.0 MHz puts `ready` 19.9 us after `pd` at
+0.9 MHz, and the wake bench takes the clock period as a parameter for that run.
 
 The copies put sixteen times the detector's leakage into the shaper's virtual ground, so the
 output baseline rises by about 23 mV/nA (21 to 25 across the corners). With 10 nA it sits about

@@ -225,6 +225,132 @@ at 10 nA still misses 350 e- at tt and ss_cold, and meets it at ff_hot.
   The 1/f and parallel shares of A make the gain smaller, and the locked peaking_tt row (475 to
   525 ns) leaves no room for it. This is arithmetic on the table, not a run.
 
+## Baseline holder
+
+The holder (spice/norsa_blh.spice) replaces the replica's level-shift loop. It compares `vout`
+with `vbl` and sets the current into `x`, so that `vout` rests at `vbl` at any leakage. `vbl` is
+0.4 of VDDA from a divider of twenty 200 kohm res_high_po segments (spice/norsa_vbl.spice),
+0.65, 0.72 and 0.79 V at ss_cold, tt and ff_hot. A lower ratio leaves the shaper's output
+below 0.15 V at ss_cold, where the follower takes 0.47 V (baseline bench, `--samples 0`, before
+the holder: `o` 0.190 V and `vout` 0.655 V at ss_cold, 0.307 and 0.483 V at ff_hot).
+
+| stage | devices | working mode | while blf is high |
+|---|---|---|---|
+| limiter | nfet 1/4 from `vout` into `g`, 1 pF on `g`, gate one diode drop above `vout` | `g` rises at about 4 mV/us, falls at once | bypassed by a transmission gate |
+| reference | `vbl` through 300 kohm onto 1 pF (`gb`) | | |
+| transconductor | pfet_01v8_lvt pair 20/20 on `g` and `gb`, three 10/10 mirrors | one 0.42/20 tail on vbp | a local diode at 0.4 of a unit mirrored into the tail |
+| integrator | 20 pF of pfet gate on `vh` | | |
+| output | pfet_01v8_lvt 1/20 from `vh` into `x` | 0.2 to 1.0 uA | |
+| preset | eight copies of the output device at 3/8 of a unit hold `vh` while `rst` is high | | |
+
+- The limiter carries no DC current, so it adds no offset. A 15 fC pulse lifts `g` by a few mV,
+  so the holder does not hold the average of `vout` under a pulse train.
+- In power-down the output, the preset and every bias stop, and `vh` and the limiter's gate are
+  held. The holder draws nothing then.
+- The stability bench probes the loop at the holder's input with blf low and high. An inductor
+  and a capacitor take the holder's input AC away during every other probe, because the holder
+  also feeds `x` and its integrator otherwise sets the shaper probe's low-frequency phase.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| holder_stability, working mode (deg, at kHz) | 54.8 at 9.7 | 50.5 at 9.5 | 58.8 at 10.1 | `signoff sim signoff/norsa.toml stability --corner tt,ss_cold,ff_hot -j 3`, before the fast tail's local diode |
+| holder_fast_stability (deg, at kHz) | 53.0 at 93 | 51.5 at 86 | 56.1 at 93 | same run |
+| holder_fast_stability with the local diode (deg, at kHz) | 56.6 at 79 | | | `signoff sim signoff/norsa.toml stability --corner tt` |
+| vout less vbl at rest (mV) | 1.11 | 1.20 | 1.17 | `signoff sim signoff/norsa.toml baseline --corner tt,ss_cold,ff_hot --samples 0` |
+| baseline_leakage (mV) | 0.94 | | | `signoff sim signoff/norsa.toml stability gain --corner tt` |
+| active_uw | 143.3 | | | `signoff sim signoff/norsa.toml stability power --corner tt` |
+
+### Failures and fixes
+
+- **Followers in front of the transconductor.** The first input stage was a pair of pfet_01v8
+  source followers with slew-limited sources. At 7 nA their V_SG is 0.88 V at tt, so the
+  followers' outputs sat 0.2 V under VDDA and the nfet pair had no V_DS (an operating point of the
+  baseline deck at tt). The limiter replaced them, and it adds no offset of its own.
+- **A single-ended transconductor.** The output device's gate must reach 0.3 V at ss_cold with
+  20 nA, so `vh` is driven by mirrors over the whole supply, not from the pair's drain.
+- **A reset undone by `reset`.** The fast-mode probe restarts ngspice's circuit with `alterparam`
+  and `reset`, which also restores every earlier `alter`. The charge amplifier's probe was live
+  again and the holder's fast loop read -6 degrees. The deck now turns it off after the reset.
+- **vbl moved by the holder.** With the limiter's diode returning into `vbl` and the pair's gate
+  on `vbl`, the tail's swing at the mode change and the diode's current moved `vbl` by 20 to 40 mV
+  during the wake-up (hand rerun of the tt wake deck). The diode now returns into `vout`, the
+  divider is 4 Mohm rather than 8, and the pair sees `vbl` through 300 kohm and 1 pF.
+- **Leakage at 70 C.** The model bench found the output 13.1 mV above `vbl` at ff_hot with the
+  first holder. The preset's transmission gate was 1/0.15 um, and its off current at 70 C sat on
+  the integrator. It is 0.42/1 um now, and the held offset is 1.2 mV at every corner.
+
+### Wake-up
+
+The sequencer holds `rst` for eight clocks and `blf` for the next eight, then raises `ready`. The
+wake bench now judges the settling against the rest level of two reference channels that stay
+enabled from the start, so the transient begins from their settled operating point with the
+holder in its working mode. Their drift over the run is printed and held to 0.5 mV by the row
+wake_rest_converged. A residue left at `ready` therefore counts however slowly it decays.
+
+The hand-over from the fast to the working mode at `ready` is not yet right. Each attempt below
+is a wake run at tt (`signoff sim signoff/norsa.toml wake --corner tt`, or a hand rerun of its
+deck with the change made in cells.spice), and gives the output's error at `ready` and the
+largest error after it, for 1 and 10 nA.
+
+| attempt | error at ready (mV) | largest after ready (mV) | cause found |
+|---|---|---|---|
+| tails of two stacks of twenty long pfets, fast tail switched | +39, -2 | 55 | the stacks' inner nodes recover at nA for some 100 us after the fast mode |
+| three-device working tail, fast tail switched | +32, -6 | 16 | `vbl` and the pair's gates move with the tail, `g` recovers only through the limiter |
+| diode into `vout`, `vbl` through 300 kohm, bypass opened 2 us after blf | -0.3, -3.6 | 12 | the mirror nodes relax for tens of us after the tail step and move the offset |
+| single working tail, fast tail about ten times it | -2.6, -5.4 | 10 | the same, smaller |
+| fast tail on a local diode whose current falls as 1/t (kept) | -2.8, -10.3 | 10 | a systematic excursion of some 9 mV, equal in both channels, 5 to 20 us after ready |
+| the same with 0.5 or 5 pF on the diode | -1.6, -8.8 and -0.7, -10.5 | 10 and 10 | |
+| rst for six clocks and blf for ten | -1.1, -6.5 at tt | 10 | at ss_cold the core is not settled when `rst` falls, +147 mV at 10 nA |
+| a second transconductor of the same size for the fast mode only, its tail on the 1/t diode | -0.1, -19.8 | 20 | its mirror nodes carry a falling current into `vh` for tens of us |
+| the same with its tail and outputs switched off at blf | +12.1, -36.5 | 37 | the fast loop no longer settles within blf |
+
+- With the bypass never opened (a diagnostic rerun), the excursion after ready is 5 mV, so about
+  half of it comes from the limiter taking over and half from the tail's fall.
+- Without the fast tail, the fast mode does not settle, 83 mV at 10 nA at ready.
+- The rows wake, ready_after_settle, wake_low_vddd_slow, wake_low_vddd_fast and wake_slow_clock
+  miss with this holder. The locked wake row was met by the channel before the holder.
+- The plan for the next attempt is a transconductor whose two paths have the same number of
+  mirror nodes, so that a change of tail current moves both alike, and a mode change that keeps
+  every node of the working path at its working current.
+
+### Whole run with the holder
+
+`.ci/run` on a fresh clone of the holder commit (349353d), with an empty HOME, ran for 40 minutes
+and failed. Its `signoff run signoff/norsa.toml` gave these rows that the holder touches.
+
+| row | limit | figure, worst corner | result |
+|---|---|---|---|
+| undershoot at 10 nA (locked) | at most 1% | 0.46 to 0.66% | met, against 0.02 to 0.035% before the holder |
+| undershoot_1na | at most 1% | 0.55 to 0.79% | met, against 0 before |
+| undershoot_1na_mismatch | at most 1% | 1.03% at sample 26 | missed, 0.28% before |
+| enc at 1 nA (locked) | at most 350 e- | 218 to 222 e- | met, 240 to 245 before |
+| enc_10na | at most 350 e- | 344 to 388 e- | missed at tt and ss_cold |
+| baseline_sigma (locked) | at most 10 mV | 1.72 mV | met, 4.69 before |
+| holder_offset | at most 4 mV² mean square | 2.49 mV² (1.58 mV rms) | met |
+| baseline_leakage | ±3 mV | 0.88 to 1.04 mV | met |
+| active_power (locked) | at most 150 uW | 143.4 uW | met |
+| powerdown_current (locked) | at most 200 nA | 97.1 nA | met |
+| holder_stability, holder_fast_stability | at least 45 deg | 50.5 to 59.7, 56.6 to 57.7 deg | met |
+| overload_recovery | at most 10 us | 18 us, the end of the run, at every corner | missed |
+| wake (locked) | at most 20 us | 20.4 to 50.3 us | missed |
+| ready_after_settle, wake_low_vddd_slow, wake_low_vddd_fast, wake_slow_clock | | | missed |
+| model_gain (locked), rate_baseline, rate_gain, rate_model | | no value at ss_cold | the model bench stopped: its long train had not settled |
+
+- At ff_hot the model bench read the limiter's rise as 20.6 mV/us and gave rate_baseline
+  -9.3 mV, rate_gain -1.18% and rate_model -3.5 mV. The first holder, with a working loop near
+  1.3 kHz and the limiter's diode on `vbl`, gave 4 mV/us and met the three rows (Model section).
+- The faster working loop (near 10 kHz) and the faster limiter are what cost undershoot and
+  overload recovery: a 15 fC pulse lifts `g` by tens of mV now, and the loop answers within the
+  pulse's tail. With the first holder the gain and undershoot benches gave 0.038% at 10 nA and
+  3.25 us of recovery at tt.
+- The next attempt should go back to a working loop near 1 kHz and a limiter of a few mV/us,
+  and solve the hand-over separately.
+- The core's own configuration failed its stability bench because benches/core.sp did not
+  include the two new leaves. It now does, and `signoff sim signoff/norsa_core.toml core
+  --corner tt` gives 106.75 degrees.
+- wake_rest_converged read 0.0001 mV, which signoff took for a missing prefix. The wake bench now
+  lists it under as_printed.
+
 ## Design failures and fixes
 
 - **Replica offset.** The first replica was one tenth of the core, with 0.8 um load fingers. It
@@ -1172,8 +1298,7 @@ names the row that must fail.
 ## Open
 
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
-- At ff_hot the output rests 13.1 mV above `vbl`, against 1.7 mV at tt and ss_cold, and `g`
-  sits within 3 uV of `vout`, so the offset is the transconductor's, not the limiter's (rest
-  and holder runs of the model bench). The holder's DC gain there is 58 nA/mV against 148 at
-  tt. No row covers the systematic offset at ff_hot.
+- The baseline holder's hand-over at `ready` (section Baseline holder).
+- The model section's holder figures come from the first holder, before the fixes of that
+  section, and the model bench has not been rerun on today's holder outside the whole run.
 - The items of `signoff/pending` are open.
