@@ -22,72 +22,82 @@ and a small sequencer on its own rail brings the channel out of power-down and r
 
 ## Results
 
-All figures come from the last whole `signoff run signoff/norsa.toml` and `signoff run
-signoff/norsa_core.toml`. The drawn core (norsa_core) is simulated from Magic's extraction of
-its GDS in every bench, and the other blocks from their schematics with estimated wire loads, so
-each figure is of the channel with its core extracted. The model's figures come from the model
-bench in the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors
-and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+All figures come from the whole `signoff run signoff/norsa.toml` and `signoff run
+signoff/norsa_core.toml` that `.ci/run` made on a fresh clone of commit 349353d, the channel
+with the baseline holder. Both ended in SIGNOFF FAIL. The drawn core (norsa_core) is simulated
+from Magic's extraction of its GDS in every bench, and the other blocks from their schematics
+with estimated wire loads. The model's figures come from the model bench in the same run. The
+corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_2fc (mV/fC) | 24 to 36 | 29.22 | 26.07 | 32.94 |
-| gain_15fc (mV/fC) | 24 to 36 | 29.40 | 26.26 | 33.07 |
-| peaking_tt (ns) | 475 to 525 | 508.7 | | |
-| peaking (ns) | 325 to 675 | 508.7 | 630.2 | 402.2 |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.029 | 0.020 | 0.035 |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 239.8 | 241.8 | 245.0 |
-| baseline_sigma, 40 samples (mV rms) | at most 10 | | 4.69 | |
-| active_power (uW) | at most 150 | 145.2 | | |
-| powerdown_current (nA) | at most 200 | | | 27.0 |
-| wake (us) | at most 20 | 17.90 | 17.90 | 17.90 |
-| csa_stability (deg) | at least 60 | 106.3 | 110.0 | 103.5 |
-| shaper_stability (deg) | at least 60 | 86.9 | 92.9 | 81.1 |
+| gain_2fc (mV/fC) | 24 to 36 | 29.34 | 25.99 | 33.27 |
+| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.22 | 33.36 |
+| peaking_tt (ns) | 475 to 525 | 508.8 |  |  |
+| peaking (ns) | 325 to 675 | 508.8 | 631.2 | 402.1 |
+| undershoot at 10 nA (% of peak) | at most 1 | 0.555 | 0.663 | 0.458 |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 217.9 | 221.9 | 219.4 |
+| baseline_sigma, 40 samples (mV rms) | at most 10 | | 1.72 | |
+| active_power (uW) | at most 150 | 143.4 |  |  |
+| powerdown_current (nA) | at most 200 |  |  | 97.1 |
+| wake (us) | at most 20 | 37.13 | 32.19 | 50.30 |
+| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 |
+| shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 |
 | bias_startup, the later of two starts (us) | at most 5 | 0.46 | 0.61 | 0.38 |
-| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.14 | 0.22 | 0.03 |
-| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.173 | 0.176 | 0.153 |
+| model_gain, model against transistors at 15 fC (%) | at most 3 | 1.24 | no value | 1.87 |
+| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.516 | no value | 0.606 |
 | sequencer_bench, failures | 0 | 0 | | |
 | sequencer_reset, unknown outputs | 0 | 0 | | |
 | sequencer_violations, stock flow | 0 | 0 | | |
-| sequencer_setup, slow and fast, 5% derate (ns) | at least 0 | 991.3 | | |
-| sequencer_hold, slow and fast, 5% derate (ns) | at least 0 | 0.209 | | |
-| core_stability, core alone (deg) | at least 60 | 106.3 | 110.0 | 103.5 |
+| sequencer_setup, slow and fast, 5% derate (ns) | at least 0 | 991.4 | | |
+| sequencer_hold, slow and fast, 5% derate (ns) | at least 0 | 0.198 | | |
+| core_stability, core alone (deg) | at least 60 | no value | no value | no value |
 
 The sequencer's rows are judged once, with no analog corner, and the flow sets its own slow and
-fast Liberty corners. The project's own rows, on the same runs:
+fast Liberty corners. The model bench gave no value at ss_cold, because its long train of the
+holder had not settled. core_stability gave no value in that run, because benches/core.sp did not
+include the holder's leaves. With that fixed, `signoff sim signoff/norsa_core.toml core --corner
+tt` gives 106.75 degrees. The project's own rows, on the same runs:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| undershoot_1na (% of peak) | at most 1 | 0 | 0 | 0 |
-| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.28 | |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 4.96 | 4.06 | 5.91 |
-| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 |
-| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 39.8 |
-| vrep_stability (deg) | at least 45 | 70.4 | 70.6 | 70.4 |
-| vgf_stability (deg) | at least 45 | 74.8 | 73.7 | 83.3 |
-| shift_stability (deg) | at least 45 | 55.2 | 59.7 | 52.4 |
+| undershoot_1na (% of peak) | at most 1 | 0.671 | 0.792 | 0.547 |
+| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 1.03 | |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | -19.23 | -14.29 | -32.40 |
+| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 32.18 | 50.30 |
+| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 21.70 | |
+| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 109.9 |
+| vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 |
+| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
+| holder_stability (deg) | at least 45 | 54.8 | 50.5 | 59.7 |
+| holder_fast_stability (deg) | at least 45 | 56.5 | 57.6 | 57.7 |
+| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.88 |
+| holder_offset, mean square over 40 samples (mV²) | at most 4 | | 2.49 | |
+| overload_recovery (us) | at most 10 | 18.0 | 18.0 | 18.0 |
+| enc_10na, an estimate from .noise (e- rms) | at most 350 | 364.3 | 387.5 | 344.5 |
+| rate_baseline (mV) | within 8 | -19.33 | no value | -9.28 |
+| rate_gain (%) | within 1 | -1.40 | no value | -1.18 |
+| rate_model (mV) | within 1 | -15.48 | no value | -3.53 |
+| gain_spread, stretch (%) | at most 1.5 | 3.86 | 4.26 | 3.09 |
 | sequencer_gates, bench failures on the routed netlist | 0 | 0 | | |
-| csa_x_coupling, from the extraction (fF) | at most 16 | 13.8 | | |
-| gain_spread, stretch (%) | at most 1.5 | 4.59 | 4.78 | 3.93 |
+| csa_x_coupling, from the extraction (fF) | at most 16 | 13.76 | | |
 
-The wake-up figure is the time to `ready`, since the output settles within 5 mV before it at
-every corner. The drawn core is 17,519 um2, and its picture is doc/norsa_core_layout.png
-(`make layout-png`). The datasheet (doc/datasheet.md) gives the same figures as minimum,
-typical and maximum, with its curves and application notes.
-
-The gain spread misses its stretch row. The planted fault missing_mc is not caught by the
-channel's benches and stays a listed miss. Both stand in `signoff/pending`, so the channel's
-run ends in SIGNOFF OPEN, not SIGNOFF PASS. The core's own configuration ends in SIGNOFF PASS.
+The wake rows miss because the holder's hand-over at `ready` moves the output by 5 to 10 mV
+after it. The undershoot, overload and rate rows lost margin or miss with the holder's faster
+working loop. The design notes (section Baseline holder) give the causes and the attempts. The
+drawn core is 17,519 um2, and its picture is doc/norsa_core_layout.png (`make layout-png`). The
+datasheet (doc/datasheet.md) gives the channel before the holder, from the earlier whole run
+that its tables name.
 
 ## Baseline holder
 
 The replica's level-shift loop has been replaced by a baseline holder, `spice/norsa_blh.spice`,
 which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
-`spice/norsa_vbl.spice`. It moves the baseline by 0.94 mV from 1 to 10 nA at tt, where the
-channel above moved 208 mV. Its hand-over from the fast to the working mode at `ready` still
-moves the output by 5 to 10 mV for some 20 us, so the wake-up rows are missed with it, the
-locked wake row among them. The results table above is of the channel before the holder. The
-design notes (section Baseline holder) give the holder's figures, the runs behind them and
+`spice/norsa_vbl.spice`. It moves the baseline by 0.95 mV from 1 to 10 nA at tt (the gain bench
+in the run above), where the channel before it moved 208 mV. Its hand-over from the fast to
+the working mode at `ready` still moves the output by 5 to 10 mV for some 20 us, so the wake-up
+rows are missed with it, the locked wake row among them. The design notes (section Baseline holder) give the holder's figures, the runs behind them and
 every attempt on the hand-over, and `signoff/pending` lists what is open.
 
 ## Pins

@@ -68,7 +68,8 @@ drawn layout, and the other blocks from their schematics with estimated wire loa
 sign-off table labels these figures "on the schematic", because the channel's configuration is
 of kind models, while its netlists hold the extracted core. "Model" means the Python model with
 its parameters from block runs at the same corner. Unless a row names another run, the figure
-comes from `signoff run signoff/norsa.toml`. The detector is returned to VSSA in every run.
+comes from the whole `signoff run signoff/norsa.toml` of commit a3e908c, the channel before the
+baseline holder. The detector is returned to VSSA in every run.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -183,7 +184,7 @@ needs no further control, and pulses are valid from the rise of `ready`.
 
 This section describes the channel of the tables above, with the replica's level-shift loop.
 The baseline holder that replaces it (design notes, section Baseline holder) holds the output
-at 0.4 of VDDA and moves it by 0.94 mV from 1 to 10 nA at tt, and its wake-up is not yet within
+at 0.4 of VDDA and moves it by 0.94 mV from 1 to 10 nA at tt (`signoff sim signoff/norsa.toml stability gain --corner tt`), and its wake-up is not yet within
 the specification. The clock range of 0.9 to 1.0 MHz puts `ready` 19.9 us after `pd` at
 0.9 MHz, and the wake bench takes the clock period as a parameter for that run.
 

@@ -246,7 +246,9 @@ the holder: `o` 0.190 V and `vout` 0.655 V at ss_cold, 0.307 and 0.483 V at ff_h
 - The limiter carries no DC current, so it adds no offset. A 15 fC pulse lifts `g` by a few mV,
   so the holder does not hold the average of `vout` under a pulse train.
 - In power-down the output, the preset and every bias stop, and `vh` and the limiter's gate are
-  held. The holder draws nothing then.
+  held. The powerdown bench nevertheless gave 97.1 nA at ff_hot in the whole run with the
+  holder (109.9 nA with VDDD at 1.78 V), against 27.0 and 39.8 nA before it. The holder, the
+  divider and the vcn filter were not measured apart, so where the 70 nA goes is not known.
 - The stability bench probes the loop at the holder's input with blf low and high. An inductor
   and a capacitor take the holder's input AC away during every other probe, because the holder
   also feeds `x` and its integrator otherwise sets the shaper probe's low-frequency phase.
