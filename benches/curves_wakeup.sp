@@ -20,12 +20,13 @@ xpd pdin pd vddd driver
 ehalf half 0 vddd 0 0.5
 asense [%vd(clk half) %vd(pd half)] [clk_d pd_d] sense
 .model sense adc_bridge in_low=-1m in_high=-1m
-asequencer [clk_d pd_d] [rst_d ready_d] sequencer
+asequencer [clk_d pd_d] [rst_d ready_d blf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/norsa_seq.vvp"]
-adrive [rst_d ready_d] [rst_a ready_a] drive
+adrive [rst_d ready_d blf_d] [rst_a ready_a blf_a] drive
 .model drive dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 xrst rst_a 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xready ready_a 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
+xblf blf_a 0 0 vddd vddd blf sky130_fd_sc_hd__buf_2
 cready ready 0 20f
 
 * CHANNELS

@@ -221,11 +221,14 @@ afterwards. Figures name the run that made them. Items marked pending stand in
      - A holder that runs while ``rst`` is high winds up, and one sized for 500 ns has little
        margin when R1 grows.
      - the locked wake-up
-     - The holder is held at a preset while ``rst`` is high and is off in power-down. ``blf``
-       runs it fast from the fall of ``rst`` to ``ready``, with its limiter bypassed and a fast
-       tail. Its working tail is a separate device that a later peaking-time bit can scale.
-     - own rows holder_stability and holder_fast_stability at every corner; the wake bench. The
-       hand-over at ``ready`` still moves the output by 5 to 10 mV (pending, F1 below)
+     - The holder is held at a preset while ``rst`` is high and is off in power-down. A
+       separate fast transconductor drives its integrator while ``blf`` is high, from the fall of
+       ``rst`` to ``ready``, with the limiter bypassed; the working transconductor runs at one
+       constant tail, held balanced and steered away until ``ready``. Its working tail is a
+       separate device that a later peaking-time bit can scale.
+     - own rows holder_stability and holder_fast_stability at every corner; the wake bench, met
+       at tt and ff_hot. At ss_cold the fast loop has not settled at ``ready`` and the wake rows
+       are missed (pending, design notes, Baseline holder)
    * - E4
      - A linear holder slow enough for the undershoot target sits 35 mV under rest at 100 kHz,
        and ten pulses cannot show it.
@@ -249,10 +252,11 @@ afterwards. Figures name the run that made them. Items marked pending stand in
    * - F1
      - The output baseline rose 23 mV/nA with leakage.
      - a fixed threshold moves by 7 fC
-     - The baseline holder fixes ``vout`` at ``vbl``, 0.4 of VDDA. The baseline moves 0.94 mV
-       from 1 to 10 nA at tt (``signoff sim signoff/norsa.toml stability gain --corner tt``).
-       Its hand-over at ``ready`` misses the wake-up rows (design notes, Baseline holder).
-     - own rows baseline_leakage, holder_offset, overload_recovery; wake rows pending
+     - The baseline holder fixes ``vout`` at ``vbl``, 0.4 of VDDA. The baseline moves 0.87 to
+       1.04 mV from 1 to 10 nA over the three corners (run C of the design notes, section
+       Baseline holder). Its wake-up misses at ss_cold (design notes, Baseline holder).
+     - own rows baseline_leakage, holder_offset, overload_recovery; the wake rows at ss_cold
+       pending
    * - F2
      - The ENC estimate at 10 nA was 357 to 392 e-.
      - a warm badge misses 350 e-
@@ -273,9 +277,10 @@ afterwards. Figures name the run that made them. Items marked pending stand in
      - ``ready`` comes 18 clocks after ``pd`` falls, and the datasheet gave no range for ``clk``.
      - the wake-up row depends on an unstated clock
      - The datasheet states 0.9 to 1.0 MHz. The wake bench takes the period as a parameter.
-     - own row wake_slow_clock at 0.9 MHz at ss_cold, pending with the wake rows
+     - own row wake_slow_clock at 0.9 MHz at ss_cold, 19.89 us
    * - F6
      - The crossings left 29 ns of peaking margin and 3 e- over the ENC stretch row.
      - thin margins at the crossings
-     - ``make crossings`` has not been rerun with the holder.
+     - ``make crossings`` has not been rerun with the holder; the time went to the holder's
+       hand-over.
      - pending (crossings_rerun)

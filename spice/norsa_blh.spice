@@ -1,25 +1,41 @@
 .subckt norsa_blh vdda vssa vout vbl x blf rst pd_a pdb_a vbn vbp
 
 * CONTROL INVERTERS
+* Every switch and gate of the holder is 0.5 um long: at 0.15 um their off currents came to some
+* 100 nA in power-down at ff_hot (powerdown bench), against 27 nA for the rest of the channel.
 * rst and blf come from VDDD, which may sit 0.2 V below VDDA
 xrstp rstb_a rst vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks pA with rst at VDDA - 0.2 V
 xrstn rstb_a rst vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the weak pfet
-xrsta_p rst_a rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsta_n rst_a rstb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsta_p rst_a rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsta_n rst_a rstb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xblfp blfb_a blf vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xblfn blfb_a blf vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xblfa_p blf_a blfb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xblfa_n blf_a blfb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xblfa_p blf_a blfb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xblfa_n blf_a blfb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* work_a is high while neither rst nor blf is, the working mode
+xworkp1 nworkp rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xworkp2 work_a blf_a nworkp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xworkn1 work_a rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xworkn2 work_a blf_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwork_p workb_a work_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwork_n workb_a work_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT LIMITER
-* vout reaches the transconductor through an nfet whose current saturates near 7 nA, so the
-* input node follows a pulse at a few mV/us and a slow drift at once. The limiter carries no
-* DC current, so it adds no offset. It is bypassed for the fast loop.
+* vout reaches the transconductor through an nfet whose current saturates at a few nA, so the
+* input node follows a pulse at a few mV/us and a slow drift or a fall at once. The limiter
+* carries no DC current, so it adds no offset. It is bypassed for the fast loop.
 xmlim vout vlim g vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcg g vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, with the pair's gate about 2 pF
-* The limiter's gate sits one diode drop above vout, and its capacitor holds it through a pulse.
-* The diode's current returns into vout, which the follower drives, and not into vbl.
-xmlimd vlim vlim vout vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcg g vssa sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6 $ 5 pF, with the working pair's gate about 8 pF, for a rise of a few mV/us
+* The limiter's gate sits one diode drop above vbl, so a pulse does not lift it and a fall of
+* vout below g opens the limiter wide.
+xmlimd vlim vlim vbl vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The diode's current is taken back out of vbl by a matched sink, so that vbl stays at its
+* divider's ratio within about 0.4 mV in the working mode.
+xmlds1 nmls1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlds2 nmls2 vbn nmls1 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlds3 nmls3 vbn nmls2 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlds4 nmls4 vbn nmls3 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlds5 vbl vbn nmls4 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvlim vlim vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xmld1 nmld1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld2 nmld2 vbp nmld1 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,59 +43,159 @@ xmld3 nmld3 vbp nmld2 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xmld4 nmld4 vbp nmld3 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld5 nmld5 vbp nmld4 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld6 vlim vbp nmld5 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* During the reset vlim is pulled up, because 7 nA would take some 15 us to charge it
+* During the reset vlim is pulled up, because a few nA would take hundreds of us to charge it
+* from power-down. Its current then flows into vbl, which the fast reference holds until the
+* reset ends, when the loop is open.
 xmlimup1 nlimup rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA into the diode
-xmlimup2 vlim pd_a nlimup vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbyn vout bypass_a g vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbyp vout bypassb_a g vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlimup2 vlim pd_a nlimup vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbyn vout bypass_a g vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbyp vout bypassb_a g vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BYPASS DRIVE
-* The bypass opens about 2 us after blf falls. The tail's step when the fast current stops would
-* otherwise push g down through the pair's gate, and the limiter lets g rise only slowly.
+* The bypass closes when blf rises and opens about 2 us after blf falls, once the fast tail's
+* turn-off has passed through the pair's gate into vout rather than into g, which the limiter
+* lets rise only slowly. bypass_a is blf or its copy delayed by 1 Mohm and 2 pF.
 xrbyd blf_a nbyd vssa sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
 xcbyd nbyd vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
-xbydp bypassb_a nbyd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow edge
-xbydn bypassb_a nbyd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbyap bypass_a bypassb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbyan bypass_a bypassb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbydp1 nbydp blf_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbydp2 bypassb_a nbyd nbydp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow edge
+xbydn1 bypassb_a blf_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbydn2 bypassb_a nbyd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbyap bypass_a bypassb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbyan bypass_a bypassb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* REFERENCE INPUT
-* The tail swings by some 0.2 V when blf switches it, and the pair's gate would carry that into
-* the divider that makes vbl. The resistor and capacitor keep it there.
+* REFERENCE INPUTS
+* The working pair sees vbl through 300 kohm and 1 pF, which keep the swings of its tail out of
+* the divider that makes vbl.
 xrgb vbl gb vssa sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm
 xcgb gb vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
-* TRANSCONDUCTOR
-* Weak inversion in both modes, so its offset is the same when blf switches the tail.
-xmpa da g tail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2, 0.55 mV sigma(VT)
+* FAST REFERENCE
+* vbl's divider is 4 Mohm, and with the pair's gate behind it settles in some 8 us from
+* power-down, too slowly for the fast loop. A second divider of twenty 20 kohm segments, 4.5 uA,
+* runs from power-up until 2 us after blf falls: the fast pair's reference, and tied to vbl
+* until then, so that vbl starts the working mode settled. Its 96 kohm also takes the fast
+* tail's turn-off at ready, which would move vbl by tens of mV.
+xfrn1 nfrn rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfrn2 nfrn bypass_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfrp1 nfrp rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfrp2 nfrn bypass_a nfrp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr_p fr_a nfrn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr_n fr_a nfrn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide top switches, whose resistance would otherwise lower the tap by a millivolt or more; 0.5 um
+* long, since at 0.15 um they leaked 180 nA in power-down at ff_hot
+xfrtop1 nfrt1 pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfrtop2 nfrt2 nfrn nfrt1 vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrf1 nfrt2 nf1 vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
+xrf2 nf1 nf2 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf3 nf2 nf3 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf4 nf3 nf4 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf5 nf4 nf5 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf6 nf5 nf6 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf7 nf6 nf7 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf8 nf7 nf8 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf9 nf8 nf9 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf10 nf9 nf10 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf11 nf10 nf11 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf12 nf11 gbf vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf13 gbf ng1 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf14 ng1 ng2 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf15 ng2 ng3 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf16 ng3 ng4 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf17 ng4 ng5 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf18 ng5 ng6 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf19 ng6 ng7 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrf20 ng7 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xtgfn gbf fr_a vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgfp gbf nfrn vbl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WORKING TRANSCONDUCTOR
+* It runs at one constant tail current from the release of rst on, so that no current step
+* reaches its mirror nodes at ready. Its tail is boosted only while rst is high, which charges
+* the mirror nodes from power-down; they then relax for the eight clocks of blf, while the fast
+* loop holds the output.
+xmpa da gw tail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2, 0.55 mV sigma(VT)
 xmpb db gb tail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* working tail, one long pfet on the unit line
-xmtw tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* FAST TAIL
-* The fast tail mirrors a local diode fed while rst or blf is high. When blf falls its gate
-* line is left to the diode, whose current on 2 pF falls off as 1/t over some microseconds, so
-* the mirror nodes of the transconductor follow the tail down rather than relax after a step.
-xmtf1 tail vfl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfd vfl vfl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcfl vfl vdda sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
-xmffr vfl rst_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmffb vfl blf_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff nff vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 0.4 of a unit
-
-* MIRRORS
+* While rst or blf is high the working pair's g side is tied to its reference, so that the
+* error of the wake-up, tens of mV for microseconds, does not starve one of its mirror chains,
+* whose nodes would then take tens of us at nA to recover after ready.
+xmgwn g work_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgwp g workb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgwtn gb workb_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgwtp gb work_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* working tail, three long pfets in series on the unit line, about 3.5 nA
+xmtw1 ntw1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtw2 ntw2 vbp ntw1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtw3 tail vbp ntw2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* boost while rst is high, a local diode fed 0.4 of a unit and pulled off when rst falls
+xmtb tail vwb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwbd vwb vwb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwbs vwb rst_a nwb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwbf nwb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 0.4 of a unit
+xmwbu vwb rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once when rst falls
 * vh swings over the whole supply, because the output device's gate reaches 0.3 V at ss_cold
-* with 20 nA of leakage.
-xmna da da vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* with 20 nA of leakage, so vh is driven by mirrors rather than from the pair's drain.
+xmna da da vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 each, for the held offset
 xmna2 dp da vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnb db db vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnb2 vh db vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb2 wsb db vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpp dp dp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpp2 vh dp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp2 wsa dp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* output steering, into vh in the working mode and into the rails while rst or blf is high, so
+* that the mirror nodes' relaxation after the reset's boost does not set the fast loop's level
+xmwsan wsa work_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsap wsa workb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsad wsa workb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsbn wsb work_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsbp wsb workb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsbu wsb work_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* FAST TRANSCONDUCTOR
+* A second transconductor of the same input size runs while rst or blf is high. Its outputs
+* reach vh only while blf is high and go to the rails otherwise, so that its turn-off at ready
+* leaves vh alone; its tail stops at once, while the bypass still ties g to vout.
+xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=20.56 l=20 ad=5.96 as=5.96 pd=41.7 ps=41.7 $ 2.8% wider than its partner, see below
+xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The two transconductors' copies see vh, not their diodes' levels. With equal pairs the working
+* one held vout 1.1 to 2.3 mV above vbl and the fast one 0.2 to 1.4 mV below its reference, which
+* sits 0.5 to 0.8 mV under vbl (operating points of the stability deck at tt, ss_cold and ff_hot,
+* 1 and 10 nA). The difference stays near 3 mV at every corner and level, and the fast pair's g
+* side is drawn 2.8% wider to take it out: the two modes' levels then differ by 0.21 mV or less.
+* The fast pair's gates reach g and the fast reference only while rst or blf is high. At ready
+* they are let go before the tail stops, so that the tail's fall of some 0.4 V through their
+* 3 pF does not pull vout down by 10 mV and vbl by 40 mV for a few hundred ns.
+xmgfan g workb_a gfa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgfap g work_a gfa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgfbn gbf workb_a gfb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgfbp gbf work_a gfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast tail, a local diode fed two units, for 33 mV/us on the integrator
+xmtf ftail vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xmffd vff vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xmffr vff rst_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmffb vff blf_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff nff vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+xmffu1 nffu rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once when both are low
+xmffu2 vff blf_a nffu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfna fda fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfna2 fdp fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfnb fdb fdb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfnb2 fsb fdb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfpp fdp fdp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so the copy stays saturated at 1 uA
+xmfpp2 fsa fdp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* output steering, into vh while blf is high and into the rails otherwise
+xmfsan fsa blf_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsap fsa blfb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsad fsa blfb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsbn fsb blf_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsbp fsb blfb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsbu fsb blf_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INTEGRATOR
-* pfet gate to VDDA, inverted at every level the output device conducts at
-xcint vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+* pfet gate to VDDA, inverted at every level the output device conducts at; three times the
+* first 20 pF, so that the working loop near 1 kHz runs at a tail of nA rather than a fraction
+xcint1 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+xcint2 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+xcint3 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
 
 * OUTPUT
 * long device near 0.7 V of overdrive, so its current noise into x stays small
@@ -87,8 +203,9 @@ xmout x vh nout vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.5
 xmouts nout pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET
-* While rst is high, vh is held by eight copies of the output device at 3/8 of a unit each, so the
-* integrator starts near the current of 1 to 10 nA. The copies draw only during the reset.
+* While rst is high, vh is held by sixteen copies of the output device at 3/8 of a unit each, so
+* the integrator starts near the current of 1 to 10 nA. Sixteen rather than eight, so that the
+* 60 pF settle within the reset (about 40 kohm). The copies draw only during the reset.
 xmpr1 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr2 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr3 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,15 +214,31 @@ xmpr5 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 p
 xmpr6 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr7 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr8 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmprs npre pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmprk vpre rst_a nprk vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr9 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr10 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr11 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr12 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr13 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr14 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr15 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpr16 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprs npre pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk vpre rst_a nprk vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk1 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk2 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk3 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk4 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk5 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk6 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtgn vh rst_a vpre vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its leakage at 70 C would sit on the integrator
 xmtgp vh rstb_a vpre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN
-xmpreup vpre pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The local diodes of the boost and the fast tail are held off, since rst is high then.
+xmwbpd vwb pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmffpd vff pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vh rests at VSSA in power-down, so that on waking the preset's copies pull it up with several
+* uA each rather than the sink pulling 60 pF down with its 6 uA.
+xmpredn vpre pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends norsa_blh

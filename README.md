@@ -18,87 +18,82 @@ and a small sequencer on its own rail brings the channel out of power-down and r
  IL     |          |----Mc----(x16)    vrep (replica of the input branch)
         +--- vgf: replica diode of Mf units, source at vrep, native follower
  norsa_bias: beta multiplier, start-up, filtered unit lines    norsa_seq: pd, clk -> rst, ready, blf
+ norsa_blh: vout against vbl (norsa_vbl, 0.4 VDDA) -> current into x, fast while blf is high
 ```
 
 ## Results
 
-All figures come from the whole `signoff run signoff/norsa.toml` and `signoff run
-signoff/norsa_core.toml` that `.ci/run` made on a fresh clone of commit 349353d, the channel
-with the baseline holder. Both ended in SIGNOFF FAIL. The drawn core (norsa_core) is simulated
-from Magic's extraction of its GDS in every bench, and the other blocks from their schematics
-with estimated wire loads. The model's figures come from the model bench in the same run. The
-corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
-ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The figures below come from `signoff sim` runs of the benches of `signoff/norsa.toml` on the
+holder with two transconductors, named under the tables; the whole `signoff run` of
+`.ci/run` judges the same rows. The drawn core (norsa_core) is simulated from Magic's
+extraction of its GDS in every bench, and the other blocks from their schematics with estimated
+wire loads. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| gain_2fc (mV/fC) | 24 to 36 | 29.34 | 25.99 | 33.27 |
-| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.22 | 33.36 |
-| peaking_tt (ns) | 475 to 525 | 508.8 |  |  |
-| peaking (ns) | 325 to 675 | 508.8 | 631.2 | 402.1 |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.555 | 0.663 | 0.458 |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 217.9 | 221.9 | 219.4 |
-| baseline_sigma, 40 samples (mV rms) | at most 10 | | 1.72 | |
-| active_power (uW) | at most 150 | 143.4 |  |  |
-| powerdown_current (nA) | at most 200 |  |  | 97.1 |
-| wake (us) | at most 20 | 37.13 | 32.19 | 50.30 |
-| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 |
-| shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 |
-| bias_startup, the later of two starts (us) | at most 5 | 0.46 | 0.61 | 0.38 |
-| model_gain, model against transistors at 15 fC (%) | at most 3 | 1.24 | no value | 1.87 |
-| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.516 | no value | 0.606 |
-| sequencer_bench, failures | 0 | 0 | | |
-| sequencer_reset, unknown outputs | 0 | 0 | | |
-| sequencer_violations, stock flow | 0 | 0 | | |
-| sequencer_setup, slow and fast, 5% derate (ns) | at least 0 | 991.4 | | |
-| sequencer_hold, slow and fast, 5% derate (ns) | at least 0 | 0.198 | | |
-| core_stability, core alone (deg) | at least 60 | no value | no value | no value |
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| gain_2fc (mV/fC) | 24 to 36 | 29.37 | 26.02 | 33.31 | C |
+| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.23 | 33.36 | C |
+| peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.8 | 631.0 | 402.0 | C |
+| undershoot at 10 nA (% of peak) | at most 1 | 0.064 | 0.058 | 0.076 | C |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.6 | 217.4 | 217.3 | C |
+| active_power (uW) | at most 150 | 143.3 | | | C |
+| powerdown_current (nA) | at most 200 | | | 27.3 | P |
+| wake (us) | at most 20 | 17.90 | 38.62 | 17.90 | W |
+| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 | C |
+| shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 | C |
+| bias_startup, the later of two starts (us) | at most 5 | 0.45 | 0.60 | 0.38 | C |
+| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.46 | 0.17 | 0.76 | M |
+| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.305 | 0.244 | 0.328 | M |
 
-The sequencer's rows are judged once, with no analog corner, and the flow sets its own slow and
-fast Liberty corners. The model bench gave no value at ss_cold, because its long train of the
-holder had not settled. core_stability gave no value in that run, because benches/core.sp did not
-include the holder's leaves. With that fixed, `signoff sim signoff/norsa_core.toml core --corner
-tt` gives 106.75 degrees. The project's own rows, on the same runs:
+| own row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| undershoot_1na (% of peak) | at most 1 | 0.025 | 0.022 | 0.027 | C |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 0.63 | -20.72 | 2.95 | W |
+| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 38.40 | 17.90 | W |
+| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 19.89 | | W |
+| vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 | C |
+| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 | C |
+| holder_stability (deg) | at least 45 | 75.8 | 72.7 | 78.7 | C |
+| holder_fast_stability (deg) | at least 45 | 57.6 | 54.9 | 62.8 | C |
+| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.87 | C |
+| overload_recovery (us) | at most 10 | 3.47 | 3.76 | 3.08 | C |
+| enc_10na, an estimate from .noise (e- rms) | at most 350 | 357.6 | 378.2 | 339.9 | C |
+| rate_baseline (mV) | within 8 | -6.74 | -7.42 | -6.07 | M |
+| rate_gain (%) | within 1 | -0.50 | -0.54 | -0.46 | M |
+| rate_model (mV) | within 1 | -0.40 | -0.40 | -0.38 | M |
+| gain_spread, stretch (%) | at most 1.5 | 3.77 | 4.16 | 3.00 | C |
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| undershoot_1na (% of peak) | at most 1 | 0.671 | 0.792 | 0.547 |
-| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 1.03 | |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | -19.23 | -14.29 | -32.40 |
-| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 32.18 | 50.30 |
-| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 21.70 | |
-| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 109.9 |
-| vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 |
-| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
-| holder_stability (deg) | at least 45 | 54.8 | 50.5 | 59.7 |
-| holder_fast_stability (deg) | at least 45 | 56.5 | 57.6 | 57.7 |
-| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.88 |
-| holder_offset, mean square over 40 samples (mV²) | at most 4 | | 2.49 | |
-| overload_recovery (us) | at most 10 | 18.0 | 18.0 | 18.0 |
-| enc_10na, an estimate from .noise (e- rms) | at most 350 | 364.3 | 387.5 | 344.5 |
-| rate_baseline (mV) | within 8 | -19.33 | no value | -9.28 |
-| rate_gain (%) | within 1 | -1.40 | no value | -1.18 |
-| rate_model (mV) | within 1 | -15.48 | no value | -3.53 |
-| gain_spread, stretch (%) | at most 1.5 | 3.86 | 4.26 | 3.09 |
-| sequencer_gates, bench failures on the routed netlist | 0 | 0 | | |
-| csa_x_coupling, from the extraction (fF) | at most 16 | 13.76 | | |
+- C: `signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
+  stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, before the holder's switches were made
+  0.5 um long; at ff_hot it gave 292 nA in power-down, which that change brought to the figure
+  of run P.
+- P: an operating point of the powerdown deck at ff_hot with the holder as committed.
+- W: `signoff sim signoff/norsa.toml wake --corner tt,ss_cold,ff_hot -j 6`, the holder as
+  committed.
+- M: `signoff sim signoff/norsa.toml model --corner ss_cold,tt,ff_hot -j 3`, before the switches
+  were made 0.5 um long.
+- U: `signoff sim signoff/norsa.toml baseline polezero --corner ss_cold -j 8`, the 40 mismatch
+  samples at ss_cold: baseline_sigma 1.31 mV rms (at most 10), holder_offset 2.89 mV² mean
+  square (at most 4, 1.70 mV rms) and undershoot_1na_mismatch 0.038% at worst (at most 1).
+- The sequencer's rows and the core's own configuration were not rerun outside `.ci/run`; the
+  holder does not enter them.
 
-The wake rows miss because the holder's hand-over at `ready` moves the output by 5 to 10 mV
-after it. The undershoot, overload and rate rows lost margin or miss with the holder's faster
-working loop. The design notes (section Baseline holder) give the causes and the attempts. The
-drawn core is 17,519 um2, and its picture is doc/norsa_core_layout.png (`make layout-png`). The
-datasheet (doc/datasheet.md) gives the channel before the holder, from the earlier whole run
-that its tables name.
+The wake rows at ss_cold miss: the holder's fast loop has not settled when `ready` rises (design
+notes, section Baseline holder, Wake-up), and they stand in `signoff/pending` with enc_10na and
+the other open items. The drawn core is 17,519 um2, and its picture is
+doc/norsa_core_layout.png (`make layout-png`).
 
 ## Baseline holder
 
 The replica's level-shift loop has been replaced by a baseline holder, `spice/norsa_blh.spice`,
 which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
-`spice/norsa_vbl.spice`. It moves the baseline by 0.95 mV from 1 to 10 nA at tt (the gain bench
-in the run above), where the channel before it moved 208 mV. Its hand-over from the fast to
-the working mode at `ready` still moves the output by 5 to 10 mV for some 20 us, so the wake-up
-rows are missed with it, the locked wake row among them. The design notes (section Baseline holder) give the holder's figures, the runs behind them and
-every attempt on the hand-over, and `signoff/pending` lists what is open.
+`spice/norsa_vbl.spice`. It moves the baseline by 0.87 to 1.04 mV from 1 to 10 nA over the
+three corners (run C), where the channel before it moved some 200 mV. A working transconductor at
+a constant nA tail holds the baseline with a loop near 1.2 kHz, and a second, fast one runs the
+loop near 90 kHz from the fall of `rst` to `ready`, when `blf` is high. The design notes (section
+Baseline holder) give the holder's stages, the hand-over at `ready`, the runs behind its figures
+and every attempt on the wake-up.
 
 ## Pins
 

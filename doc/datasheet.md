@@ -3,9 +3,10 @@
 NORSA is a one-channel readout macro on SKY130 for the silicon PIN diode of a wearable
 radiation dosimeter badge. It turns the charge of each hit into a shaped voltage pulse of about
 30 mV/fC that peaks 500 ns after the charge arrives, with an equivalent noise charge of about
-240 electrons on a 2 pF detector. It runs from 1.62 to 1.98 V over 0 to 70 C, takes up to
-10 nA of detector leakage without a trim, and draws 145 uW. A power-down pin stops every analog
-current, and a small sequencer on the digital rail raises `ready` once the output has settled.
+215 electrons on a 2 pF detector. It runs from 1.62 to 1.98 V over 0 to 70 C, takes up to
+10 nA of detector leakage without a trim, and draws 143 uW. A baseline holder keeps the output's
+rest level at 0.4 of VDDA whatever the leakage. A power-down pin stops every analog current, and
+a small sequencer on the digital rail raises `ready` after the wake-up.
 
 The charge amplifier is a folded cascode with a pfet input, reset by compensated nonlinear
 pole-zero cancellation. A triode nfet Mf across the feedback capacitor Cf discharges it
@@ -24,7 +25,8 @@ two-stage Miller amplifier, and a pfet source follower drives the output.
  PIN diode                       +--||--+-- x --[ Miller ]--+-- o --[ R2 C2 R3 C3 ]-- sh --[ pfet ]--o vout
    |                             +--Mc--+   (vrep)                                   follower   2 pF
  return          Mf, Mc: gates at vgf, from a replica of the input branch (norsa_replica)
-                 norsa_bias: beta multiplier with start-up      norsa_seq: pd, clk -> rst, ready
+                 norsa_bias: beta multiplier with start-up      norsa_seq: pd, clk -> rst, ready, blf
+                 norsa_blh: holds vout at vbl (norsa_vbl, 0.4 VDDA) with a current into x
 ```
 
 ## Pins
@@ -67,39 +69,49 @@ with the core (amplifier, Cf, Mf, Cc, Mc and the reset switches) from Magic's ex
 drawn layout, and the other blocks from their schematics with estimated wire loads. The
 sign-off table labels these figures "on the schematic", because the channel's configuration is
 of kind models, while its netlists hold the extracted core. "Model" means the Python model with
-its parameters from block runs at the same corner. Unless a row names another run, the figure
-comes from the whole `signoff run signoff/norsa.toml` of commit a3e908c, the channel before the
-baseline holder. The detector is returned to VSSA in every run.
+its parameters from block runs at the same corner. The runs are those of the README's tables:
+C (`signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
+stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`), W (the wake bench at the three
+corners), M (the model bench at the three corners) and P (operating points of the powerdown
+deck at ff_hot with the holder as committed) and U (`signoff sim signoff/norsa.toml baseline
+polezero --corner ss_cold -j 8`, 40 mismatch samples); a row that names no run comes from C. Rows marked
+`make curves` come from the curves' runs before the holder. The detector is returned to VSSA in
+every run.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| peak gain | 2 fC, 1 nA | 26.07 | 29.22 | 32.94 | 24 to 36 | mV/fC | extracted |
-| peak gain | 15 fC, 1 nA | 26.26 | 29.40 | 33.07 | 24 to 36 | mV/fC | extracted |
-| peak gain, largest over smallest less one | 2 and 15 fC, 1 and 10 nA | 3.93 | 4.59 | 4.78 | 1.5 (goal) | % | extracted |
-| peaking time | 2 fC, 1 nA | 402.2 | 508.7 | 630.2 | 475 to 525 at tt, 325 to 675 | ns | extracted |
-| undershoot after 15 fC | 10 nA | 0.020 | 0.029 | 0.035 | 1 | % of peak | extracted |
-| undershoot after 15 fC | 1 nA | 0 | 0 | 0 | 1 | % of peak | extracted |
-| undershoot after 15 fC, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.28 | 1 | % of peak | extracted |
-| positive tail 2 us after 15 fC | 1 nA | 1.38 | 1.44 | 1.53 | | % of charge | model |
-| integral nonlinearity | 0.5 to 15 fC, 1 nA | 0.153 | 0.173 | 0.176 | 0.5 (goal) | % of 15 fC | model |
-| model peak gain against the transistors | 15 fC, 1 nA | 0.03 | 0.14 | 0.22 | 3 | % | model and extracted |
-| ENC, an estimate from .noise | 2 pF, 1 nA | 239.8 | 239.8 | 245.0 | 350, 250 (goal) | e- rms | extracted |
+| peak gain | 2 fC, 1 nA | 26.02 | 29.37 | 33.31 | 24 to 36 | mV/fC | extracted |
+| peak gain | 15 fC, 1 nA | 26.23 | 29.52 | 33.36 | 24 to 36 | mV/fC | extracted |
+| peak gain, largest over smallest less one | 2 and 15 fC, 1 and 10 nA | 3.00 | 3.77 | 4.16 | 1.5 (goal) | % | extracted |
+| peaking time | 2 fC, 1 nA | 402.0 | 508.8 | 631.0 | 475 to 525 at tt, 325 to 675 | ns | extracted |
+| undershoot after 15 fC | 10 nA | 0.058 | 0.064 | 0.076 | 1 | % of peak | extracted |
+| undershoot after 15 fC | 1 nA | 0.022 | 0.025 | 0.027 | 1 | % of peak | extracted |
+| undershoot after 15 fC, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.038 | 1 (own) | % of peak | extracted, U |
+| recovery within 5 mV of rest after 150 fC | 1 nA | 3.08 | 3.47 | 3.76 | 10 (own) | us | extracted |
+| positive tail 2 us after 15 fC | 1 nA | 1.39 | 1.45 | 1.54 | | % of charge | model, M |
+| integral nonlinearity | 0.5 to 15 fC, 1 nA | 0.244 | 0.305 | 0.328 | 0.5 (goal) | % of 15 fC | model, M |
+| model peak gain against the transistors | 15 fC, 1 nA | 0.17 | 0.46 | 0.76 | 3 | % | model and extracted, M |
+| ENC, an estimate from .noise | 2 pF, 1 nA | 214.6 | 214.6 | 217.4 | 350, 250 (goal) | e- rms | extracted |
+| ENC, an estimate from .noise | 2 pF, 10 nA | 339.9 | 357.6 | 378.2 | 350 (own), missed | e- rms | extracted |
 | ENC, an estimate from .noise | 1 pF and 4 pF, 1 nA, tt | | 200.1, 326.6 | | | e- rms | extracted, `make curves` |
-| output baseline | 1 nA | 483 | 578 | 655 | | mV | extracted |
-| output baseline against leakage | 0 to 20 nA | 20.8 | 23.2 | 25.4 | | mV/nA | extracted, `make curves` |
-| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 4.69 | 10 | mV rms | extracted |
-| largest output | 15 fC, 1 nA | 0.979 | 1.019 | 1.049 | | V | extracted |
-| active power | tt | | 145.2 | | 150 | uW | extracted |
-| VDDA current in power-down | ff_hot | | | 27.0 | 200 | nA | extracted |
-| VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 39.8 | 200 | nA | extracted |
-| `pd` falling to `ready` | 1 and 10 nA, VDDD at VDDA and 0.2 V below | 17.90 | 17.90 | 17.90 | 20 | us | extracted |
-| output within 5 mV of its final value, before `ready` by | 1 and 10 nA | 4.06 | 4.96 | 6.50 | 0 | us | extracted |
-| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.38 | 0.46 | 0.61 | 5 | us | extracted |
+| output baseline, 0.4 of VDDA and the holder's offset | 1 nA | 649.2 | 721.3 | 793.5 | | mV | extracted |
+| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.31 | 10 | mV rms | extracted, U |
+| output baseline less `vbl`, rms of 40 mismatch samples | 1 nA, ss_cold | | | 1.70 | 2 (own) | mV | extracted, U |
+| output baseline at 10 nA less at 1 nA | | 0.87 | 0.95 | 1.04 | within 3 (own) | mV | extracted |
+| output baseline under 15 fC at 100 kHz, at equilibrium less at rest | 1 nA | -7.42 | -6.74 | -6.07 | within 8 (own) | mV | model, M |
+| largest output | 15 fC, 1 nA | 1.043 | 1.164 | 1.294 | | V | extracted |
+| active power | tt | | 143.3 | | 150 | uW | extracted |
+| VDDA current in power-down | ff_hot | | | 27.3 | 200 | nA | extracted, P |
+| VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 40.1 | 200 | nA | extracted, P |
+| `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 38.62 | 20 | us | extracted, W; missed at ss_cold |
+| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted, W |
+| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.38 | 0.45 | 0.60 | 5 | us | extracted |
 | supply to output, detector returned to VSSA | 1 kHz, 100 kHz, 1 MHz, tt | | -8.5, 28.7, 36.2 | | | dB | extracted, `make curves` |
 | supply to output, detector returned to VDDA | 1 kHz, 100 kHz, 1 MHz, tt | | -12.3, -6.2, 2.8 | | | dB | extracted, `make curves` |
-| phase margin, charge amplifier | | 103.5 | 106.3 | 110.0 | 60 | deg | extracted |
-| phase margin, shaper amplifier | | 81.1 | 86.9 | 92.9 | 60 | deg | extracted |
-| phase margin, replica loops | vrep, vgf, level shift | 52.4 | | 83.3 | 45 | deg | extracted |
+| phase margin, charge amplifier | | 104.0 | 106.8 | 110.7 | 60 | deg | extracted |
+| phase margin, shaper amplifier | | 81.0 | 86.6 | 92.9 | 60 | deg | extracted |
+| phase margin, replica loops | vrep, vgf | 71.1 | | 83.4 | 45 (own) | deg | extracted |
+| phase margin, baseline holder, working and fast | | 72.7, 54.9 | 75.8, 57.6 | 78.7, 62.8 | 45 (own) | deg | extracted |
 
 The sequencer is judged once, with no analog corner.
 
@@ -153,7 +165,8 @@ capacitors, and Mf and the sixteen Mc one array of nfet_01v8_lvt devices beside 
 | `rst` falls, the reset switches open | 10 clocks |
 | `ready` rises | 18 clocks, 17.90 us in the benches |
 
-`RST_CYCLES` and `READY_CYCLES` (8 each) are parameters of `rtl/norsa_seq.sv`. A rise of `pd`
+`blf` is high from the fall of `rst` to the rise of `ready` and runs the baseline holder's fast
+loop. `RST_CYCLES` and `READY_CYCLES` (8 each) are parameters of `rtl/norsa_seq.sv`. A rise of `pd`
 at any time stops every analog current and returns the sequencer to reset at once, without a
 clock. While `rst` is high the reset switches short Mf and every Mc, so `vin`, `csa` and `x`
 charge quickly to their working levels.
@@ -182,20 +195,34 @@ needs no further control, and pulses are valid from the rise of `ready`.
 
 ### Baseline and leakage
 
-This section describes the channel of the tables above, with the replica's level-shift loop.
-The baseline holder that replaces it (design notes, section Baseline holder) holds the output
-at 0.4 of VDDA and moves it by 0.94 mV from 1 to 10 nA at tt (`signoff sim signoff/norsa.toml stability gain --corner tt`), and its wake-up is not yet within
-the specification. The clock range of 0.9 to 1.0 MHz puts `ready` 19.9 us after `pd` at
-0.9 MHz, and the wake bench takes the clock period as a parameter for that run.
+The copies put sixteen times the detector's leakage into the shaper's virtual ground, which
+would lift the output by about 23 mV/nA. The baseline holder (norsa_blh) takes it out: it
+compares `vout` with `vbl`, 0.4 of VDDA from a divider of matched resistors (norsa_vbl), and
+sets a current of 0.2 to 1.0 uA into the shaper's input so that `vout` rests at `vbl` plus an
+offset of about 1.2 mV. From 1 to 10 nA the baseline moves by 0.87 to 1.04 mV over the three
+corners, so a fixed threshold above it holds its charge.
 
-The copies put sixteen times the detector's leakage into the shaper's virtual ground, so the
-output baseline rises by about 23 mV/nA (21 to 25 across the corners). With 10 nA it sits about
-230 mV above its level without leakage, and a following discriminator must track it or be set
-from a measured baseline. The pole-zero cancellation keeps the pulse's height and shape with
-leakage: the undershoot stays under 0.04% from 1 to 10 nA, and the four gains at 2 and 15 fC
-with 1 and 10 nA lie within 4.8% of each other. At 20 nA, twice the specified leakage, the
-baseline at ss_cold is 1.14 V and a 15 fC pulse would reach about 1.53 V on a 1.62 V supply,
-which no run has checked.
+| holder figure | value | run |
+|---|---|---|
+| `vbl` | 0.648, 0.720 and 0.792 V at ss_cold, tt and ff_hot | C |
+| working loop | crosses over near 1.2 kHz, time constant about 130 us | C |
+| fast loop, while `blf` is high after the reset | crosses over near 80 to 94 kHz | C |
+| rise of its input under a pulse | 0.9 to 1.9 mV/us; a fall is followed at once | M |
+| after 150 fC, back within 5 mV of rest | 3.1 to 3.8 us | C |
+| under 15 fC at 100 kHz | the tenth pulse 0.46 to 0.54% low, the baseline 2.2 to 2.3 mV low; 6.1 to 7.4 mV low at equilibrium, from the model | M |
+
+- The holder's input stage lets its input rise only at about 1 mV/us, so a pulse lifts it by a
+  few mV and the holder does not hold the average of a pulse train; it answers a fall of the
+  output at once.
+- In power-down the holder draws nothing and its integrator rests at VSSA. While `rst` is high
+  the integrator is held at a preset current, and from the fall of `rst` to `ready` the fast
+  loop brings the output to rest. At `ready` the holder hands over to its working loop without
+  a step: at tt and ff_hot the output stays within 2.4 mV of rest from `ready` on (W).
+- At ss_cold the fast loop has not settled when `ready` rises (+4.8 mV at 1 nA and -8.5 mV at
+  10 nA), and the 1 nA output leaves the 5 mV band until 38.6 us after `pd`. Over mismatch at
+  ss_cold the error at `ready` reaches 33 mV. A user who needs the baseline within 5 mV at
+  `ready` at the slow corner should wait some 40 us more.
+- At 20 nA, twice the specified leakage, no pulse was run.
 
 Each Mc is drawn 2.5% wider than Mf, so that the pole-zero ratio holds over mismatch at 1 nA.
 This leaves a small positive tail at 1 nA (1.4% of the charge 2 us after the pulse, from the
@@ -203,6 +230,13 @@ model), which decays with the slow reset pole of low leakage and lifts a pulse t
 closely by a fraction of a percent.
 
 ## Not met or not measured
+
+- The wake-up misses 20 us at ss_cold (38.6 us) and over mismatch at ss_cold, because the
+  baseline holder's fast loop has not settled when `ready` rises (Baseline and leakage above).
+- The ENC at 10 nA is 339.9 to 378.2 e- against the project's own 350 e-; the feedback device's
+  noise in the kit model is 1.7 times 2qI at 10 nA.
+- The curves marked `make curves`, among them the baseline against leakage, were drawn before
+  the baseline holder and have not been redrawn.
 
 - The goal of 1.5% on the spread of the peak gain over charge and leakage is missed (3.9 to
   4.8%). The follower's gain changes with the output level, and the 2.5% wider Mc leaves a

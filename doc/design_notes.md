@@ -234,33 +234,58 @@ with `vbl` and sets the current into `x`, so that `vout` rests at `vbl` at any l
 below 0.15 V at ss_cold, where the follower takes 0.47 V (baseline bench, `--samples 0`, before
 the holder: `o` 0.190 V and `vout` 0.655 V at ss_cold, 0.307 and 0.483 V at ff_hot).
 
-| stage | devices | working mode | while blf is high |
+The holder has two transconductors on one integrator. The working one runs at a constant nA
+tail whenever the channel is enabled and sets the working loop near 1.2 kHz; the fast one runs
+only while `rst` or `blf` is high and drives the integrator only while `blf` is high. Neither
+changes its current at `ready`: the fast one is cut off from the integrator there, and the
+working one, held balanced and steered away until then, is switched in.
+
+| stage | devices | working mode | while `rst` or `blf` is high |
 |---|---|---|---|
-| limiter | nfet 1/4 from `vout` into `g`, 1 pF on `g`, gate one diode drop above `vout` | `g` rises at about 4 mV/us, falls at once | bypassed by a transmission gate |
-| reference | `vbl` through 300 kohm onto 1 pF (`gb`) | | |
-| transconductor | pfet_01v8_lvt pair 20/20 on `g` and `gb`, three 10/10 mirrors | one 0.42/20 tail on vbp | a local diode at 0.4 of a unit mirrored into the tail |
-| integrator | 20 pF of pfet gate on `vh` | | |
+| limiter | nfet 1/4 from `vout` into `g`, 1 pF on `g`, gate one diode drop above `vbl`; a matched sink takes the diode's 4 nA back out of `vbl` | `g` rises at about 3 mV/us, falls at once | bypassed by a transmission gate from the rise of `blf` until 2 us after its fall |
+| working reference | `vbl` through 300 kohm onto 1 pF (`gb`) | | |
+| working transconductor | pfet_01v8_lvt pair 20/20 on `g` and `gb`, three 10/10 mirrors, outputs into `vh` | tail of three 0.42/20 pfets in series, about 3.5 nA | `g` side tied to `gb`; tail boosted to 0.4 unit while `rst` is high; outputs into the rails |
+| fast reference | twenty 20 kohm segments, 4.5 uA | off | on from the fall of `pd` until 2 us after `blf` falls, and tied to `vbl` |
+| fast transconductor | pfet_01v8_lvt pair 20.56/20 and 20/20 on `g` and the fast reference, nfet 10/10 and pfet 40/10 mirrors | off, outputs into the rails | tail of two units; outputs into `vh` while `blf` is high |
+| integrator | 60 pF of pfet gate on `vh`, three 20 pF devices | | |
 | output | pfet_01v8_lvt 1/20 from `vh` into `x` | 0.2 to 1.0 uA | |
-| preset | eight copies of the output device at 3/8 of a unit hold `vh` while `rst` is high | | |
+| preset | sixteen copies of the output device at 3/8 of a unit hold `vh` while `rst` is high; `vh` rests at VSSA in power-down | | |
 
 - The limiter carries no DC current, so it adds no offset. A 15 fC pulse lifts `g` by a few mV,
   so the holder does not hold the average of `vout` under a pulse train.
-- In power-down the output, the preset and every bias stop, and `vh` and the limiter's gate are
-  held. The powerdown bench nevertheless gave 97.1 nA at ff_hot in the whole run with the
-  holder (109.9 nA with VDDD at 1.78 V), against 27.0 and 39.8 nA before it. The holder, the
-  divider and the vcn filter were not measured apart, so where the 70 nA goes is not known.
+- In power-down the output, the preset, both tails, the fast reference and every bias stop.
 - The stability bench probes the loop at the holder's input with blf low and high. An inductor
   and a capacitor take the holder's input AC away during every other probe, because the holder
   also feeds `x` and its integrator otherwise sets the shaper probe's low-frequency phase.
 
-| figure | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| holder_stability, working mode (deg, at kHz) | 54.8 at 9.7 | 50.5 at 9.5 | 58.8 at 10.1 | `signoff sim signoff/norsa.toml stability --corner tt,ss_cold,ff_hot -j 3`, before the fast tail's local diode |
-| holder_fast_stability (deg, at kHz) | 53.0 at 93 | 51.5 at 86 | 56.1 at 93 | same run |
-| holder_fast_stability with the local diode (deg, at kHz) | 56.6 at 79 | | | `signoff sim signoff/norsa.toml stability --corner tt` |
-| vout less vbl at rest (mV) | 1.11 | 1.20 | 1.17 | `signoff sim signoff/norsa.toml baseline --corner tt,ss_cold,ff_hot --samples 0` |
-| baseline_leakage (mV) | 0.94 | | | `signoff sim signoff/norsa.toml stability gain --corner tt` |
-| active_uw | 143.3 | | | `signoff sim signoff/norsa.toml stability power --corner tt` |
+### The hand-over at ready
+
+The first holder used one transconductor whose tail was switched between a fast and a working
+current, and the switch at `ready` moved the output by 5 to 10 mV for some 20 us (attempts 1 to
+9 below). Each mechanism that moved the output is now kept out of the working loop:
+
+- **Tail steps.** A mirror node at nA takes tens of us to relax after its current steps, and the
+  transconductor's two paths (two mirrors and one) relax differently, so their difference lands
+  on the integrator. The working transconductor's tail never steps at `ready`, and the fast one's
+  outputs are steered into the rails at the same edge, before its tail stops.
+- **The boost.** The working mirrors need a boost to charge from power-down within the reset.
+  The boost ends with `rst`, eight clocks before `ready`, and the working outputs reach `vh` only
+  from `ready` on, so the fast loop does not settle against the relaxing mirrors.
+- **A starved mirror chain.** During the wake-up the output sits tens of mV off for several us.
+  A working pair that saw this error starved one mirror chain, which then took tens of us at nA
+  to recharge after `ready` and lifted the output by 2 to 6 mV (attempt 16). Its `g` side is
+  tied to its own reference until `ready`.
+- **vbl.** The 4 Mohm divider settles in some 8 us from power-down, and the fast tail's turn-off
+  moved it by 38 mV through the pair's gate. The fast reference, a 96 kohm divider that runs
+  only during the wake-up, holds `vbl` until 2 us after `blf` falls and takes that step.
+- **The two modes' levels.** The fast and the working loops held the output about 3 mV apart
+  with equal pairs. The fast pair's `g` side is 2.8% wider, which brings the two within
+  0.21 mV of each other at tt, ss_cold and ff_hot and at 1 and 10 nA (table below).
+- **The fast tail's fall.** The fast pair's gates are let go of `g` and the fast reference at
+  `ready`, before its tail node falls, so that fall reaches neither `vout` nor `vbl`.
+- **The limiter.** After the bypass opens `g` follows `vout` through the limiter's small-signal
+  resistance, within about 1.5 mV, and the working loop at 1.2 kHz does not react within that
+  time.
 
 ### Failures and fixes
 
@@ -273,51 +298,146 @@ the holder: `o` 0.190 V and `vout` 0.655 V at ss_cold, 0.307 and 0.483 V at ff_h
 - **A reset undone by `reset`.** The fast-mode probe restarts ngspice's circuit with `alterparam`
   and `reset`, which also restores every earlier `alter`. The charge amplifier's probe was live
   again and the holder's fast loop read -6 degrees. The deck now turns it off after the reset.
-- **vbl moved by the holder.** With the limiter's diode returning into `vbl` and the pair's gate
-  on `vbl`, the tail's swing at the mode change and the diode's current moved `vbl` by 20 to 40 mV
-  during the wake-up (hand rerun of the tt wake deck). The diode now returns into `vout`, the
-  divider is 4 Mohm rather than 8, and the pair sees `vbl` through 300 kohm and 1 pF.
 - **Leakage at 70 C.** The model bench found the output 13.1 mV above `vbl` at ff_hot with the
   first holder. The preset's transmission gate was 1/0.15 um, and its off current at 70 C sat on
   the integrator. It is 0.42/1 um now, and the held offset is 1.2 mV at every corner.
+- **The limiter's diode into `vout`.** The first holder's diode returned into `vbl`; a later one
+  returned it into `vout`, which made the limiter's fall as slow as its rise. The model bench's
+  fit then read a limiter slope of 252 mV against 31, and gave model_gain 1.53% and
+  rate_baseline -22.6 mV at tt (`signoff sim signoff/norsa.toml model --corner tt`). The diode
+  returns into `vbl` again, with a sink of five long nfets on the unit line that takes its
+  current back out, so that `vbl` stays within 0.14 mV of the divider's level at tt
+  (operating point of the stability deck).
+- **A preset too weak for 60 pF.** With `vh` at VDDA in power-down, the preset's 3 uA sink
+  needed some 20 us to pull 60 pF down, and the fast loop spent all of `blf` slewing (attempt
+  10). `vh` rests at VSSA in power-down, so that sixteen copies pull it up with several uA each.
+- **The working mode's enable inverted.** The first netlist of the `work_a` gate had the NOR's
+  output and its inverse swapped, and the stability bench's working probe never crossed unity.
+- **The fast reference off at the fall of `rst`.** The fast reference ran while `rst` or the
+  bypass signal was high, and the bypass signal, a delayed copy of `blf`, rose 1.4 us after `blf`.
+  The fast reference fell to VSSA for that time and the fast loop lost its reference (attempt
+  13). The bypass signal is now `blf` or its delayed copy.
+- **The fast reference's top switches.** Two 2/0.15 pfets in series lowered the fast reference's
+  tap by 4.5 mV against `vbl`. They are 20/0.15 each now, 0.6 mV.
+- **The fast tail's fall at `ready`.** With the fast pair's gates on `g` and the fast reference,
+  the fall of its tail pulled `vout` down by 10 mV and `vbl` by 41 mV for some 200 ns after
+  `ready`, so the output settled 0.17 us after `ready` at every corner and ready_after_settle
+  read -0.21 us (`signoff sim signoff/norsa.toml wake --corner tt,ss_cold,ff_hot -j 6`, attempt
+  17). The gates now reach `g` and the fast reference through transmission gates that open at
+  `ready`, before the tail node has fallen.
 
 ### Wake-up
 
 The sequencer holds `rst` for eight clocks and `blf` for the next eight, then raises `ready`. The
-wake bench now judges the settling against the rest level of two reference channels that stay
+wake bench judges the settling against the rest level of two reference channels that stay
 enabled from the start, so the transient begins from their settled operating point with the
 holder in its working mode. Their drift over the run is printed and held to 0.5 mV by the row
 wake_rest_converged. A residue left at `ready` therefore counts however slowly it decays.
 
-The hand-over from the fast to the working mode at `ready` is not yet right. Each attempt below
-is a wake run at tt (`signoff sim signoff/norsa.toml wake --corner tt`, or a hand rerun of its
-deck with the change made in cells.spice), and gives the output's error at `ready` and the
-largest error after it, for 1 and 10 nA.
+Each attempt below is a wake run at tt, either `signoff sim signoff/norsa.toml wake --corner tt`
+or a hand rerun of its deck with the attempt's holder in cells.spice, and gives the output's
+error at `ready` and the largest error from `ready` to the end of the run, for 1 and 10 nA.
+Attempts 1 to 9 are of the first holder, one transconductor whose tail blf switched; from
+attempt 10 on the holder has two transconductors, as described above.
 
-| attempt | error at ready (mV) | largest after ready (mV) | cause found |
+| n | attempt | error at ready (mV) | largest after ready (mV) | cause found |
+|---|---|---|---|---|
+| 1 | tails of two stacks of twenty long pfets, fast tail switched | +39, -2 | 55 | the stacks' inner nodes recover at nA for some 100 us after the fast mode |
+| 2 | three-device working tail, fast tail switched | +32, -6 | 16 | `vbl` and the pair's gates move with the tail, `g` recovers only through the limiter |
+| 3 | diode into `vout`, `vbl` through 300 kohm, bypass opened 2 us after blf | -0.3, -3.6 | 12 | the mirror nodes relax for tens of us after the tail step and move the offset |
+| 4 | single working tail, fast tail about ten times it | -2.6, -5.4 | 10 | the same, smaller |
+| 5 | fast tail on a local diode whose current falls as 1/t (the first holder's last form) | -2.8, -10.3 | 10 | a systematic excursion of some 9 mV, equal in both channels, 5 to 20 us after ready |
+| 6 | the same with 0.5 or 5 pF on the diode | -1.6, -8.8 and -0.7, -10.5 | 10 and 10 | |
+| 7 | rst for six clocks and blf for ten | -1.1, -6.5 at tt | 10 | at ss_cold the core is not settled when `rst` falls, +147 mV at 10 nA |
+| 8 | a second transconductor of the same size for the fast mode only, its tail on the 1/t diode | -0.1, -19.8 | 20 | its mirror nodes carry a falling current into `vh` for tens of us |
+| 9 | the same with its tail and outputs switched off at blf | +12.1, -36.5 | 37 | the fast loop no longer settles within blf |
+| 10 | working and fast transconductors apart, the working tail constant at 3.5 nA and boosted while `rst` is high, the fast one's outputs steered into the rails outside `blf`, 60 pF | -23.0, -16.9 | 27.8, 31.4 | the preset's sink pulled 60 pF down from VDDA for 20 us, and the fast loop slewed through all of `blf` |
+| 11 | `vh` at VSSA in power-down, sixteen preset copies | -7.5, -10.2 | 12.3, 15.3 | the working transconductor's mirrors, relaxing after the boost, fed the integrator, and the fast loop settled against them |
+| 12 | working outputs into the rails while `rst` or `blf` is high, fast tail of two units | -5.0, -14.9 | 14.0, 23.7 | `vbl` 6 to 9 mV low while `blf` is high, as its 4 Mohm divider settles from power-down, and 38 mV low after `ready` |
+| 13 | a fast reference divider of 96 kohm, tied to `vbl` until 2 us after `blf` falls | -6.5, -8.1 | 15.9, 17.4 | the fast reference off for 1.4 us at the fall of `rst`, and 4.5 mV low through its top switches |
+| 14 | the limiter's diode back into `vbl`, with a matched sink | -8.8, -10.4 | 17.9, 19.4 | as attempt 13; this change is for the model bench |
+| 15 | bypass signal `blf` or its delayed copy, wide top switches | -5.3, -6.2 | 14.2, 15.1 | the two modes' levels 3 to 4 mV apart (operating points: fast -1.2 mV, working +1.1 mV, fast reference -1.5 mV) |
+| 16 | fast pair's `g` side 2.8% wider | -1.0, -1.6 | 10.2, 10.7 | the 1 nA output rises to +5.2 mV 20 us after `ready` (+4.7 and +4.8 mV at ss_cold and ff_hot): the working pair saw the wake-up's error and starved one mirror chain |
+| 17 | working pair's `g` side tied to its reference while `rst` or `blf` is high | -0.9, -1.5 | 10.0, 10.5 | within 0.7 mV from 1 us after `ready`, but the fast tail's fall pulls `vout` 10 mV down for 200 ns at `ready`, at every corner |
+| 18 | the fast pair's gates let go at `ready` before its tail stops; 5 pF on `g` (kept) | -1.5, -1.9 | 1.5, 2.0 |  |
+
+The holder as committed, with every switch 0.5 um long, gives these wake figures
+(`signoff sim signoff/norsa.toml wake --corner tt,ss_cold,ff_hot -j 6`, every variant at every
+corner).
+
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tails of two stacks of twenty long pfets, fast tail switched | +39, -2 | 55 | the stacks' inner nodes recover at nA for some 100 us after the fast mode |
-| three-device working tail, fast tail switched | +32, -6 | 16 | `vbl` and the pair's gates move with the tail, `g` recovers only through the limiter |
-| diode into `vout`, `vbl` through 300 kohm, bypass opened 2 us after blf | -0.3, -3.6 | 12 | the mirror nodes relax for tens of us after the tail step and move the offset |
-| single working tail, fast tail about ten times it | -2.6, -5.4 | 10 | the same, smaller |
-| fast tail on a local diode whose current falls as 1/t (kept) | -2.8, -10.3 | 10 | a systematic excursion of some 9 mV, equal in both channels, 5 to 20 us after ready |
-| the same with 0.5 or 5 pF on the diode | -1.6, -8.8 and -0.7, -10.5 | 10 and 10 | |
-| rst for six clocks and blf for ten | -1.1, -6.5 at tt | 10 | at ss_cold the core is not settled when `rst` falls, +147 mV at 10 nA |
-| a second transconductor of the same size for the fast mode only, its tail on the 1/t diode | -0.1, -19.8 | 20 | its mirror nodes carry a falling current into `vh` for tens of us |
-| the same with its tail and outputs switched off at blf | +12.1, -36.5 | 37 | the fast loop no longer settles within blf |
+| wake, 1 and 10 nA (us) | 17.90, 17.90 | 38.62, 18.40 | 17.90, 17.90 |
+| output settled before `ready` by, 1 and 10 nA (us) | 2.79, 0.63 | -20.72, -0.50 | 2.95, 3.09 |
+| error at `ready`, 1 and 10 nA (mV) | -1.98, -2.39 | +4.78, -8.48 | -1.33, -1.64 |
+| wake with VDDD at 1.42 V (us) | 17.90 | 38.40 | 17.90 |
+| wake at 0.9 MHz (us) | 19.89 | 19.89 | 19.89 |
 
-- With the bypass never opened (a diagnostic rerun), the excursion after ready is 5 mV, so about
-  half of it comes from the limiter taking over and half from the tail's fall.
-- Without the fast tail, the fast mode does not settle, 83 mV at 10 nA at ready.
-- The rows wake, ready_after_settle, wake_low_vddd_slow, wake_low_vddd_fast and wake_slow_clock
-  miss with this holder. The locked wake row was met by the channel before the holder.
-- The plan for the next attempt is a transconductor whose two paths have the same number of
-  mirror nodes, so that a change of tail current moves both alike, and a mode change that keeps
-  every node of the working path at its working current.
+- At tt and ff_hot every wake row is met. At ss_cold the fast loop has not settled when `ready`
+  rises: after the fall of `rst` the 10 nA output starts 277 mV high and the 1 nA output 72 mV
+  low, the loop slews and overshoots, and at `ready` they stand at -8.5 and +4.8 mV (a hand rerun
+  of the ss_cold deck with the holder's nodes saved). The 10 nA output comes back within 0.5 us,
+  but the 1 nA output drifts to +5.0 mV while the limiter's node settles 1.5 mV under `vout`
+  after the bypass opens, and leaves the band until 38.6 us. The locked wake row, ready_after_settle
+  and wake_low_vddd_slow are therefore missed at ss_cold and stand in `signoff/pending`.
+- With 0.9 MHz the fast mode lasts 8.9 us rather than 8 and the same corner settles in time.
+- A fast tail of four units rather than two did not settle the mismatch samples 3 and 4 better
+  (below), so the fast loop's slew is not what limits it. What is left to try is a fast loop
+  that stays linear over the larger errors (a degenerated fast pair) and a preset that follows
+  the leakage.
 
-### Whole run with the holder
+The wake deck was also run over mismatch at ss_cold (a scratch script that runs the wake deck
+with the kit's mismatch switch on and seeds 1 to 10, without the reference channels, and takes
+each sample's rest level from an operating point of the same netlist with both channels' `pd`,
+`rst` and `blf` held low). It ran on the holder of attempt 18 before its switches were made 0.5 um
+long, and it was stopped after 10 of the 40 samples for time.
 
-`.ci/run` on a fresh clone of the holder commit (349353d), with an empty HOME, ran for 40 minutes
+| seed | error at ready, 1 and 10 nA (mV) | largest after ready (mV) | wake (us) |
+|---|---|---|---|
+| 1 | +3.1, +10.2 | 3.1, 14.3 | 17.90, 50.40 |
+| 2 | +4.6, -12.9 | 4.6, 12.9 | 17.90, 18.83 |
+| 3 | -14.5, -21.1 | 14.5, 21.1 | 50.40, 50.40 |
+| 4 | +12.5, -25.9 | 12.5, 26.3 | 50.40, 50.40 |
+| 5 | +13.1, -8.6 | 13.1, 8.6 | 50.40, 18.43 |
+| 6 | +13.0, -32.6 | 13.0, 32.6 | 50.40, 50.40 |
+| 7 | +7.9, +6.2 | 9.7, 9.9 | 50.40, 50.40 |
+| 8 | +9.4, -12.8 | 9.4, 12.8 | 50.40, 24.95 |
+| 9 | -4.4, +2.5 | 4.4, 5.7 | 17.90, 19.72 |
+| 10 | +14.9, -16.9 | 14.9, 16.9 | 50.40, 18.50 |
+
+- Every sample leaves the 5 mV band after `ready` in one channel or both, and 8 of 10 miss 20 us.
+- The two modes' static levels are not the cause: operating points of the stability deck at
+  ss_cold with the same seeds, `blf` low and high, put the fast loop's level -1.5 to +3.7 mV from
+  the working loop's (seeds 1 to 10, 1 and 10 nA). In the transients the outputs are 100 to
+  770 mV off at the fall of `rst`, and the fast loop is still ringing at `ready`.
+- With a fast tail of four units, seeds 3 and 4 gave -12.1, -2.2 and +10.9, -32.6 mV at `ready`.
+
+### Figures
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| holder_stability, working mode (deg, at kHz) | 75.8 at 1.2 | 72.7 at 1.2 | 78.7 at 1.2 | `signoff sim signoff/norsa.toml stability --corner tt` after the last change; ss_cold and ff_hot from the run C below, before the switches were made 0.5 um long |
+| holder_fast_stability (deg, at kHz) | 56.8 at 93 | 54.9 at 81 | 62.8 at 94 | the same runs |
+| the two modes' levels, fast less working, 1 and 10 nA (mV) | -0.17, -0.11 | -0.20, -0.21 | -0.01, +0.12 | operating points of the stability deck, `rst` low and `blf` low or high |
+| baseline_leakage (mV) | 0.95 | 1.04 | 0.87 | run C |
+| undershoot at 10 nA and at 1 nA (% of peak) | 0.064, 0.025 | 0.058, 0.022 | 0.076, 0.027 | run C |
+| overload_recovery (us) | 3.47 | 3.76 | 3.08 | run C |
+| enc and enc_10na (e- rms) | 214.6, 357.6 | 217.4, 378.2 | 217.3, 339.9 | run C |
+| active_power (uW) | 143.3 | | | run C |
+| powerdown_current, and with VDDD at 1.78 V (nA) | | | 27.3, 40.1 | operating points of the powerdown deck at ff_hot after the switches were made 0.5 um long; 292.2 and 305.0 nA in run C before |
+| holder_offset, 40 samples (mV², mean square) | | 2.89 (1.70 mV rms) | | `signoff sim signoff/norsa.toml baseline polezero --corner ss_cold -j 8`, the holder as committed |
+| baseline_sigma, 40 samples (mV rms) | | 1.31 | | the same run |
+| undershoot_1na_mismatch, worst of 40 samples (% of peak) | | 0.038 | | the same run; 1.03 with the first holder |
+
+Run C is `signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
+stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, on the holder before its switches and
+gates were made 0.5 um long.
+
+### Whole run with the first holder
+
+This run is of the first holder, one transconductor whose tail `blf` switched (attempt 5 of
+the table above, with the limiter's diode into `vout`), before the two transconductors.
+`.ci/run` on a fresh clone of that commit (349353d), with an empty HOME, ran for 40 minutes
 and failed. Its `signoff run signoff/norsa.toml` gave these rows that the holder touches.
 
 | row | limit | figure, worst corner | result |
@@ -340,7 +460,8 @@ and failed. Its `signoff run signoff/norsa.toml` gave these rows that the holder
 
 - At ff_hot the model bench read the limiter's rise as 20.6 mV/us and gave rate_baseline
   -9.3 mV, rate_gain -1.18% and rate_model -3.5 mV. The first holder, with a working loop near
-  1.3 kHz and the limiter's diode on `vbl`, gave 4 mV/us and met the three rows (Model section).
+  1.3 kHz and the limiter's diode on `vbl`, gave 4 mV/us and met the three rows (figures since
+  replaced in the Model section by those of the present holder).
 - The faster working loop (near 10 kHz) and the faster limiter are what cost undershoot and
   overload recovery: a 15 fC pulse lifts `g` by tens of mV now, and the loop answers within the
   pulse's tail. With the first holder the gain and undershoot benches gave 0.038% at 10 nA and
@@ -1031,6 +1152,9 @@ VDDA, for the ENC to hold.
 
 ### Failures and fixes
 
+- **The wake-up curve without `blf`.** The sequencer gained `blf`, but the wake-up curve's deck
+  still took two outputs from it, and d_cosim refused the count (`make curves`). Its deck now
+  drives `blf` through a buffer, as the wake bench does.
 - The first wake-up deck was named `wake` in `benches/curves.toml`. The locked row of that name
   then looked for `wake_us` in it and reported the row as not measured. The bench is now
   `wakeup`.
@@ -1105,18 +1229,19 @@ whole record gives R+ and R-.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| holder current at rest, I0 (nA) | 335.6 | 293.8 | 380.4 |
-| held offset u0, vout less vbl (mV) | 1.68 | 1.67 | 13.13 |
-| DC gain G (nA/mV) | 148.1 | 137.8 | 57.8 |
-| limiter rise r_up (mV/us) | 4.23 | 3.09 | 4.43 |
-| limiter slope V_s (mV) | 31.3 | 28.8 | 35.2 |
-| transconductor k (nA/ms per mV) | 5.79 | 5.47 | 9.55 |
-| lags (us) | 16.1, 5.0 | 16.0, 4.0 | 9.9, 3.9 |
-| limits R+, R- (nA/us) | 0.43, 0.49 | 0.40, 0.47 | 0.62, 1.43 |
-| R_dc (mV/nA) | 1.39 | 1.50 | 1.26 |
-| model baseline at 10 nA less at 1 nA (mV) | 1.01 | 1.09 | 2.58 |
+| holder current at rest, I0 (nA) | 345.5 | 301.7 | 402.0 |
+| held offset u0, vout less vbl (mV) | 1.11 | 1.22 | 1.21 |
+| DC gain G (nA/mV) | 139.7 | 126.3 | 152.0 |
+| limiter rise r_up (mV/us) | 1.28 | 0.90 | 1.85 |
+| limiter slope V_s (mV) | 31.9 | 29.3 | 36.0 |
+| transconductor k (nA/ms per mV) | 5.70 | 5.36 | 6.02 |
+| lags (us) | 5.0, 2.5 | 4.9, 2.0 | 5.1, 2.5 |
+| limits R+, R- (nA/us) | 0.46, 0.56 | 0.42, 0.52 | 0.54, 0.62 |
+| R_dc (mV/nA) | 1.36 | 1.46 | 1.25 |
+| model baseline at 10 nA less at 1 nA (mV) | 1.07 | 1.18 | 0.99 |
 
-The gain bench gives 0.90 mV for the last line at tt, against 1.01 mV from the model.
+The gain bench gives 0.95, 1.04 and 0.87 mV for the last line (run C of section Baseline holder),
+against 1.07, 1.18 and 0.99 mV from the model.
 
 The rate rows hold at every corner. rate_baseline is the baseline ahead of the last pulse of a
 3 ms train of 15 fC at 100 kHz, from the model, less the baseline at rest. rate_gain is the
@@ -1126,18 +1251,17 @@ transistors'. Each baseline is the mean over the microsecond that ends 50 ns ahe
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rate_baseline (mV) | ±8 | -6.40 | -7.17 | -5.66 |
-| rate_gain (%) | ±1 | -0.58 | -0.71 | -0.76 |
-| rate_model (mV) | ±1 | -0.21 | -0.29 | -0.10 |
-| baseline ahead of the tenth pulse less rest, transistors (mV) | | -2.70 | -2.96 | -3.71 |
+| rate_baseline (mV) | ±8 | -6.74 | -7.42 | -6.07 |
+| rate_gain (%) | ±1 | -0.50 | -0.54 | -0.46 |
+| rate_model (mV) | ±1 | -0.40 | -0.40 | -0.38 |
+| baseline ahead of the tenth pulse less rest, transistors (mV) | | -2.32 | -2.31 | -2.20 |
 
-Both tables come from `signoff sim signoff/norsa.toml model --corner tt,ss_cold,ff_hot -j 2
---out build/model`, the run of `make records`. It took 7 min 36 s on two cores, of which the
-ten-pulse transistor run (93 us with its .noise) takes about a minute a corner. The ten pulses
-start 1.5 us into the transient, since the run starts from the settled operating point with
-`rst` and `blf` low, and the first of them gives the same 15 fC gain as the gain bench's pulse
-at 50 us (29.56 mV/fC at tt). The rows model_gain and model_inl gave 0.13, 0.22 and 0.02% and
-0.153, 0.176 and 0.113% in the same run.
+Both tables come from `signoff sim signoff/norsa.toml model --corner ss_cold,tt,ff_hot -j 3`
+on the holder with two transconductors (section Baseline holder), the same bench that `make
+records` runs. The rows model_gain and model_inl gave 0.46, 0.17 and 0.76% and 0.305, 0.244 and
+0.328% in the same run. rate_baseline has 0.6 mV of margin at ss_cold. It moved little when the
+limiter's rise fell from 2.3 to 0.9 mV/us there with 5 pF on `g`, so the limiter's rise is not
+what sets it.
 
 ### Results
 
@@ -1284,6 +1408,7 @@ names the row that must fail.
 | half_c1 | the shaper's C1 drawn with one side at half its length | norsa | gain_2fc |
 | single_sync | a release synchroniser of one flip-flop | norsa | sequencer_bench |
 | open_cc | one Cc's top plate left off the `x` line | norsa_core | lvs |
+| small_cint | the holder's three integrating capacitors each drawn at a tenth of their width | norsa | holder_stability |
 
 - half_c1 is the fault that moves a figure of the model. Its patch reaches the model's block
   runs as well as the transistor runs, so the model follows it and model_gain cannot see it.
@@ -1294,13 +1419,16 @@ names the row that must fail.
   at 2 fC, outside the limit at all three corners, though by only 0.3% at ss_cold.
 - In the same run single_sync gave 1765 failures in the sequencer's bench, open_startup left the
   bias unsettled after 20 us, and long_mc gave 5.28 to 5.75% for undershoot_1na.
+- small_cint leaves 6 pF on `vh` rather than 60. A hand run of the stability deck at tt with
+  the patch applied gave 22.8 degrees for the working loop at 7.0 kHz, against 75.8 degrees at
+  1.2 kHz without it.
 - missing_mc leaves fifteen Mc of 4.1 um against sixteen of 4 um, a ratio 3.9% short, and at
   10 nA the tail merges into the pulse, so the locked undershoot row does not see it.
 
 ## Open
 
+- The wake-up at ss_cold and over mismatch (section Baseline holder, Wake-up).
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
-- The baseline holder's hand-over at `ready` (section Baseline holder).
-- The model section's holder figures come from the first holder, before the fixes of that
-  section, and the model bench has not been rerun on today's holder outside the whole run.
+- rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
+  section Baseline holder).
 - The items of `signoff/pending` are open.
