@@ -160,7 +160,9 @@ xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=4
 * one held vout 1.1 to 2.3 mV above vbl and the fast one 0.2 to 1.4 mV below its reference, which
 * sits 0.5 to 0.8 mV under vbl (operating points of the stability deck at tt, ss_cold and ff_hot,
 * 1 and 10 nA). The difference stays near 3 mV at every corner and level, and the fast pair's g
-* side is drawn 2.8% wider to take it out: the two modes' levels then differ by 0.21 mV or less.
+* side is drawn 2.8% wider to take it out: with the three-unit tail the two modes' levels then
+* differ by 0.36 mV or less (operating points of the channel with blf high and low, the three
+* corners, 1 and 10 nA).
 * The fast pair's gates reach g and the fast reference only while rst or blf is high. At ready
 * they are let go before the tail stops, so that the tail's fall of some 0.4 V through their
 * 3 pF does not pull vout down by 10 mV and vbl by 40 mV for a few hundred ns.
@@ -168,12 +170,12 @@ xmgfan g workb_a gfa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xmgfap g work_a gfa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgfbn gbf workb_a gfb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgfbp gbf work_a gfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fast tail, a local diode fed two units, for 33 mV/us on the integrator
+* fast tail, a local diode fed three units, for 50 mV/us on the integrator
 xmtf ftail vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xmffd vff vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xmffr vff rst_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmffb vff blf_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff nff vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+xmff nff vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units
 xmffu1 nffu rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once when both are low
 xmffu2 vff blf_a nffu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfna fda fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -193,9 +195,15 @@ xmfsbu fsb blf_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * INTEGRATOR
 * pfet gate to VDDA, inverted at every level the output device conducts at; three times the
 * first 20 pF, so that the working loop near 1 kHz runs at a tail of nA rather than a fraction
-xcint1 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
-xcint2 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
-xcint3 vdda vh vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+xcint1 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+xcint2 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+xcint3 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
+* The transconductors' current reaches the capacitor through 13 kohm, a zero near 200 kHz that
+* lifts the fast loop's phase margin from 54 to 64 deg at ss_cold and lets its tail grow from
+* two units to three: the fast loop then settles before ready at every corner. At 26.5 kohm the
+* zero sat inside the loop's band and left a slow tail of 5 to 10 mV at 10 nA. The working loop
+* near 1 kHz does not see it.
+xrz vh vhc vssa sky130_fd_pr__res_high_po w=0.35 l=13 $ 13 kohm
 
 * OUTPUT
 * long device near 0.7 V of overdrive, so its current noise into x stays small
@@ -203,9 +211,11 @@ xmout x vh nout vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.5
 xmouts nout pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET
-* While rst is high, vh is held by sixteen copies of the output device at 3/8 of a unit each, so
-* the integrator starts near the current of 1 to 10 nA. Sixteen rather than eight, so that the
-* 60 pF settle within the reset (about 40 kohm). The copies draw only during the reset.
+* While rst is high, the integrator's node vhc is held by sixteen copies of the output device at
+* 3/8 of a unit each, so that it starts near the current of 1 to 10 nA (operating points: between
+* the two at tt, 4 mV past the 1 nA level at ss_cold, near the 10 nA level at ff_hot). Sixteen
+* rather than eight, so that the 60 pF settle within the reset (about 40 kohm). The copies draw
+* only during the reset.
 xmpr1 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr2 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr3 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -230,14 +240,14 @@ xmprk3 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmprk4 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk5 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk6 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtgn vh rst_a vpre vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its leakage at 70 C would sit on the integrator
-xmtgp vh rstb_a vpre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtgn vhc rst_a vpre vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its leakage at 70 C would sit on the integrator
+xmtgp vhc rstb_a vpre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN
 * The local diodes of the boost and the fast tail are held off, since rst is high then.
 xmwbpd vwb pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmffpd vff pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vh rests at VSSA in power-down, so that on waking the preset's copies pull it up with several
+* vhc rests at VSSA in power-down, so that on waking the preset's copies pull it up with several
 * uA each rather than the sink pulling 60 pF down with its 6 uA.
 xmpredn vpre pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

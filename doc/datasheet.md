@@ -71,11 +71,13 @@ sign-off table labels these figures "on the schematic", because the channel's co
 of kind models, while its netlists hold the extracted core. "Model" means the Python model with
 its parameters from block runs at the same corner. The runs are those of the README's tables:
 C (`signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
-stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`), W (the wake bench at the three
-corners), M (the model bench at the three corners) and P (operating points of the powerdown
+stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, before the holder's fast loop gained
+its zero), W2 (`signoff sim signoff/norsa.toml wake stability noise --corner
+tt,ss_cold,ff_hot --samples 0 -j 8`, the holder as committed), M (the model bench at the three
+corners, before the zero) and P (operating points of the powerdown
 deck at ff_hot with the holder as committed) and U (`signoff sim signoff/norsa.toml baseline
 polezero --corner ss_cold -j 8`, 40 mismatch samples); a row that names no run comes from C. Rows marked
-`make curves` come from the curves' runs before the holder. The detector is returned to VSSA in
+`make curves` come from `make curves JOBS=2` with the holder as committed. The detector is returned to VSSA in
 every run.
 
 | parameter | condition | min | typ | max | limit | unit | source |
@@ -93,7 +95,7 @@ every run.
 | model peak gain against the transistors | 15 fC, 1 nA | 0.17 | 0.46 | 0.76 | 3 | % | model and extracted, M |
 | ENC, an estimate from .noise | 2 pF, 1 nA | 214.6 | 214.6 | 217.4 | 350, 250 (goal) | e- rms | extracted |
 | ENC, an estimate from .noise | 2 pF, 10 nA | 339.9 | 357.6 | 378.2 | 350 (own), missed | e- rms | extracted |
-| ENC, an estimate from .noise | 1 pF and 4 pF, 1 nA, tt | | 200.1, 326.6 | | | e- rms | extracted, `make curves` |
+| ENC, an estimate from .noise | 1 pF and 4 pF, 1 nA, tt | | 178.4, 296.0 | | | e- rms | extracted, `make curves` |
 | output baseline, 0.4 of VDDA and the holder's offset | 1 nA | 649.2 | 721.3 | 793.5 | | mV | extracted |
 | output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.31 | 10 | mV rms | extracted, U |
 | output baseline less `vbl`, rms of 40 mismatch samples | 1 nA, ss_cold | | | 1.70 | 2 (own) | mV | extracted, U |
@@ -103,15 +105,16 @@ every run.
 | active power | tt | | 143.3 | | 150 | uW | extracted |
 | VDDA current in power-down | ff_hot | | | 27.3 | 200 | nA | extracted, P |
 | VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 40.1 | 200 | nA | extracted, P |
-| `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 38.62 | 20 | us | extracted, W; missed at ss_cold |
-| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted, W |
+| `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 17.90 | 20 | us | extracted, W2 |
+| output within 5 mV of rest before `ready` by | 1 and 10 nA | 1.90 | 2.68 | 4.26 | 0 (own) | us | extracted, W2 |
+| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted, W2 |
 | bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.38 | 0.45 | 0.60 | 5 | us | extracted |
-| supply to output, detector returned to VSSA | 1 kHz, 100 kHz, 1 MHz, tt | | -8.5, 28.7, 36.2 | | | dB | extracted, `make curves` |
-| supply to output, detector returned to VDDA | 1 kHz, 100 kHz, 1 MHz, tt | | -12.3, -6.2, 2.8 | | | dB | extracted, `make curves` |
+| supply to output, detector returned to VSSA | 1 kHz, 100 kHz, 1 MHz, tt | | -1.6, 28.8, 36.2 | | | dB | extracted, `make curves` |
+| supply to output, detector returned to VDDA | 1 kHz, 100 kHz, 1 MHz, tt | | -2.9, 1.2, 3.3 | | | dB | extracted, `make curves` |
 | phase margin, charge amplifier | | 104.0 | 106.8 | 110.7 | 60 | deg | extracted |
 | phase margin, shaper amplifier | | 81.0 | 86.6 | 92.9 | 60 | deg | extracted |
 | phase margin, replica loops | vrep, vgf | 71.1 | | 83.4 | 45 (own) | deg | extracted |
-| phase margin, baseline holder, working and fast | | 72.7, 54.9 | 75.8, 57.6 | 78.7, 62.8 | 45 (own) | deg | extracted |
+| phase margin, baseline holder, working and fast | | 73.0, 63.8 | 76.0, 66.2 | 78.8, 71.7 | 45 (own) | deg | extracted, W2 |
 
 The sequencer is judged once, with no analog corner.
 
@@ -180,9 +183,10 @@ charge quickly to their working levels.
 - Return the cathode to VDDA, or to a bias filtered against VDDA, rather than to ground. M1's
   source is on VDDA, so any ripple between VDDA and the detector's return reaches the input as
   a charge of C_det times the ripple, and the channel shapes it as a signal. With the return on
-  VSSA, VDDA reaches `vout` with a gain of 38.5 dB near 500 kHz (`make curves`, tt), so a ripple of 8 uV there
-  gives as much output as 150 electrons. With the return on VDDA the peak gain is 4.2 dB, and
-  the same output needs 0.4 mV of ripple.
+  VSSA, VDDA reaches `vout` with a gain of 38.6 dB near 500 kHz (`make curves`, tt), so a ripple of 8 uV there
+  gives as much output as 150 electrons. With the return on VDDA the peak gain is 5.6 dB, and
+  the same output needs 0.4 mV of ripple. Below about 100 Hz both connections give -7.9 dB,
+  because the holder keeps `vout` at `vbl`, which is 0.4 of VDDA.
 - Keep `vin` short and away from `vout`, `clk` and `ready`. Coupling from `vout` feeds the
   pulse back as charge, so 1 fF and a 0.4 V pulse add 0.4 fC.
 - The polarity is fixed. A detector that gives electrons to `vin` is not served.
@@ -206,7 +210,7 @@ corners, so a fixed threshold above it holds its charge.
 |---|---|---|
 | `vbl` | 0.648, 0.720 and 0.792 V at ss_cold, tt and ff_hot | C |
 | working loop | crosses over near 1.2 kHz, time constant about 130 us | C |
-| fast loop, while `blf` is high after the reset | crosses over near 80 to 94 kHz | C |
+| fast loop, while `blf` is high after the reset | crosses over near 100 to 122 kHz, with a zero near 200 kHz from 13 kohm in series with the integrator | W2 |
 | rise of its input under a pulse | 0.9 to 1.9 mV/us; a fall is followed at once | M |
 | after 150 fC, back within 5 mV of rest | 3.1 to 3.8 us | C |
 | under 15 fC at 100 kHz | the tenth pulse 0.46 to 0.54% low, the baseline 2.2 to 2.3 mV low; 6.1 to 7.4 mV low at equilibrium, from the model | M |
@@ -217,11 +221,14 @@ corners, so a fixed threshold above it holds its charge.
 - In power-down the holder draws nothing and its integrator rests at VSSA. While `rst` is high
   the integrator is held at a preset current, and from the fall of `rst` to `ready` the fast
   loop brings the output to rest. At `ready` the holder hands over to its working loop without
-  a step: at tt and ff_hot the output stays within 2.4 mV of rest from `ready` on (W).
-- At ss_cold the fast loop has not settled when `ready` rises (+4.8 mV at 1 nA and -8.5 mV at
-  10 nA), and the 1 nA output leaves the 5 mV band until 38.6 us after `pd`. Over mismatch at
-  ss_cold the error at `ready` reaches 33 mV. A user who needs the baseline within 5 mV at
-  `ready` at the slow corner should wait some 40 us more.
+  a step: at every corner the output is within 0.3 mV of rest at `ready` and settled 1.9 us or
+  more before it (W2).
+- Over the 40 mismatch samples at ss_cold (a run outside CI, design notes, Baseline holder),
+  27 samples meet 20 us in both channels, and the error at `ready` stays within 4.4 mV in 38 of
+  them. In 19 samples the output is not yet within 5 mV of rest at `ready` or leaves that band
+  after it, by up to 10.8 mV, and in 7 it is still outside at the end of the 50 us run. At the
+  slow corner a part's baseline can thus sit up to about 10 mV off for some tens of us after
+  `ready`.
 - At 20 nA, twice the specified leakage, no pulse was run.
 
 Each Mc is drawn 2.5% wider than Mf, so that the pole-zero ratio holds over mismatch at 1 nA.
@@ -231,12 +238,11 @@ closely by a fraction of a percent.
 
 ## Not met or not measured
 
-- The wake-up misses 20 us at ss_cold (38.6 us) and over mismatch at ss_cold, because the
-  baseline holder's fast loop has not settled when `ready` rises (Baseline and leakage above).
+- Over the 40 mismatch samples at ss_cold the wake-up misses 20 us in 13 samples (up to the end
+  of the 50 us run): at 10 nA the output is still approaching rest at `ready`, and after `ready`
+  it drifts while the charge amplifier still settles. The locked row is met at every corner.
 - The ENC at 10 nA is 339.9 to 378.2 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
-- The curves marked `make curves`, among them the baseline against leakage, were drawn before
-  the baseline holder and have not been redrawn.
 
 - The goal of 1.5% on the spread of the peak gain over charge and leakage is missed (3.9 to
   4.8%). The follower's gain changes with the output level, and the 2.5% wider Mc leaves a

@@ -246,10 +246,10 @@ working one, held balanced and steered away until then, is switched in.
 | working reference | `vbl` through 300 kohm onto 1 pF (`gb`) | | |
 | working transconductor | pfet_01v8_lvt pair 20/20 on `g` and `gb`, three 10/10 mirrors, outputs into `vh` | tail of three 0.42/20 pfets in series, about 3.5 nA | `g` side tied to `gb`; tail boosted to 0.4 unit while `rst` is high; outputs into the rails |
 | fast reference | twenty 20 kohm segments, 4.5 uA | off | on from the fall of `pd` until 2 us after `blf` falls, and tied to `vbl` |
-| fast transconductor | pfet_01v8_lvt pair 20.56/20 and 20/20 on `g` and the fast reference, nfet 10/10 and pfet 40/10 mirrors | off, outputs into the rails | tail of two units; outputs into `vh` while `blf` is high |
-| integrator | 60 pF of pfet gate on `vh`, three 20 pF devices | | |
+| fast transconductor | pfet_01v8_lvt pair 20.56/20 and 20/20 on `g` and the fast reference, nfet 10/10 and pfet 40/10 mirrors | off, outputs into the rails | tail of three units; outputs into `vh` while `blf` is high |
+| integrator | 60 pF of pfet gate on `vhc`, three 20 pF devices, reached from `vh` through 13 kohm, a zero near 200 kHz | | |
 | output | pfet_01v8_lvt 1/20 from `vh` into `x` | 0.2 to 1.0 uA | |
-| preset | sixteen copies of the output device at 3/8 of a unit hold `vh` while `rst` is high; `vh` rests at VSSA in power-down | | |
+| preset | sixteen copies of the output device at 3/8 of a unit hold `vhc` while `rst` is high; `vhc` rests at VSSA in power-down | | |
 
 - The limiter carries no DC current, so it adds no offset. A 15 fC pulse lifts `g` by a few mV,
   so the holder does not hold the average of `vout` under a pulse train.
@@ -280,7 +280,12 @@ current, and the switch at `ready` moved the output by 5 to 10 mV for some 20 us
   only during the wake-up, holds `vbl` until 2 us after `blf` falls and takes that step.
 - **The two modes' levels.** The fast and the working loops held the output about 3 mV apart
   with equal pairs. The fast pair's `g` side is 2.8% wider, which brings the two within
-  0.21 mV of each other at tt, ss_cold and ff_hot and at 1 and 10 nA (table below).
+  0.36 mV of each other at tt, ss_cold and ff_hot and at 1 and 10 nA (table below).
+- **The fast loop's settling.** With the integrator on `vh` alone the fast loop crossed over at
+  81 kHz with 54 deg at ss_cold and had not settled at `ready` (attempt 18). A 13 kohm resistor
+  in series with the integrator puts a zero near 200 kHz, which lifts the phase margin enough
+  for a tail of three units: 100 to 122 kHz with 64 to 72 deg. At `ready` the fast loop carries
+  no current, so the resistor adds no step there.
 - **The fast tail's fall.** The fast pair's gates are let go of `g` and the fast reference at
   `ready`, before its tail node falls, so that fall reaches neither `vout` nor `vbl`.
 - **The limiter.** After the bypass opens `g` follows `vout` through the limiter's small-signal
@@ -318,7 +323,8 @@ current, and the switch at `ready` moved the output by 5 to 10 mV for some 20 us
   The fast reference fell to VSSA for that time and the fast loop lost its reference (attempt
   13). The bypass signal is now `blf` or its delayed copy.
 - **The fast reference's top switches.** Two 2/0.15 pfets in series lowered the fast reference's
-  tap by 4.5 mV against `vbl`. They are 20/0.15 each now, 0.6 mV.
+  tap by 4.5 mV against `vbl`. They were made 20/0.15 each (0.6 mV), and 40/0.5 when every
+  switch of the holder was made 0.5 um long.
 - **The fast tail's fall at `ready`.** With the fast pair's gates on `g` and the fast reference,
   the fall of its tail pulled `vout` down by 10 mV and `vbl` by 41 mV for some 200 ns after
   `ready`, so the output settled 0.17 us after `ready` at every corner and ready_after_settle
@@ -361,68 +367,140 @@ attempt 10 on the holder has two transconductors, as described above.
 | 17 | working pair's `g` side tied to its reference while `rst` or `blf` is high | -0.9, -1.5 | 10.0, 10.5 | within 0.7 mV from 1 us after `ready`, but the fast tail's fall pulls `vout` 10 mV down for 200 ns at `ready`, at every corner |
 | 18 | the fast pair's gates let go at `ready` before its tail stops; 5 pF on `g` (kept) | -1.5, -1.9 | 1.5, 2.0 |  |
 
-The holder as committed, with every switch 0.5 um long, gives these wake figures
-(`signoff sim signoff/norsa.toml wake --corner tt,ss_cold,ff_hot -j 6`, every variant at every
-corner).
+With every switch 0.5 um long, the holder of attempt 18 gave these wake figures (run W,
+`signoff sim signoff/norsa.toml wake --corner tt,ss_cold,ff_hot -j 6`, every variant at every
+corner): 17.90 us at tt and ff_hot, but 38.62 us at ss_cold, where the output settled 20.72 us
+after `ready` (+4.78 mV at 1 nA and -8.48 mV at 10 nA at `ready`). A hand rerun of the ss_cold
+deck with the holder's nodes saved showed why. After the fall of `rst` the outputs start 176 mV
+(1 nA) and 268 mV (10 nA) above rest. With the fast loop held off, the 1 nA output comes back
+to 30 mV under rest by itself within 3 us, while the 10 nA output stays 194 mV high: the preset
+sits at the 1 nA level at this corner. The fast loop, at 81 kHz and 54 deg, first answered the
+channel's own recovery, overshot, and was still ringing at `ready`.
+
+The attempts from 19 on are hand runs of a copy of the wake deck at ss_cold, without the
+reference channels, whose rest levels come from an operating point of the same netlist with
+`pd`, `rst` and `blf` low, run to 40 us (75 us for attempt 21). They give the error at `ready`
+and the largest error after it, for 1 and 10 nA.
+
+| n | attempt at ss_cold | error at ready (mV) | largest after ready (mV) | cause found |
+|---|---|---|---|---|
+| 19 | 26.5 kohm in series with the integrator, a zero near 100 kHz, fast tail of two units | -2.3, +5.7 | 2.4, 9.9 | the zero sits inside the loop's band, and the 10 nA output keeps a slow tail of 5 to 10 mV after the large error at the fall of `rst` |
+| 20 | the same with a fast tail of three units | -1.5, +4.3 | 1.8, 8.3 | the same tail; at `ready` its current through the resistor stops and the output steps by 3 mV |
+| 21 | 13 kohm, a zero near 200 kHz, fast tail of three units (kept) | -0.2, -0.3 | 2.9, 2.5 | settled 1.9 us before `ready`; the largest error after `ready` is a slow drift that turns back at 2.9 mV |
+| 22 | 18 kohm | -0.3, +1.2 | 2.5, 4.2 | |
+| 23 | 13 kohm and a fast tail of four units | -0.1, -0.5 | 3.0, 3.1 | no faster than three units (111 against 100 kHz at ss_cold) |
+| 24 | attempt 20 with a preset of seven units rather than six | -2.6, +2.0 | 2.6, 5.8 | a larger preset helps ss_cold but moves ff_hot, where the preset already sits near the 10 nA level, further off |
+
+The stability bench at ss_cold put the fast loop at 81 kHz and 54 deg without the resistor,
+92 kHz and 79 deg with 26.5 kohm, and, with three units, 117 kHz and 75 deg with 26.5 kohm and
+100 kHz and 64 deg with 13 kohm (`signoff sim signoff/norsa.toml stability --corner ss_cold`
+for each). Attempt 21 was also run at tt and ff_hot with the same copy of the deck: errors at
+`ready` of -0.0 and +0.2 mV at tt and -0.2 and +0.3 mV at ff_hot, where the outputs start 480
+to 536 mV under rest after the fall of `rst`, and largest errors after `ready` of 1.9 to 3.3 mV.
+
+The holder as committed gives these wake figures (run W2, `signoff sim signoff/norsa.toml wake
+stability noise --corner tt,ss_cold,ff_hot --samples 0 -j 8`, every variant at every corner).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake, 1 and 10 nA (us) | 17.90, 17.90 | 38.62, 18.40 | 17.90, 17.90 |
-| output settled before `ready` by, 1 and 10 nA (us) | 2.79, 0.63 | -20.72, -0.50 | 2.95, 3.09 |
-| error at `ready`, 1 and 10 nA (mV) | -1.98, -2.39 | +4.78, -8.48 | -1.33, -1.64 |
-| wake with VDDD at 1.42 V (us) | 17.90 | 38.40 | 17.90 |
-| wake at 0.9 MHz (us) | 19.89 | 19.89 | 19.89 |
+| wake, 1 and 10 nA (us) | 17.90, 17.90 | 17.90, 17.90 | 17.90, 17.90 |
+| output settled before `ready` by, 1 and 10 nA (us) | 4.18, 2.68 | 4.24, 1.90 | 4.26, 2.65 |
+| error at `ready`, 1 and 10 nA (mV) | -0.00, +0.21 | -0.23, -0.25 | -0.16, +0.27 |
+| wake with VDDD at 1.42 V (us) | 17.90 | 17.90 | 17.90 |
+| wake with VDDD at 1.78 V (us) | 17.90 | 17.90 | 17.90 |
+| wake at 0.9 MHz (us), and settled before `ready` by (us) | 19.89; 5.01, 3.70 | 19.89; 5.15, 3.06 | 19.89; 4.89, 3.54 |
 
-- At tt and ff_hot every wake row is met. At ss_cold the fast loop has not settled when `ready`
-  rises: after the fall of `rst` the 10 nA output starts 277 mV high and the 1 nA output 72 mV
-  low, the loop slews and overshoots, and at `ready` they stand at -8.5 and +4.8 mV (a hand rerun
-  of the ss_cold deck with the holder's nodes saved). The 10 nA output comes back within 0.5 us,
-  but the 1 nA output drifts to +5.0 mV while the limiter's node settles 1.5 mV under `vout`
-  after the bypass opens, and leaves the band until 38.6 us. The locked wake row, ready_after_settle
-  and wake_low_vddd_slow are therefore missed at ss_cold and stand in `signoff/pending`.
-- With 0.9 MHz the fast mode lasts 8.9 us rather than 8 and the same corner settles in time.
-- A fast tail of four units rather than two did not settle the mismatch samples 3 and 4 better
-  (below), so the fast loop's slew is not what limits it. What is left to try is a fast loop
-  that stays linear over the larger errors (a degenerated fast pair) and a preset that follows
-  the leakage.
+- Every wake row is met at every corner: wake, ready_after_settle (1.90 us at ss_cold, 10 nA),
+  wake_low_vddd_slow, wake_low_vddd_fast and wake_slow_clock.
+- The same run gave ENC figures within 0.1 e- of run C (214.7, 217.4 and 217.3 e- at 1 nA;
+  357.7, 378.3 and 339.9 e- at 10 nA), so the 13 kohm resistor adds no noise that the noise
+  bench shows, and the working loop's phase margin of 76.0, 73.0 and 78.8 deg (tt, ss_cold,
+  ff_hot).
 
-The wake deck was also run over mismatch at ss_cold (a scratch script that runs the wake deck
-with the kit's mismatch switch on and seeds 1 to 10, without the reference channels, and takes
-each sample's rest level from an operating point of the same netlist with both channels' `pd`,
-`rst` and `blf` held low). It ran on the holder of attempt 18 before its switches were made 0.5 um
-long, and it was stopped after 10 of the 40 samples for time.
+The wake deck was run over the 40 mismatch samples at ss_cold with the holder as committed, by
+a scratch script outside CI: each sample is a copy of the wake deck with the kit's mismatch
+switch on and `.option seed` from 1 to 40, without the reference channels, and its rest levels
+come from an operating point of the same netlist (the same instances in the same order, so the
+same draws) with both channels' `pd`, `rst` and `blf` tied low. It runs to 56 us like the bench
+and counts an output outside the band at the end as settling at 50.4 us.
 
-| seed | error at ready, 1 and 10 nA (mV) | largest after ready (mV) | wake (us) |
-|---|---|---|---|
-| 1 | +3.1, +10.2 | 3.1, 14.3 | 17.90, 50.40 |
-| 2 | +4.6, -12.9 | 4.6, 12.9 | 17.90, 18.83 |
-| 3 | -14.5, -21.1 | 14.5, 21.1 | 50.40, 50.40 |
-| 4 | +12.5, -25.9 | 12.5, 26.3 | 50.40, 50.40 |
-| 5 | +13.1, -8.6 | 13.1, 8.6 | 50.40, 18.43 |
-| 6 | +13.0, -32.6 | 13.0, 32.6 | 50.40, 50.40 |
-| 7 | +7.9, +6.2 | 9.7, 9.9 | 50.40, 50.40 |
-| 8 | +9.4, -12.8 | 9.4, 12.8 | 50.40, 24.95 |
-| 9 | -4.4, +2.5 | 4.4, 5.7 | 17.90, 19.72 |
-| 10 | +14.9, -16.9 | 14.9, 16.9 | 50.40, 18.50 |
+| seed | at the fall of `rst`, 1 and 10 nA (mV) | error at `ready` (mV) | largest after `ready` (mV) | wake (us) | settled before `ready` by (us) |
+|---|---|---|---|---|---|
+| 1 | +354, +491 | -2.7, -0.1 | 2.8, 2.8 | 17.90, 17.90 | 3.75, 2.20 |
+| 2 | +311, +589 | -2.6, +2.7 | 2.9, 4.8 | 17.90, 17.90 | 3.48, 0.85 |
+| 3 | -158, +969 | -7.1, -4.4 | 7.3, 10.8 | 27.34, 50.40 | -9.44, -32.50 |
+| 4 | +703, -76 | +2.2, +3.1 | 4.0, 5.8 | 17.90, 19.68 | 3.34, -1.78 |
+| 5 | +832, +282 | -1.6, +0.4 | 1.7, 2.8 | 17.91, 17.91 | 3.27, 4.02 |
+| 6 | +522, +493 | +2.1, +2.9 | 5.6, 6.5 | 48.81, 19.99 | -30.91, -2.09 |
+| 7 | +264, +33 | +1.0, +1.3 | 6.3, 3.6 | 50.40, 17.91 | -32.50, 2.80 |
+| 8 | +451, +456 | +1.0, -0.8 | 4.8, 1.8 | 17.91, 17.91 | 3.83, 1.41 |
+| 9 | -119, -145 | +2.1, +0.3 | 6.9, 3.3 | 50.40, 17.91 | -32.50, 2.04 |
+| 10 | +906, -114 | +1.9, +2.8 | 4.6, 5.3 | 17.91, 19.49 | 3.07, -1.59 |
+| 11 | -135, +573 | +2.2, -1.4 | 5.5, 2.0 | 47.77, 17.90 | -29.87, 1.27 |
+| 12 | -121, +512 | +1.9, -2.7 | 3.5, 3.0 | 17.91, 17.91 | 3.38, 1.81 |
+| 13 | +377, +422 | -4.4, -3.1 | 4.4, 3.1 | 17.91, 17.91 | 3.04, 1.01 |
+| 14 | -61, -173 | -0.6, +3.4 | 5.0, 7.4 | 17.91, 43.40 | 3.68, -25.50 |
+| 15 | +455, +8 | -1.0, +2.5 | 1.2, 5.5 | 17.91, 19.54 | 3.65, -1.64 |
+| 16 | +397, +272 | +2.8, -1.7 | 4.9, 2.2 | 17.90, 17.90 | 3.74, 1.62 |
+| 17 | -8, +112 | -1.4, -2.5 | 2.7, 2.8 | 17.91, 17.91 | 3.95, 3.20 |
+| 18 | -117, +789 | +1.7, +1.2 | 3.0, 3.8 | 17.91, 17.91 | 3.35, 2.15 |
+| 19 | +580, +146 | -2.3, -2.6 | 2.8, 2.9 | 17.91, 17.91 | 3.40, 2.09 |
+| 20 | +239, +665 | -0.6, +2.9 | 1.2, 5.9 | 17.91, 19.70 | 4.15, -1.80 |
+| 21 | +65, +726 | -1.1, -0.5 | 1.3, 1.7 | 17.91, 17.91 | 4.57, 3.12 |
+| 22 | -130, +220 | +0.1, -1.9 | 6.0, 2.2 | 50.40, 17.90 | -32.50, 2.13 |
+| 23 | -160, +964 | +1.4, -3.3 | 3.9, 4.1 | 17.91, 17.91 | 3.33, 2.04 |
+| 24 | -142, +724 | -0.0, +2.6 | 2.9, 5.1 | 17.90, 19.27 | 3.48, -1.37 |
+| 25 | +224, +531 | +1.9, +3.1 | 3.6, 6.4 | 17.91, 19.90 | 4.35, -2.00 |
+| 26 | +419, -135 | +3.2, +2.7 | 7.0, 7.7 | 50.40, 50.40 | -32.50, -32.50 |
+| 27 | +28, -160 | -0.1, +0.9 | 3.6, 2.5 | 17.91, 17.91 | 3.82, 1.55 |
+| 28 | +838, +301 | +1.1, -1.2 | 5.0, 2.0 | 17.90, 17.90 | 3.20, 1.64 |
+| 29 | +368, +323 | -3.2, -2.0 | 3.3, 2.5 | 17.91, 17.91 | 3.30, 1.84 |
+| 30 | +56, -88 | +0.4, -1.1 | 4.5, 1.9 | 17.91, 17.91 | 3.48, 2.36 |
+| 31 | +12, +966 | +3.4, +0.6 | 6.8, 3.5 | 50.40, 17.91 | -32.50, 1.48 |
+| 32 | +658, -158 | -2.6, +2.7 | 2.9, 5.4 | 17.91, 42.80 | 3.15, -24.90 |
+| 33 | +906, +510 | -4.3, -0.9 | 4.3, 2.6 | 17.90, 17.90 | 3.18, 0.99 |
+| 34 | -31, -165 | +0.2, +1.2 | 2.6, 3.4 | 17.90, 17.90 | 3.58, 2.59 |
+| 35 | +848, +440 | -0.7, -1.1 | 2.7, 1.8 | 17.91, 17.91 | 3.01, 2.07 |
+| 36 | +173, -149 | +1.7, +4.1 | 5.5, 6.9 | 47.05, 45.74 | -29.15, -27.84 |
+| 37 | +964, +241 | -7.3, -0.1 | 7.8, 2.6 | 50.40, 17.91 | -32.50, 1.88 |
+| 38 | -143, +364 | -0.7, -3.3 | 1.8, 3.7 | 17.91, 17.91 | 3.62, 3.76 |
+| 39 | -94, +397 | -2.4, +4.0 | 2.7, 6.3 | 17.91, 42.27 | 3.52, -24.37 |
+| 40 | +148, -125 | -0.6, +2.3 | 2.9, 4.7 | 17.91, 17.91 | 4.39, 2.77 |
 
-- Every sample leaves the 5 mV band after `ready` in one channel or both, and 8 of 10 miss 20 us.
-- The two modes' static levels are not the cause: operating points of the stability deck at
-  ss_cold with the same seeds, `blf` low and high, put the fast loop's level -1.5 to +3.7 mV from
-  the working loop's (seeds 1 to 10, 1 and 10 nA). In the transients the outputs are 100 to
-  770 mV off at the fall of `rst`, and the fast loop is still ringing at `ready`.
-- With a fast tail of four units, seeds 3 and 4 gave -12.1, -2.2 and +10.9, -32.6 mV at `ready`.
+- 27 of the 40 samples meet 20 us in both channels, and 21 of them are settled before `ready`
+  in both. The error at `ready` lies within 4.4 mV in 38 samples and reaches -7.1 and -7.3 mV at
+  1 nA in seeds 3 and 37; the largest error after `ready` is 10.8 mV (seed 3, 10 nA).
+- The 10 nA output is still on its last approach at `ready`: it moves by more than 1 mV over
+  the last microsecond before `ready` in 29 samples, by up to 9.4 mV (seed 32), and by 1.3 mV at
+  the nominal ss_cold (attempt 21, 5.5 mV 2 us before `ready`). The 1 nA outputs have settled
+  by then; what is left at `ready` there includes the difference of the two modes' levels
+  under mismatch, which this run does not separate.
+- Most misses come after `ready`: the output drifts by 3 to 6 mV over some 20 us and turns
+  back slowly. At the nominal ss_cold (attempt 21, 1 nA) the same drift is 2.9 mV: after
+  `ready` the charge amplifier's output at 1 nA still falls 22 mV over 25 us and `vgf` rises
+  6 mV, `vbl` rises 1.1 mV when the fast reference lets it go and relaxes back, and `g` lags a
+  rising `vout` by about 1 mV through the limiter. The working loop near 1.2 kHz does not
+  follow within that time. In seed 3 the 10 nA channel's charge amplifier output rises 10 mV
+  from `ready` to 40 us and the output falls to -10.8 mV.
+- The earlier run over mismatch, on the holder of attempt 18 before its switches were made
+  0.5 um long and stopped after 10 samples, left the band after `ready` in all 10, 8 of them
+  past 20 us, with errors at `ready` up to 33 mV while the fast loop was still ringing.
+- What is left to try: a core whose charge amplifier and `vgf` line settle before `ready`, or a
+  third loop speed for some tens of us after `ready` that the limiter still guards; and a fast
+  reference drawn from the same divider as `vbl`, which would remove part of the modes'
+  difference under mismatch.
 
 ### Figures
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| holder_stability, working mode (deg, at kHz) | 75.8 at 1.2 | 72.7 at 1.2 | 78.7 at 1.2 | `signoff sim signoff/norsa.toml stability --corner tt` after the last change; ss_cold and ff_hot from the run C below, before the switches were made 0.5 um long |
-| holder_fast_stability (deg, at kHz) | 56.8 at 93 | 54.9 at 81 | 62.8 at 94 | the same runs |
-| the two modes' levels, fast less working, 1 and 10 nA (mV) | -0.17, -0.11 | -0.20, -0.21 | -0.01, +0.12 | operating points of the stability deck, `rst` low and `blf` low or high |
+| holder_stability, working mode (deg, at kHz) | 76.0 at 1.2 | 73.0 at 1.3 | 78.8 at 1.2 | run W2 (Wake-up above) |
+| holder_fast_stability (deg, at kHz) | 66.2 at 122 | 63.8 at 100 | 71.7 at 122 | run W2; 57.6, 54.9 and 62.8 deg in run C, before the zero |
+| the two modes' levels, fast less working, 1 and 10 nA (mV) | -0.00, +0.08 | -0.12, -0.12 | +0.21, +0.36 | operating points of a copy of the wake deck's two channels with `pd` and `rst` low and `blf` low or high, the holder as committed |
 | baseline_leakage (mV) | 0.95 | 1.04 | 0.87 | run C |
 | undershoot at 10 nA and at 1 nA (% of peak) | 0.064, 0.025 | 0.058, 0.022 | 0.076, 0.027 | run C |
 | overload_recovery (us) | 3.47 | 3.76 | 3.08 | run C |
-| enc and enc_10na (e- rms) | 214.6, 357.6 | 217.4, 378.2 | 217.3, 339.9 | run C |
+| enc and enc_10na (e- rms) | 214.7, 357.7 | 217.4, 378.3 | 217.3, 339.9 | run W2; within 0.1 e- of run C |
 | active_power (uW) | 143.3 | | | run C |
 | powerdown_current, and with VDDD at 1.78 V (nA) | | | 27.3, 40.1 | operating points of the powerdown deck at ff_hot after the switches were made 0.5 um long; 292.2 and 305.0 nA in run C before |
 | holder_offset, 40 samples (mV², mean square) | | 2.89 (1.70 mV rms) | | `signoff sim signoff/norsa.toml baseline polezero --corner ss_cold -j 8`, the holder as committed |
@@ -431,7 +509,9 @@ long, and it was stopped after 10 of the 40 samples for time.
 
 Run C is `signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
 stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, on the holder before its switches and
-gates were made 0.5 um long.
+gates were made 0.5 um long and before the fast loop's zero. The rows of run C and run U that
+no later run repeats were not rerun after those changes; the zero and the three-unit fast tail
+carry no DC current in the working mode.
 
 ### Whole run with the first holder
 
@@ -1091,9 +1171,11 @@ extraction, as in every bench. The pulse and rest benches run at tt, ss_cold and
 (`signoff sim benches/curves.toml pulse rest --corner tt,ss_cold,ff_hot --out
 build/curves/corners`), and the ENC, wake-up and supply benches at tt (`signoff sim
 benches/curves.toml enc wakeup supply --corner tt --out build/curves/typical`). The whole
-target took 6 min 14 s and 8 min 26 s in two runs on two cores. It was run again after the sink
-bypass gained its dummy and after Mc was drawn 2.5% over Mf, and every figure and plot below
-comes from that last run.
+target took 6 min 14 s and 8 min 26 s in two runs on two cores before the holder. It was run
+again with the holder before its fast loop's zero (`make curves JOBS=3`, about 12 min), and
+once more with the holder as committed (`make curves JOBS=2`, about 20 min beside other runs);
+every figure and plot below comes from that last run, which differs from the one before only
+in the ENC at 1 pF (178.3 e- before) and the PSRR at 1 kHz with the VSSA return (1.5 dB before).
 
 | figure | deck | corners |
 |---|---|---|
@@ -1114,41 +1196,43 @@ They agree within 1 uV.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak gain at 2 fC (mV/fC) | 29.21 | 26.05 | 32.92 |
-| peak gain at 15 fC (mV/fC) | 29.41 | 26.27 | 33.07 |
-| baseline at 0 nA (mV) | 554.6 | 629.9 | 462.3 |
-| baseline at 10 nA (mV) | 786.1 | 883.1 | 669.7 |
-| baseline at 20 nA (mV) | 1018.9 | 1137.5 | 878.4 |
+| peak gain at 2 fC (mV/fC) | 29.35 | 26.00 | 33.29 |
+| peak gain at 15 fC (mV/fC) | 29.52 | 26.24 | 33.35 |
+| baseline at 0 nA (mV) | 721.1 | 649.0 | 793.4 |
+| baseline at 10 nA (mV) | 722.2 | 650.2 | 794.4 |
+| baseline at 20 nA (mV) | 723.1 | 651.1 | 795.2 |
 
 | figure (tt, 1 nA) | value |
 |---|---|
-| ENC at 1, 2 and 4 pF (e- rms) | 200.1, 239.8, 326.6 |
+| ENC at 1, 2 and 4 pF (e- rms) | 178.4, 214.7, 296.0 |
 | `ready` after `pd` falls (us) | 17.90 |
-| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 8.5, -28.7, -36.2 |
-| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 12.3, 6.2, -2.8 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VSSA (dB) | 1.6, -28.8, -36.2 |
+| PSRR at 1 kHz, 100 kHz, 1 MHz, detector returned to VDDA (dB) | 2.9, -1.2, -3.3 |
 
 PSRR is the ratio of the VDDA ripple to the vout ripple, so a negative value is gain.
 
-- The gains at 2 and 15 fC and the ENC at 2 pF repeat the gain and noise benches to the last
-  digit. `ready` at 17.90 us repeats the wake bench.
-- The baseline rises by 23.2 mV/nA at tt (25.4 at ss_cold, 20.8 at ff_hot), because the copies
-  put sixteen times the leakage into `x`. At 20 nA and ss_cold it is 1.14 V, so a 15 fC pulse
-  peaks near 1.53 V on a 1.62 V rail. 20 nA is twice the specified leakage, and no pulse was
-  run there.
-- The ENC grows by 42 e- per pF.
+- The gains at 2 fC agree with the gain bench of run C within 0.02 mV/fC, and the ENC at 2 pF
+  repeats the noise bench of run W2. `ready` at 17.90 us repeats the wake bench.
+- With the holder the baseline moves 0.10 mV/nA at tt (0.11 at ss_cold, 0.09 at ff_hot) from 0
+  to 20 nA, where it moved 23.2 mV/nA before. It sits at `vbl`, 0.4 of VDDA.
+- The ENC grows by 39 e- per pF.
+- Before the holder the baseline rose 23.2 mV/nA at tt, from 554.6 mV at 0 nA to 1018.9 mV at
+  20 nA, and the ENC at 1, 2 and 4 pF was 200.1, 239.8 and 326.6 e-.
 
 ### Supply rejection
 
 With the detector returned to VSSA, as in every bench, a ripple on VDDA reaches vout with a gain
-of up to 38.5 dB near 500 kHz, in the shaper's band. M1's source is on VDDA while the detector
+of up to 38.6 dB near 500 kHz, in the shaper's band. M1's source is on VDDA while the detector
 holds `vin` to VSSA, so the ripple acts on the input like a charge of C_det times the ripple,
-and the channel amplifies it as a signal. With the detector returned to VDDA the peak is 4.2 dB.
-At low frequency both returns give -12.3 dB, the baseline's own dependence on VDDA.
+and the channel amplifies it as a signal. With the detector returned to VDDA the peak is 5.6 dB.
+Below a few hundred Hz both returns give -7.9 dB, because the holder keeps `vout` at `vbl`, which
+is 0.4 of VDDA; before the holder the low-frequency gain was -12.3 dB and the peak with the VDDA
+return 4.2 dB.
 
-A scratch transient with a 1 mV, 100 kHz sine on VDDA (not kept) gave 28.70 dB and -6.22 dB of
-gain for the two returns, the AC values to 0.01 dB. A 1 mV ripple near 500 kHz thus gives about
-85 mV at vout, the height of about 3 fC, so VDDA must be filtered, or the detector returned to
-VDDA, for the ENC to hold.
+A scratch transient before the holder with a 1 mV, 100 kHz sine on VDDA (not kept) gave 28.70
+dB and -6.22 dB of gain for the two returns, the AC values of that time to 0.01 dB. A 1 mV ripple
+near 500 kHz thus gives about 85 mV at vout, the height of about 3 fC, so VDDA must be filtered,
+or the detector returned to VDDA, for the ENC to hold.
 
 ### Failures and fixes
 
@@ -1419,15 +1503,16 @@ names the row that must fail.
   at 2 fC, outside the limit at all three corners, though by only 0.3% at ss_cold.
 - In the same run single_sync gave 1765 failures in the sequencer's bench, open_startup left the
   bias unsettled after 20 us, and long_mc gave 5.28 to 5.75% for undershoot_1na.
-- small_cint leaves 6 pF on `vh` rather than 60. A hand run of the stability deck at tt with
-  the patch applied gave 22.8 degrees for the working loop at 7.0 kHz, against 75.8 degrees at
-  1.2 kHz without it.
+- small_cint leaves 6 pF on the integrator rather than 60. With the patch applied to the holder
+  as committed, `signoff sim signoff/norsa.toml stability --corner tt` gave 22.9 degrees for the
+  working loop and -68.8 for the fast loop, against 76.0 and 66.2 degrees without it (run W2).
 - missing_mc leaves fifteen Mc of 4.1 um against sixteen of 4 um, a ratio 3.9% short, and at
   10 nA the tail merges into the pulse, so the locked undershoot row does not see it.
 
 ## Open
 
-- The wake-up at ss_cold and over mismatch (section Baseline holder, Wake-up).
+- The wake-up over mismatch at ss_cold: 27 of 40 samples meet 20 us (section Baseline holder,
+  Wake-up).
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
