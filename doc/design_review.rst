@@ -283,6 +283,7 @@ afterwards. Figures name the run that made them. Items marked pending stand in
    * - F6
      - The crossings left 29 ns of peaking margin and 3 e- over the ENC stretch row.
      - thin margins at the crossings
-     - ``make crossings`` has not been rerun with the holder; the time went to the holder's
-       hand-over.
-     - pending (crossings_rerun)
+     - ``make crossings`` was rerun with the holder as committed: the largest peaking is 646 ns
+       against 675, and the ENC at 1 nA 202 to 229 e-, under the 250 e- stretch at every
+       crossing. enc_10na reaches 406 e- at ff_hot_rc_high.
+     - ``make crossings``, its table in the design notes, section Crossings; enc_10na pending

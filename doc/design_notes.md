@@ -1045,34 +1045,50 @@ core). The table holds the worst value of each row at each crossing.
 
 | row (unit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| gain_2fc (mV/fC) | 26.4 | 32.4 | 32.6 | 32.1 | 26.5 |
-| gain_15fc (mV/fC) | 26.5 | 32.5 | 32.8 | 32.3 | 26.7 |
-| peaking (ns) | 624 | 413 | 401 | 392 | 645 |
-| undershoot (% of peak) | 0.032 | 0.262 | 0.324 | 0.459 | 0.0002 |
-| undershoot_1na (% of peak) | 0 | 0 | 0.012 | 0.020 | 0 |
-| enc (e- rms) | 253 | 253 | 229 | 234 | 252 |
-| active_power (uW) | 126 | 162 | 178 | 137 | 161 |
-| powerdown_current (nA) | 0.73 | 14.7 | 1.26 | 0.19 | 25.9 |
-| powerdown_low_vddd (nA) | 0.70 | 13.9 | 1.53 | 0.19 | 38.8 |
-| wake (us) | 17.9 | 17.9 | 17.9 | 19.4 | 17.9 |
-| ready_after_settle (us) | 5.28 | 3.10 | 3.78 | -1.46 | 5.42 |
-| csa_stability (deg) | 109 | 104 | 104 | 104 | 109 |
-| shaper_stability (deg) | 90.4 | 81.9 | 83.7 | 83.6 | 90.2 |
-| vrep_stability (deg) | 72.2 | 70.7 | 68.6 | 69.3 | 71.4 |
-| vgf_stability (deg) | 86.3 | 58.9 | 60.4 | 74.4 | 81.3 |
-| shift_stability (deg) | 59.2 | 69.5 | 52.2 | 74.1 | 53.1 |
-| bias_startup (us) | 0.56 | 0.46 | 0.37 | 0.76 | 0.50 |
-| gain_spread, stretch (%) | 3.14 | 3.26 | 3.94 | 3.88 | 3.18 |
+| gain_2fc (mV/fC) | 26.4 | 32.7 | 32.9 | 32.0 | 26.9 |
+| gain_15fc (mV/fC) | 26.6 | 32.8 | 33.0 | 32.3 | 27.0 |
+| peaking (ns) | 625 | 413 | 401 | 392 | 646 |
+| undershoot (% of peak) | 0.017 | 0.167 | 0.289 | 0.348 | 0.039 |
+| undershoot_1na (% of peak) | 0 | 0.024 | 0.045 | 0.024 | 0.019 |
+| enc (e- rms) | 229 | 225 | 202 | 209 | 225 |
+| enc_10na (e- rms) | 400 | 345 | 319 | 318 | 406 |
+| active_power (uW) | 124 | 159 | 175 | 135 | 158 |
+| powerdown_current (nA) | 0.94 | 15.0 | 1.47 | 0.34 | 26.3 |
+| powerdown_low_vddd (nA) | 0.90 | 14.1 | 1.74 | 0.34 | 39.1 |
+| wake (us) | 17.9 | 17.9 | 17.9 | 17.9 | 17.9 |
+| ready_after_settle (us) | 1.50 | 2.66 | 3.68 | 2.63 | 0.93 |
+| wake_slow_clock (us) | 19.9 | 19.9 | 19.9 | 19.9 | 19.9 |
+| baseline_leakage (mV) | 1.07 | 1.18 | 0.84 | 0.92 | 1.01 |
+| overload_recovery (us) | 5.27 | 3.44 | 1.95 | 1.82 | 4.86 |
+| csa_stability (deg) | 110 | 104 | 104 | 105 | 110 |
+| shaper_stability (deg) | 89.9 | 81.1 | 83.5 | 84.2 | 90.0 |
+| vrep_stability (deg) | 72.7 | 71.3 | 69.5 | 70.3 | 72.0 |
+| vgf_stability (deg) | 86.3 | 58.9 | 60.4 | 74.4 | 81.4 |
+| holder_stability (deg) | 79.1 | 79.6 | 74.9 | 79.4 | 72.6 |
+| holder_fast_stability (deg) | 67.4 | 67.3 | 65.3 | 77.1 | 53.4 |
+| bias_startup (us) | 0.56 | 0.44 | 0.37 | 0.69 | 0.50 |
+| gain_spread, stretch (%) | 3.36 | 2.94 | 4.05 | 4.43 | 3.03 |
 
-- Every locked row that binds at every corner is met. active_power and peaking_tt are rows at
-  tt alone, so the 178 uW at ff_cold_high is no miss.
-- ready_after_settle was missed at ss_cold_rc_low, where the output settled 1.46 us after
-  `ready`. The cause and the fix (a wider sink bypass with a dummy) are in "Wake-up settling at
-  the crossings" above. The table holds the run before the fix. After it only the wake bench
-  was run again, at ss_cold_rc_low, ff_hot_rc_high and ff_hot_low (4.20, 5.41 and 3.17 us).
-- The first crossing run, before the 250 fF units and with the ready count at 6, missed the same
-  row there by 2.3 us, which found the problem that D3 of the review names.
-- The ENC reaches 253 e- at the hot crossings, above the 250 e- stretch and far under 350.
+- The table is of `make crossings JOBS=3` with the holder as committed (95 min on three
+  cores beside other runs). Every locked row that binds at every corner is met, and so are
+  the wake variants (VDDD 0.2 V low either way, 0.9 MHz). active_power and peaking_tt are rows at
+  tt alone, so the 175 uW at ff_cold_high and the peaking outside 475 to 525 ns are no misses;
+  the run prints them as missed against their tt limits, and with the two open rows below
+  `make crossings` exits with an error.
+- enc_10na reaches 400 and 406 e- at the hot crossings with resistors high, above the 378.3 e-
+  of ss_cold, and gain_spread, a stretch row, 4.43%; both stand in `signoff/pending`.
+- The holder's fast loop keeps 53.4 deg at ff_hot_rc_high, the least of its figures, and
+  ready_after_settle 0.93 us there.
+- The ENC at 1 nA is 202 to 229 e- with the holder, against 229 to 253 e- before it; the
+  largest peaking is still 646 ns against 675.
+
+Before the holder, the same run gave these figures in the table's rows: gain_2fc 26.4 to 32.6
+mV/fC, peaking 392 to 645 ns, undershoot up to 0.459%, enc 229 to 253 e-, active_power up to
+178 uW, powerdown_current up to 25.9 nA, ready_after_settle down to -1.46 us at ss_cold_rc_low
+(fixed then by a wider sink bypass with a dummy, see "Wake-up settling at the crossings"), and
+the level-shift loop's shift_stability 52.2 to 74.1 deg. The first crossing run, before the
+250 fF units and with the ready count at 6, missed ready_after_settle there by 2.3 us, which
+found the problem that D3 of the review names.
 
 ## Wake-up sequencer
 
