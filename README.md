@@ -23,64 +23,58 @@ and a small sequencer on its own rail brings the channel out of power-down and r
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches of `signoff/norsa.toml` on the
-holder with two transconductors, named under the tables; the whole `signoff run` of
-`.ci/run` judges the same rows. The drawn core (norsa_core) is simulated from Magic's
-extraction of its GDS in every bench, and the other blocks from their schematics with estimated
-wire loads. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The figures below come from the whole `signoff run signoff/norsa.toml` of `.ci/run` on a fresh
+clone of commit cb432c8 with an empty HOME (run R), the holder as committed. The drawn core
+(norsa_core) is simulated from Magic's extraction of its GDS in every bench, and the other
+blocks from their schematics with estimated wire loads. The corners are tt (1.80 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors
+and capacitors low).
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| gain_2fc (mV/fC) | 24 to 36 | 29.37 | 26.02 | 33.31 | C |
-| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.23 | 33.36 | C |
-| peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.8 | 631.0 | 402.0 | C |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.064 | 0.058 | 0.076 | C |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.7 | 217.4 | 217.3 | W2 |
-| active_power (uW) | at most 150 | 143.3 | | | C |
-| powerdown_current (nA) | at most 200 | | | 27.3 | P |
-| wake (us) | at most 20 | 17.90 | 17.90 | 17.90 | W2 |
-| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 | W2 |
-| shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 | W2 |
-| bias_startup, the later of two starts (us) | at most 5 | 0.45 | 0.60 | 0.38 | C |
-| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.46 | 0.17 | 0.76 | M |
-| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.305 | 0.244 | 0.328 | M |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain_2fc (mV/fC) | 24 to 36 | 29.37 | 26.02 | 33.31 |
+| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.23 | 33.36 |
+| peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.7 | 631.0 | 402.0 |
+| undershoot at 10 nA (% of peak) | at most 1 | 0.065 | 0.058 | 0.076 |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.7 | 217.4 | 217.3 |
+| active_power (uW) | at most 150 | 143.3 | | |
+| powerdown_current (nA) | at most 200 | | | 27.3 |
+| wake (us) | at most 20 | 17.90 | 17.90 | 17.90 |
+| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 |
+| shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 |
+| bias_startup, the later of two starts (us) | at most 5 | 0.45 | 0.54 | 0.39 |
+| baseline_sigma, 40 mismatch samples (mV rms) | at most 10 | | 1.31 | |
+| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.46 | 0.17 | 0.76 |
+| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.304 | 0.243 | 0.327 |
 
-| own row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| undershoot_1na (% of peak) | at most 1 | 0.025 | 0.022 | 0.027 | C |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.68 | 1.90 | 2.65 | W2 |
-| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 | W2 |
-| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 19.89 | | W2 |
-| vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 | W2 |
-| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 | W2 |
-| holder_stability (deg) | at least 45 | 76.0 | 73.0 | 78.8 | W2 |
-| holder_fast_stability (deg) | at least 45 | 66.2 | 63.8 | 71.7 | W2 |
-| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.87 | C |
-| overload_recovery (us) | at most 10 | 3.47 | 3.76 | 3.08 | C |
-| enc_10na, an estimate from .noise (e- rms) | at most 350 | 357.7 | 378.3 | 339.9 | W2 |
-| rate_baseline (mV) | within 8 | -6.74 | -7.42 | -6.07 | M |
-| rate_gain (%) | within 1 | -0.50 | -0.54 | -0.46 | M |
-| rate_model (mV) | within 1 | -0.40 | -0.40 | -0.38 | M |
-| gain_spread, stretch (%) | at most 1.5 | 3.77 | 4.16 | 3.00 | C |
+| own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| undershoot_1na (% of peak) | at most 1 | 0.026 | 0.023 | 0.028 |
+| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.039 | |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.68 | 1.90 | 2.65 |
+| wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 |
+| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 19.89 | |
+| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 40.1 |
+| vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 |
+| vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
+| holder_stability (deg) | at least 45 | 76.0 | 73.0 | 78.8 |
+| holder_fast_stability (deg) | at least 45 | 66.2 | 63.8 | 71.7 |
+| holder_offset, 40 samples (mV², mean square) | at most 4 | | 2.88 | |
+| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.87 |
+| overload_recovery (us) | at most 10 | 3.47 | 3.75 | 3.08 |
+| enc_10na, an estimate from .noise (e- rms) | at most 350 | 357.7 | 378.3 | 339.9 |
+| rate_baseline (mV) | within 8 | -6.74 | -7.42 | -6.07 |
+| rate_gain (%) | within 1 | -0.50 | -0.55 | -0.46 |
+| rate_model (mV) | within 1 | -0.40 | -0.40 | -0.37 |
+| gain_spread, stretch (%) | at most 1.5 | 3.77 | 4.16 | 3.00 |
 
-- C: `signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
-  stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, before the holder's switches were made
-  0.5 um long and before the fast loop's zero; at ff_hot it gave 292 nA in power-down, which
-  the first change brought to the figure of run P. The zero (13 kohm in series with the
-  integrator) and the three-unit fast tail carry no DC current and act on the working loop
-  near 1.2 kHz only through a zero near 200 kHz; the rows of C that W2 does not repeat were not
-  rerun after them.
-- P: an operating point of the powerdown deck at ff_hot with the holder as committed.
-- W2: `signoff sim signoff/norsa.toml wake stability noise --corner tt,ss_cold,ff_hot
-  --samples 0 -j 8`, the holder as committed.
-- M: `signoff sim signoff/norsa.toml model --corner ss_cold,tt,ff_hot -j 3`, before the switches
-  were made 0.5 um long and before the fast loop's zero.
-- U: `signoff sim signoff/norsa.toml baseline polezero --corner ss_cold -j 8`, the 40 mismatch
-  samples at ss_cold, before the fast loop's zero: baseline_sigma 1.31 mV rms (at most 10), holder_offset 2.89 mV² mean
-  square (at most 4, 1.70 mV rms) and undershoot_1na_mismatch 0.038% at worst (at most 1).
-- The sequencer's rows and the core's own configuration were not rerun outside `.ci/run`; the
-  holder does not enter them.
+- Run R's verdict for norsa is SIGNOFF OPEN: spec 38 of 39 items passed, the miss being
+  enc_10na, and faults 5 of 6, the miss being missing_mc; both stand in `signoff/pending`. The
+  sequencer's rows passed in the same run. norsa_core gave SIGNOFF PASS. The whole `.ci/run`
+  took 67.7 min.
+- The design notes (section Baseline holder) give the earlier runs C, W, W2 and U that the
+  holder's attempts were judged by. The datasheet also names run M, `signoff sim
+  signoff/norsa.toml model --corner ss_cold,tt,ff_hot -j 3`, before the fast loop's zero.
 
 Every wake row is met at the three corners. enc_10na is missed and stands in `signoff/pending`
 with the other open items, among them the wake-up over mismatch (design notes, section Baseline
@@ -92,7 +86,7 @@ doc/norsa_core_layout.png (`make layout-png`).
 The replica's level-shift loop has been replaced by a baseline holder, `spice/norsa_blh.spice`,
 which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
 `spice/norsa_vbl.spice`. It moves the baseline by 0.87 to 1.04 mV from 1 to 10 nA over the
-three corners (run C), where the channel before it moved some 200 mV. A working transconductor at
+three corners (run R), where the channel before it moved some 200 mV. A working transconductor at
 a constant nA tail holds the baseline with a loop near 1.2 kHz, and a second, fast one runs the
 loop near 100 to 120 kHz from the fall of `rst` to `ready`, when `blf` is high. The design notes (section
 Baseline holder) give the holder's stages, the hand-over at `ready`, the runs behind its figures

@@ -244,8 +244,8 @@ closely by a fraction of a percent.
 - The ENC at 10 nA is 339.9 to 378.2 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
 
-- The goal of 1.5% on the spread of the peak gain over charge and leakage is missed (3.9 to
-  4.8%). The follower's gain changes with the output level, and the 2.5% wider Mc leaves a
+- The goal of 1.5% on the spread of the peak gain over charge and leakage is missed (3.00 to
+  4.16% at the three corners, the whole run of `.ci/run`). The follower's gain changes with the output level, and the 2.5% wider Mc leaves a
   positive tail at 10 nA that adds to the peak.
 - The planted fault missing_mc (one Mc too few) is not caught by the channel's benches, because
   at 10 nA the tail it leaves merges into the pulse. LVS of the core refuses that layout.

@@ -414,7 +414,7 @@ stability noise --corner tt,ss_cold,ff_hot --samples 0 -j 8`, every variant at e
   wake_low_vddd_slow, wake_low_vddd_fast and wake_slow_clock.
 - The same run gave ENC figures within 0.1 e- of run C (214.7, 217.4 and 217.3 e- at 1 nA;
   357.7, 378.3 and 339.9 e- at 10 nA), so the 13 kohm resistor adds no noise that the noise
-  bench shows, and the working loop's phase margin of 76.0, 73.0 and 78.8 deg (tt, ss_cold,
+  bench shows; the working loop keeps 76.0, 73.0 and 78.8 deg of phase margin (tt, ss_cold,
   ff_hot).
 
 The wake deck was run over the 40 mismatch samples at ss_cold with the holder as committed, by
@@ -509,9 +509,11 @@ and counts an output outside the band at the end as settling at 50.4 us.
 
 Run C is `signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
 stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, on the holder before its switches and
-gates were made 0.5 um long and before the fast loop's zero. The rows of run C and run U that
-no later run repeats were not rerun after those changes; the zero and the three-unit fast tail
-carry no DC current in the working mode.
+gates were made 0.5 um long and before the fast loop's zero. The whole `.ci/run` on a fresh
+clone of commit cb432c8 (run R of the README) repeated every row of runs C and U on the holder
+as committed. Its figures agree with those of runs C and U within one unit of the last digit
+given (for instance undershoot at tt 0.065%, holder_offset 2.88 mV², undershoot_1na_mismatch
+0.039%), except bias_startup at ss_cold, 0.54 us against 0.60; the README's tables give run R.
 
 ### Whole run with the first holder
 
