@@ -9,7 +9,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LINEARITY_CORNERS ?= tt
 
-.PHONY: all seq gds layout-png channel bench crossings linearity curves model-run records flow test pytest signoff clean
+.PHONY: all seq gds layout-png channel typical bench crossings linearity curves model-run records flow test pytest signoff clean
 
 all: seq
 
@@ -39,6 +39,11 @@ flow:
 # DESIGN RUNS
 channel: seq gds
 	signoff run signoff/norsa.toml
+
+# The whole channel at typical: every deck bench, without mismatch samples
+typical: seq gds
+	signoff sim signoff/norsa.toml gain undershoot noise baseline polezero power powerdown wake \
+	  stability startup --corner tt --samples 0 -j $(JOBS) --out build/typical
 
 bench: seq gds
 	signoff sim signoff/norsa.toml $(BENCH) --corner $(CORNER)

@@ -16,18 +16,21 @@ xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=1n q1=0 q2=0
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control
 save v(vout) v(vin) v(xdut.vrep) v(xdut.x) v(xdut.o) v(xdut.vbl)
-tran 5n 30u 0 5n
-meas tran baseline avg v(vout) from=28u to=30u
-meas tran vin_vrep avg v(vin) from=28u to=30u
-meas tran vrep_v avg v(xdut.vrep) from=28u to=30u
-meas tran x_v avg v(xdut.x) from=28u to=30u
-meas tran o_v avg v(xdut.o) from=28u to=30u
-meas tran vbl_v avg v(xdut.vbl) from=28u to=30u
+* The output is at rest from the operating point on (the same level at 3 us as at 29 us, also
+* under mismatch), so a short run is enough.
+option klu
+tran 10n 4u 0 10n
+meas tran baseline avg v(vout) from=2u to=4u
+meas tran vin_vrep avg v(vin) from=2u to=4u
+meas tran vrep_v avg v(xdut.vrep) from=2u to=4u
+meas tran x_v avg v(xdut.x) from=2u to=4u
+meas tran o_v avg v(xdut.o) from=2u to=4u
+meas tran vbl_v avg v(xdut.vbl) from=2u to=4u
 let vout_mv = baseline * 1e3
 let vin_vrep_mv = (vin_vrep - vrep_v) * 1e3
 let x_vrep_mv = (x_v - vrep_v) * 1e3

@@ -19,7 +19,7 @@ xblf blfin blf vddd driver
 * 2 fC at 10 us from a bench source of the detector's 20 ns shape, for the gain.
 xdet vin 0 detector_return il=1n cdet={cdet}
 iq 0 vin pwl(0 0 10u 0 {10u+2n} {2f/20n} {10u+20n} {2f/20n} {10u+22n} 0)
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 * NOISE REFERENCE

@@ -24,7 +24,7 @@ iq 0 vin pwl(0 0
 + 40u 0 {40u+2n} {4f/20n} {40u+20n} {4f/20n} {40u+22n} 0
 + 50u 0 {50u+2n} {8f/20n} {50u+20n} {8f/20n} {50u+22n} 0
 + 60u 0 {60u+2n} {15f/20n} {60u+20n} {15f/20n} {60u+22n} 0)
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control

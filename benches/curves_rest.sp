@@ -17,25 +17,25 @@ xblf blfin blf vddd driver
 * CHANNELS
 * One channel a leakage, each named by its leakage in nA.
 xdet0 vin0 detector il=0n q1=0 q2=0
-xdut0 vdda 0 vin0 vout0 pd rst blf norsa
+xdut0 vdda 0 vin0 vout0 pd rst rst blf norsa
 cload0 vout0 0 2p
 xdet1 vin1 detector il=1n q1=0 q2=0
-xdut1 vdda 0 vin1 vout1 pd rst blf norsa
+xdut1 vdda 0 vin1 vout1 pd rst rst blf norsa
 cload1 vout1 0 2p
 xdet2 vin2 detector il=2n q1=0 q2=0
-xdut2 vdda 0 vin2 vout2 pd rst blf norsa
+xdut2 vdda 0 vin2 vout2 pd rst rst blf norsa
 cload2 vout2 0 2p
 xdet5 vin5 detector il=5n q1=0 q2=0
-xdut5 vdda 0 vin5 vout5 pd rst blf norsa
+xdut5 vdda 0 vin5 vout5 pd rst rst blf norsa
 cload5 vout5 0 2p
 xdet10 vin10 detector il=10n q1=0 q2=0
-xdut10 vdda 0 vin10 vout10 pd rst blf norsa
+xdut10 vdda 0 vin10 vout10 pd rst rst blf norsa
 cload10 vout10 0 2p
 xdet15 vin15 detector il=15n q1=0 q2=0
-xdut15 vdda 0 vin15 vout15 pd rst blf norsa
+xdut15 vdda 0 vin15 vout15 pd rst rst blf norsa
 cload15 vout15 0 2p
 xdet20 vin20 detector il=20n q1=0 q2=0
-xdut20 vdda 0 vin20 vout20 pd rst blf norsa
+xdut20 vdda 0 vin20 vout20 pd rst rst blf norsa
 cload20 vout20 0 2p
 
 .control

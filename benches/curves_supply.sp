@@ -17,10 +17,10 @@ xblf blfin blf vddd driver
 * CHANNELS
 * Channel a has its detector returned to VSSA as in every other bench, channel b to VDDA.
 xdeta vina 0 detector_return il=1n
-xduta vdda 0 vina vouta pd rst blf norsa
+xduta vdda 0 vina vouta pd rst rst blf norsa
 cloada vouta 0 2p
 xdetb vinb vdda detector_return il=1n
-xdutb vdda 0 vinb voutb pd rst blf norsa
+xdutb vdda 0 vinb voutb pd rst rst blf norsa
 cloadb voutb 0 2p
 
 .control

@@ -20,10 +20,11 @@ xpd pdin pd vddd driver
 ehalf half 0 vddd 0 0.5
 asense [%vd(clk half) %vd(pd half)] [clk_d pd_d] sense
 .model sense adc_bridge in_low=-1m in_high=-1m
-asequencer [clk_d pd_d] [rst_d ready_d blf_d] sequencer
+asequencer [clk_d pd_d] [core_d rst_d ready_d blf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/norsa_seq.vvp"]
-adrive [rst_d ready_d blf_d] [rst_a ready_a blf_a] drive
+adrive [core_d rst_d ready_d blf_d] [core_a rst_a ready_a blf_a] drive
 .model drive dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
+xcore core_a 0 0 vddd vddd rst_core sky130_fd_sc_hd__buf_2
 xrst rst_a 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xready ready_a 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
 xblf blf_a 0 0 vddd vddd blf sky130_fd_sc_hd__buf_2
@@ -32,10 +33,10 @@ cready ready 0 20f
 * CHANNELS
 * Two channels share the sequencer, one at each end of the leakage range.
 xdet1 vin1 detector il=1n q1=0 q2=0
-xdut1 vdda 0 vin1 vout1 pd rst blf norsa
+xdut1 vdda 0 vin1 vout1 pd rst_core rst blf norsa
 cload1 vout1 0 2p
 xdet10 vin10 detector il=10n q1=0 q2=0
-xdut10 vdda 0 vin10 vout10 pd rst blf norsa
+xdut10 vdda 0 vin10 vout10 pd rst_core rst blf norsa
 cload10 vout10 0 2p
 
 .control

@@ -15,49 +15,52 @@ xrst rstin rst vddd driver
 xblf blfin blf vddd driver
 
 * CHANNEL
-xdet vin detector il=1n q1=2f t1=30u q2=15f t2=50u
-xdut vdda 0 vin vout pd rst blf norsa
+xdet vin detector il=1n q1=2f t1=5u q2=15f t2=25u
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
-xdet10 vin10 detector il=10n q1=2f t1=30u q2=15f t2=50u
-xdut10 vdda 0 vin10 vout10 pd rst blf norsa
+xdet10 vin10 detector il=10n q1=2f t1=5u q2=15f t2=25u
+xdut10 vdda 0 vin10 vout10 pd rst rst blf norsa
 cload10 vout10 0 2p
 
 .control
 save v(vout) v(vout10) v(xdut.vbl) v(vin) v(xdut.csa) v(xdut.x) v(xdut.vgf) v(xdut.o) v(xdut.vrep)
-tran 2n 56u 0 2n
+* The operating point starts the channel settled, so the first pulse comes at 5 us. A 10 ns
+* largest step keeps the gains within 0.2% and the peaking time within 1 ns of a 2 ns run at tt.
+option klu
+tran 10n 29u 0 10n
 
 * REST LEVELS
-meas tran vin_v find v(vin) at=29u
-meas tran csa_v find v(xdut.csa) at=29u
-meas tran x_v find v(xdut.x) at=29u
-meas tran vgf_v find v(xdut.vgf) at=29u
-meas tran o_v find v(xdut.o) at=29u
-meas tran vout_v find v(vout) at=29u
+meas tran vin_v find v(vin) at=4u
+meas tran csa_v find v(xdut.csa) at=4u
+meas tran x_v find v(xdut.x) at=4u
+meas tran vgf_v find v(xdut.vgf) at=4u
+meas tran o_v find v(xdut.o) at=4u
+meas tran vout_v find v(vout) at=4u
 
 * 2 FC PULSE
-meas tran base2 avg v(vout) from=28u to=30u
-meas tran peak2 max v(vout) from=30u to=34u
+meas tran base2 avg v(vout) from=3u to=5u
+meas tran peak2 max v(vout) from=5u to=9u
 let slope = deriv(v(vout))
-meas tran tpeak2 when slope=0 fall=1 from=30.1u to=34u
+meas tran tpeak2 when slope=0 fall=1 from=5.1u to=9u
 let gain_2fc = (peak2 - base2) / 2e-15 * 1e-12
-let peak_ns = (tpeak2 - 30.011e-6) * 1e9
+let peak_ns = (tpeak2 - 5.011e-6) * 1e9
 
 * 15 FC PULSE
-meas tran base15 avg v(vout) from=48u to=50u
-meas tran peak15 max v(vout) from=50u to=54u
+meas tran base15 avg v(vout) from=23u to=25u
+meas tran peak15 max v(vout) from=25u to=29u
 let gain_15fc = (peak15 - base15) / 15e-15 * 1e-12
-meas tran csa_min_v min v(xdut.csa) from=50u to=54u
-meas tran o_max_v max v(xdut.o) from=50u to=54u
-meas tran vout_max_v max v(vout) from=50u to=54u
-meas tran x_hi max v(xdut.x) from=50u to=52u
-meas tran x_lo min v(xdut.x) from=50u to=52u
+meas tran csa_min_v min v(xdut.csa) from=25u to=29u
+meas tran o_max_v max v(xdut.o) from=25u to=29u
+meas tran vout_max_v max v(vout) from=25u to=29u
+meas tran x_hi max v(xdut.x) from=25u to=27u
+meas tran x_lo min v(xdut.x) from=25u to=27u
 let x_swing_mv = (x_hi - x_lo) * 1e3
 
 * 10 NA CHANNEL
-meas tran base2_10na avg v(vout10) from=28u to=30u
-meas tran peak2_10na max v(vout10) from=30u to=34u
-meas tran base15_10na avg v(vout10) from=48u to=50u
-meas tran peak15_10na max v(vout10) from=50u to=54u
+meas tran base2_10na avg v(vout10) from=3u to=5u
+meas tran peak2_10na max v(vout10) from=5u to=9u
+meas tran base15_10na avg v(vout10) from=23u to=25u
+meas tran peak15_10na max v(vout10) from=25u to=29u
 let gain_2fc_10na = (peak2_10na - base2_10na) / 2e-15 * 1e-12
 let gain_15fc_10na = (peak15_10na - base15_10na) / 15e-15 * 1e-12
 
@@ -71,7 +74,7 @@ let gain_spread_pct = 100 * (vecmax(gains) / vecmin(gains) - 1)
 
 * BASELINE AGAINST LEAKAGE
 let baseline_leakage_mv = (base2_10na - base2) * 1e3
-meas tran vbl_v find v(xdut.vbl) at=29u
+meas tran vbl_v find v(xdut.vbl) at=4u
 
 echo "gain_2fc = $&gain_2fc"
 echo "gain_15fc = $&gain_15fc"

@@ -25,7 +25,7 @@ iq 0 vin pwl(0 0
 + 90u 0 {90u+2n} {4f/20n} {90u+20n} {4f/20n} {90u+22n} 0
 + 110u 0 {110u+2n} {8f/20n} {110u+20n} {8f/20n} {110u+22n} 0
 + 130u 0 {130u+2n} {15f/20n} {130u+20n} {15f/20n} {130u+22n} 0)
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control

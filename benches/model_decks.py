@@ -135,7 +135,7 @@ def bias(k):
 
 def blocks(k, x, shaper_x, holder_x, holder_rst="rst"):
     """The channel's blocks as in spice/norsa.spice, with the core, shaper and holder on their own x."""
-    return bias(k) + f"""xcorebias{k} vdda 0 csa{k} rst pd_a{k} pdb_a{k} boost_a{k} boost_b{k} vbn{k} vbp{k} rsw{k} gsink{k} gload{k} vcn{k} vcp{k} norsa_core_bias
+    return bias(k) + f"""xcorebias{k} vdda 0 vin{k} csa{k} rst rst pd_a{k} pdb_a{k} boost_a{k} boost_b{k} vbn{k} vbp{k} rsw{k} gsink{k} gload{k} vcn{k} vcp{k} norsa_core_bias
 xcore{k} vdda 0 vin{k} vin{k} csa{k} {x} vgf{k} rsw{k} gsink{k} gload{k} vcn{k} vcp{k} norsa_core
 xreplica{k} vdda 0 vrep{k} vgf{k} rst pd_a{k} pdb_a{k} vbn{k} vbp{k} gsink{k} gload{k} vcn{k} vcp{k} vrep{k} vgf{k} norsa_replica
 xshaper{k} vdda 0 {shaper_x} {shaper_x} vrep{k} o{k} sh{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_shaper
@@ -242,7 +242,8 @@ def core_deck(header, netlist):
     text += f"""
 .control
 save i(vsense1)
-tran 2n {CORE_END:.6g} 0 5n
+option klu
+tran 2n {CORE_END:.6g} 0 10n
 wrdata core.txt i(vsense1)
 .endc
 .end
@@ -272,7 +273,8 @@ vsense1 x1 nk 0
 
 .control
 save i(vsense1) v(vout1)
-tran 2n {SHAPER_END:.6g} 0 5n
+option klu
+tran 2n {SHAPER_END:.6g} 0 10n
 wrdata shaper.txt i(vsense1) v(vout1)
 .endc
 .end
@@ -291,7 +293,7 @@ def channel_deck(header, netlist):
 * CHANNEL
 xdet vin detector il={BASE_LEAKAGE}n q1=0 q2=0
 iq 0 vin pwl({pwl(train)})
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 * NOISE REFERENCE
@@ -303,7 +305,10 @@ noise v(vout) iac {NOISE_SWEEP}
 setplot noise1
 wrdata noise{len(NOISE_RUNS) + 1}.txt inoise_spectrum
 save v(vout)
-tran 2n {train_end():.6g} 0 2n
+* KLU breaks .noise, so it is chosen only after the noise run. A 5 ns largest step keeps the
+* 15 fC height within 0.05% of a 2 ns run at tt.
+option klu
+tran 2n {train_end():.6g} 0 5n
 meas tran rest avg v(vout) from={first - before:.6g} to={first - gap:.6g}
 meas tran first_peak max v(vout) from={first:.6g} to={first + PEAK_WINDOW:.6g}
 meas tran last_base avg v(vout) from={last - before:.6g} to={last - gap:.6g}

@@ -16,16 +16,19 @@ xblf blfin blf vddd driver
 
 * CHANNEL
 * 1 nA, where the reset pole is slowest and a ratio error between Mc and Mf shows as a tail
-xdet vin detector il=1n q1=15f t1=20u q2=0
-xdut vdda 0 vin vout pd rst blf norsa
+xdet vin detector il=1n q1=15f t1=5u q2=0
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control
 save v(vout)
-tran 2n 40u 0 2n
-meas tran base avg v(vout) from=18u to=20u
-meas tran peak max v(vout) from=20u to=23u
-meas tran tail_min min v(vout) from=20.5u to=40u
+* The operating point starts the channel settled, so the pulse comes at 5 us. A 10 ns largest
+* step keeps the undershoot within 0.001 percentage points of a 2 ns run.
+option klu
+tran 10n 25u 0 10n
+meas tran base avg v(vout) from=3u to=5u
+meas tran peak max v(vout) from=5u to=8u
+meas tran tail_min min v(vout) from=5.5u to=25u
 let depth = base - tail_min
 if depth < 0
   let depth = 0

@@ -16,14 +16,16 @@ xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=1n q1=0 q2=0
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control
 save v(vout) v(vdda) i(vdda)
-tran 5n 30u 0 5n
-meas tran idda avg i(vdda) from=28u to=30u
-meas tran vdda_v avg v(vdda) from=28u to=30u
+* The supply current is the same from 2 us to 30 us, so a short run is enough.
+option klu
+tran 10n 4u 0 10n
+meas tran idda avg i(vdda) from=2u to=4u
+meas tran vdda_v avg v(vdda) from=2u to=4u
 let active_uw = -idda * vdda_v * 1e6
 let idda_ua = -idda * 1e6
 echo "active_uw = $&active_uw"

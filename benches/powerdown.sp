@@ -16,15 +16,17 @@ xblf blfin blf vddd driver
 
 * CHANNEL
 xdet vin detector il=10n q1=0 q2=0
-xdut vdda 0 vin vout pd rst blf norsa
+xdut vdda 0 vin vout pd rst rst blf norsa
 cload vout 0 2p
 
 .control
 save v(vout) v(vin) i(vdda)
-tran 10n 20u 0 10n
-meas tran idda avg i(vdda) from=18u to=20u
-meas tran vout_pd_v max v(vout) from=18u to=20u
-meas tran vin_pd_v max v(vin) from=18u to=20u
+* The supply current is the same from 2 us to 20 us, so a short run is enough.
+option klu
+tran 20n 4u 0 20n
+meas tran idda avg i(vdda) from=2u to=4u
+meas tran vout_pd_v max v(vout) from=2u to=4u
+meas tran vin_pd_v max v(vin) from=2u to=4u
 let ipd_na = -idda * 1e9
 echo "ipd_na = $&ipd_na"
 echo "vout_pd_v = $&vout_pd_v"

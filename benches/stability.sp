@@ -19,7 +19,7 @@ xblf blfin blf vddd driver
 * The top level is wired here block by block, so that each loop can be opened at a probe.
 xdet vin detector il=1n q1=0 q2=0
 xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
-xcorebias vdda 0 csa rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
+xcorebias vdda 0 vfb csa rst rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
 xcore vdda 0 vin vfb csa x vgf rsw gsink gload vcn vcp norsa_core
 xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd norsa_replica
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
@@ -52,7 +52,7 @@ ipholder 0 vout dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-
+option klu
 
 * CHARGE AMPLIFIER
 ac dec 40 100 1g
@@ -128,6 +128,7 @@ wrdata holder_loop.txt va1 vb1 ip2
 * reset also undoes the earlier alter lines, so the charge amplifier's probe is turned off again
 alterparam blf_on=1
 reset
+option klu
 alter vpcsa ac = 0
 alter lholder = 1e-15
 alter cholder = 1e-21

@@ -16,7 +16,7 @@ xpd_pd pdin_pd pd_pd vddd_pd driver
 xrst_pd rstin_pd rst_pd vddd_pd driver
 xblf_pd blfin_pd blf_pd vddd_pd driver
 xdet_pd vin_pd detector il=1n q1=0 q2=0
-xdut_pd vdda_pd 0 vin_pd vout_pd pd_pd rst_pd blf_pd norsa
+xdut_pd vdda_pd 0 vin_pd vout_pd pd_pd rst_pd rst_pd blf_pd norsa
 cload_pd vout_pd 0 2p
 
 * SUPPLY RAMP, PD LOW
@@ -29,12 +29,14 @@ xpd_ramp pdin_ramp pd_ramp vddd_ramp driver
 xrst_ramp rstin_ramp rst_ramp vddd_ramp driver
 xblf_ramp blfin_ramp blf_ramp vddd_ramp driver
 xdet_ramp vin_ramp detector il=1n q1=0 q2=0
-xdut_ramp vdda_ramp 0 vin_ramp vout_ramp pd_ramp rst_ramp blf_ramp norsa
+xdut_ramp vdda_ramp 0 vin_ramp vout_ramp pd_ramp rst_ramp rst_ramp blf_ramp norsa
 cload_ramp vout_ramp 0 2p
 
 .control
 save v(xdut_pd.xbias.vr) v(xdut_ramp.xbias.vr) v(pd_pd)
-tran 5n 24u 0 5n
+* 10 ns largest step: both start-up times within 0.02 us of a 5 ns run at tt
+option klu
+tran 10n 24u 0 10n
 
 * SETTLING
 * The reference current is the drop across the beta-multiplier resistor, so its ratio to the

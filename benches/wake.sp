@@ -9,22 +9,33 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * CLOCK AND PD
-* pd falls 0.9 of a period before a clock edge, which gives the longest synchronisation
+* The run starts enabled with rst and blf low, so that its operating point is the channel's own
+* rest level with the holder in its working mode, mismatch included. pd then holds the channel
+* down for 5.1 us and falls 0.9 of a period before a clock edge, which gives the longest
+* synchronisation.
 .param period=1u
 vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period})
-vpd pdin 0 pwl(0 {vddd} {5.6*period} {vddd} {5.6*period+3n} 0)
+vpd pdin 0 pwl(0 0 {0.5*period} 0 {0.5*period+3n} {vddd} {5.6*period} {vddd} {5.6*period+3n} 0)
 xclock clockin clk vddd driver
 xpd pdin pd vddd driver
 
 * SEQUENCER
-* The bridges switch at half of VDDD, as the kit's logic does.
+* The bridges switch at half of VDDD, as the kit's logic does. The sequencer's flip-flops have
+* seen no reset at the operating point, so enable holds its outputs low until pd has reset them.
 ehalf half 0 vddd 0 0.5
-asense [%vd(clk half) %vd(pd half)] [clk_d pd_d] sense
+venable enablein 0 pwl(0 0 {period} 0 {period+3n} {vddd})
+asense [%vd(clk half) %vd(pd half) %vd(enablein half)] [clk_d pd_d enable_d] sense
 .model sense adc_bridge in_low=-1m in_high=-1m
-asequencer [clk_d pd_d] [rst_d ready_d blf_d] sequencer
+asequencer [clk_d pd_d] [core_d rst_d ready_d blf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/norsa_seq.vvp"]
-adrive [rst_d ready_d blf_d] [rst_a ready_a blf_a] drive
+acoregate [core_d enable_d] core_g gate
+arstgate [rst_d enable_d] rst_g gate
+areadygate [ready_d enable_d] ready_g gate
+ablfgate [blf_d enable_d] blf_g gate
+.model gate d_and
+adrive [core_g rst_g ready_g blf_g] [core_a rst_a ready_a blf_a] drive
 .model drive dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
+xcore core_a 0 0 vddd vddd rst_core sky130_fd_sc_hd__buf_2
 xrst rst_a 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xready ready_a 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
 xblf blf_a 0 0 vddd vddd blf sky130_fd_sc_hd__buf_2
@@ -33,55 +44,43 @@ cready ready 0 20f
 * CHANNELS
 * Two channels share the sequencer, one at each end of the leakage range.
 xdet1 vin1 detector il=1n q1=0 q2=0
-xdut1 vdda 0 vin1 vout1 pd rst blf norsa
+xdut1 vdda 0 vin1 vout1 pd rst_core rst blf norsa
 cload1 vout1 0 2p
 xdet10 vin10 detector il=10n q1=0 q2=0
-xdut10 vdda 0 vin10 vout10 pd rst blf norsa
+xdut10 vdda 0 vin10 vout10 pd rst_core rst blf norsa
 cload10 vout10 0 2p
 
-* REST REFERENCES
-* Two more channels stay enabled with rst and blf low from the start, so the operating point that
-* the transient starts from is the settled rest level, with the holder in its working mode.
-vrest restin 0 0
-xrestpd restin pd_rest vddd driver
-xrestrst restin rst_rest vddd driver
-xrestblf restin blf_rest vddd driver
-xdetr1 vinr1 detector il=1n q1=0 q2=0
-xref1 vdda 0 vinr1 voutr1 pd_rest rst_rest blf_rest norsa
-cloadr1 voutr1 0 2p
-xdetr10 vinr10 detector il=10n q1=0 q2=0
-xref10 vdda 0 vinr10 voutr10 pd_rest rst_rest blf_rest norsa
-cloadr10 voutr10 0 2p
-
 .control
-save v(pd) v(half) v(rst) v(ready) v(blf) v(vout1) v(vout10) v(voutr1) v(voutr10) v(xdut1.vgf) v(xdut10.vgf) v(xdut10.csa)
-let stop = 55.9e-6
-tran 5n 56u 0 5n
-meas tran pd_fall when v(pd)=v(half) fall=1 from=1u to=$&stop
-meas tran rst_fall when v(rst)=v(half) fall=1 from=1u to=$&stop
-meas tran ready_rise when v(ready)=v(half) rise=1 from=1u to=$&stop
-meas tran blf_rise when v(blf)=v(half) rise=1 from=1u to=$&stop
-meas tran blf_fall when v(blf)=v(half) fall=1 from=1u to=$&stop
+save v(pd) v(half) v(rst) v(ready) v(blf) v(vout1) v(vout10) v(xdut1.vbl) v(xdut10.vbl) v(xdut1.vgf) v(xdut10.vgf) v(xdut10.csa)
+let stop = 63.9e-6
+* 20 ns largest step and KLU: the margins within 0.01 us of a 5 ns run at ss_cold, 0.6 of the time
+option klu
+tran 5n 64u 0 20n
+
+* REST LEVELS
+* The holder holds vout at vbl plus its offset, so a rest level far from vbl would show an
+* operating point that did not converge.
+meas tran rest1 find v(vout1) at=0
+meas tran rest10 find v(vout10) at=0
+meas tran vbl1 find v(xdut1.vbl) at=0
+meas tran vbl10 find v(xdut10.vbl) at=0
+let held1_mv = (rest1 - vbl1) * 1e3
+let held10_mv = (rest10 - vbl10) * 1e3
+
+* SEQUENCE
+meas tran pd_fall when v(pd)=v(half) fall=1 from=5u to=$&stop
+meas tran rst_fall when v(rst)=v(half) fall=1 from=5u to=$&stop
+meas tran ready_rise when v(ready)=v(half) rise=1 from=5u to=$&stop
+meas tran blf_rise when v(blf)=v(half) rise=1 from=5u to=$&stop
+meas tran blf_fall when v(blf)=v(half) fall=1 from=5u to=$&stop
 let ready_us = (ready_rise - pd_fall) * 1e6
 let rst_us = (rst_fall - pd_fall) * 1e6
 let blf_us = (blf_fall - blf_rise) * 1e6
 
-* REST LEVELS
-* The settled rest level is the reference channels' operating point. Their drift over the run
-* shows that the operating point had converged.
-meas tran rest1 find v(voutr1) at=0
-meas tran rest1_hi max v(voutr1) from=0 to=$&stop
-meas tran rest1_lo min v(voutr1) from=0 to=$&stop
-meas tran rest10 find v(voutr10) at=0
-meas tran rest10_hi max v(voutr10) from=0 to=$&stop
-meas tran rest10_lo min v(voutr10) from=0 to=$&stop
-let drift1 = max(abs(rest1_hi - rest1), abs(rest1 - rest1_lo)) * 1e3
-let drift10 = max(abs(rest10_hi - rest10), abs(rest10 - rest10_lo)) * 1e3
-
 * SETTLING
 * An output still outside its band at the end of the run counts as settling at the end.
 let error1 = abs(v(vout1) - rest1) - 5e-3
-meas tran settle1 when error1=0 cross=LAST from=1u to=$&stop
+meas tran settle1 when error1=0 cross=LAST from=5.6u to=$&stop
 meas tran end_error1 find error1 at=$&stop
 if end_error1 > 0
   let settle1 = stop
@@ -91,10 +90,9 @@ let wake1_us = ready_us
 if settle1_us > ready_us
   let wake1_us = settle1_us
 end
-meas tran vgf1_v find v(xdut1.vgf) at=ready_rise
 
 let error10 = abs(v(vout10) - rest10) - 5e-3
-meas tran settle10 when error10=0 cross=LAST from=1u to=$&stop
+meas tran settle10 when error10=0 cross=LAST from=5.6u to=$&stop
 meas tran end_error10 find error10 at=$&stop
 if end_error10 > 0
   let settle10 = stop
@@ -104,30 +102,54 @@ let wake10_us = ready_us
 if settle10_us > ready_us
   let wake10_us = settle10_us
 end
-meas tran vgf10_v find v(xdut10.vgf) at=ready_rise
-meas tran csa10_min_v min v(xdut10.csa) from=$&rst_fall to=$&stop
 
-* READY AFTER SETTLING
+* AT AND AFTER READY
 let margin1_us = ready_us - settle1_us
 let margin10_us = ready_us - settle10_us
+let before = ready_rise - 1e-6
+let after = ready_rise + 40e-6
+let release = rst_fall + 0.1e-6
 meas tran vout1_ready find v(vout1) at=ready_rise
 meas tran vout10_ready find v(vout10) at=ready_rise
+meas tran vout1_before find v(vout1) at=$&before
+meas tran vout10_before find v(vout10) at=$&before
+let drift1 = abs(v(vout1) - rest1)
+let drift10 = abs(v(vout10) - rest10)
+meas tran worst1 max drift1 from=$&ready_rise to=$&after
+meas tran worst10 max drift10 from=$&ready_rise to=$&after
+meas tran start1 find v(vout1) at=$&release
+meas tran start10 find v(vout10) at=$&release
+meas tran vgf1_v find v(xdut1.vgf) at=ready_rise
+meas tran vgf10_v find v(xdut10.vgf) at=ready_rise
+meas tran csa10_min_v min v(xdut10.csa) from=$&rst_fall to=$&stop
 let residue1_mv = (vout1_ready - rest1) * 1e3
 let residue10_mv = (vout10_ready - rest10) * 1e3
+let slope1_mv_us = (vout1_ready - vout1_before) * 1e3
+let slope10_mv_us = (vout10_ready - vout10_before) * 1e3
+let worst1_mv = worst1 * 1e3
+let worst10_mv = worst10 * 1e3
+let start1_mv = (start1 - rest1) * 1e3
+let start10_mv = (start10 - rest10) * 1e3
 
 echo "wake_us = $&wake1_us"
 echo "wake_us = $&wake10_us"
+echo "ready_margin_us = $&margin1_us"
+echo "ready_margin_us = $&margin10_us"
 echo "ready_us = $&ready_us"
 echo "rst_us = $&rst_us"
 echo "blf_us = $&blf_us"
 echo "settle_1na_us = $&settle1_us"
 echo "settle_10na_us = $&settle10_us"
-echo "ready_margin_us = $&margin1_us"
-echo "ready_margin_us = $&margin10_us"
 echo "residue_1na_mv = $&residue1_mv"
 echo "residue_10na_mv = $&residue10_mv"
-echo "rest_drift_mv = $&drift1"
-echo "rest_drift_mv = $&drift10"
+echo "slope_1na_mv_us = $&slope1_mv_us"
+echo "slope_10na_mv_us = $&slope10_mv_us"
+echo "after_ready_1na_mv = $&worst1_mv"
+echo "after_ready_10na_mv = $&worst10_mv"
+echo "start_1na_mv = $&start1_mv"
+echo "start_10na_mv = $&start10_mv"
+echo "rest_held_mv = $&held1_mv"
+echo "rest_held_mv = $&held10_mv"
 echo "rest_1na_v = $&rest1"
 echo "rest_10na_v = $&rest10"
 echo "vgf_ready_1na_v = $&vgf1_v"

@@ -229,9 +229,8 @@ afterwards. Figures name the run that made them. Items marked pending stand in
        before ``ready`` at ss_cold. Its working tail is a separate device that a later
        peaking-time bit can scale.
      - own rows holder_stability and holder_fast_stability at every corner; the wake bench, met
-       at every corner (run W2 of the design notes, section Baseline holder). The wake bench
-       over the 40 mismatch samples at ss_cold was run outside CI; 27 samples meet 20 us,
-       and the rest stay open (pending wake_mismatch_run)
+       at every corner; own row wake_mismatch over the 40 samples at ss_cold, 39 of which wake
+       settled (pending, H2 to H5 below)
    * - E4
      - A linear holder slow enough for the undershoot target sits 35 mV under rest at 100 kHz,
        and ten pulses cannot show it.
@@ -243,9 +242,12 @@ afterwards. Figures name the run that made them. Items marked pending stand in
      - The wake bench took the final value from its last 5 us, which a millisecond loop reads as
        settled with a residue left.
      - a late residue reads as settled
-     - Two reference channels stay enabled from the start, and their operating point, with the
-       holder in its working mode, is the rest level. Their drift is printed.
-     - own row wake_rest_converged; wake and ready_after_settle against that level
+     - The wake run starts enabled with ``rst`` and ``blf`` low, so its operating point, with
+       the holder in its working mode, is the rest level of the same channels, and ``pd`` then
+       holds them down for 5.1 us before the wake-up. The two reference channels of the first
+       version are gone.
+     - own row wake_rest_held (the rest level less ``vbl``); wake, ready_after_settle and
+       wake_mismatch against that level
    * - P5
      - With the venv first on the path, the layout builds run a Python without klayout.db.
      - every layout fault build crashes
@@ -287,3 +289,79 @@ afterwards. Figures name the run that made them. Items marked pending stand in
        against 675, and the ENC at 1 nA 202 to 229 e-, under the 250 e- stretch at every
        crossing. enc_10na reaches 406 e- at ff_hot_rc_high.
      - ``make crossings``, its table in the design notes, section Crossings; enc_10na pending
+
+Review of the holder as landed
+------------------------------
+
+The landed holder was reviewed by reading its netlist, the core's reset, the sequencer, the wake
+bench and the design notes, without simulation, against the wake-up over the 40 mismatch samples
+at ss_cold. Items marked pending stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A CI run took about an hour, because ``tran 2n T`` bounds the internal step at 2 ns and
+       every bench spent 20 to 40 us before its first pulse.
+     - no room for the next blocks, none on 2 cores
+     - Each bench has its own largest step (10 ns in most, 5 ns in the model's channel run,
+       20 ns in powerdown and wake), KLU for every transient, and its first pulse 5 us after an
+       operating point that is already settled. Each was checked once at tt against its 2 ns
+       run. The wake bench lost its two reference channels.
+     - the CPU table in the design notes, section Simulation cost; .ci/run on a fresh clone
+   * - H2
+     - While the reset switches are closed, the shaper compares the forced ``vin`` with
+       ``vrep`` at a gain near 10³ and leaves the reset at a rail.
+     - misses wake-up in part of production
+     - The core's seventeen switches open with ``rst_core``, four clocks before ``rst``. A hold
+       switch in norsa_core_bias keeps ``vin`` on ``csa`` until ``rst`` falls, and the holder
+       stays at its preset until then, so the shaper settles linearly in between.
+     - wake bench, which prints the output at the fall of ``rst`` (``start_*_mv``); own row
+       wake_mismatch
+   * - H3
+     - The fast and the working transconductors, with their own pairs, mirrors and references,
+       hold levels about 2.4 mV rms apart under mismatch.
+     - half the 5 mV band gone before any drift
+     - Both reference ``gb``. While ``rst`` is high the working transconductor drives its own
+       input to its balance point, and the fast one, wired as a follower, stores its offset
+       against that point on a series capacitor. The fast loop then settles where the working
+       loop holds. The second divider only precharges ``vbl`` during the reset.
+     - wake bench, ``residue_*_mv`` at ``ready``; own row wake_mismatch
+   * - H4
+     - Cutting the fast transconductor at ``ready`` steps the output by up to about 7 mV.
+     - misses wake-up
+     - The fast copies share one output node behind one switch, which opens before the fast
+       tail stops, and the loop's gain falls in one step from a loop that has settled. The step
+       left is the working mirrors' relaxation after the boost, which 1 pF on the single-mirror
+       side equalises in part.
+     - wake bench, ``slope_*_mv_us`` at ``ready`` and ``after_ready_*_mv``, the largest error
+       over 40 us after it
+   * - H5
+     - Every slow process of the core was released at the fall of ``rst``, and ``csa`` still
+       fell 22 mV over 25 us after ``ready``.
+     - slow drift after ``ready``
+     - The copies are released four clocks early. The filter bypasses stay with ``rst``,
+       because releasing them with the copies moved ``vin`` by 3 mV over 40 us and the output
+       by 9 mV. What is left is the working mirrors' relaxation (H4).
+     - wake bench; own row wake_mismatch
+   * - H6
+     - The README gave no command that sets a fresh machine up or runs the channel.
+     - a new user cannot start
+     - The README's Getting started gives ``bash .ci/run`` and ``make typical``.
+     - both run on a fresh clone with an empty HOME
+   * - H7
+     - A pending reason read as cut short.
+     - unclear record
+     - Every pending reason is a whole sentence.
+     - ``signoff/pending``
+   * - H8
+     - The model bench's script shared its name with the ``model`` package.
+     - a fragile import
+     - The script is ``benches/model_fit.py``.
+     - the model bench and its pytest cases

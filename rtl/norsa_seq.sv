@@ -1,6 +1,8 @@
-// Wake-up sequencer that releases rst, holds blf high and then raises ready after power-down.
-module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
-  (input logic clk, input logic pd, output logic rst, output logic ready, output logic blf);
+// Wake-up sequencer that releases the core and then rst, and raises ready, after power-down.
+module norsa_seq #(parameter int CORE_CYCLES = 3, parameter int RST_CYCLES = 7,
+                   parameter int READY_CYCLES = 9)
+  (input logic clk, input logic pd, output logic rst_core, output logic rst, output logic ready,
+   output logic blf);
 
   localparam int LAST = RST_CYCLES + READY_CYCLES - 1;
   localparam int WIDTH = $clog2(LAST + 1);
@@ -10,8 +12,8 @@ module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
   logic [WIDTH-1:0] count;
 
   // PARAMETER CHECK
-  if (RST_CYCLES < 1 || READY_CYCLES < 1) begin : bad_counts
-    $error("norsa_seq needs RST_CYCLES and READY_CYCLES of at least 1");
+  if (CORE_CYCLES < 1 || CORE_CYCLES > RST_CYCLES || READY_CYCLES < 1) begin : bad_counts
+    $error("norsa_seq needs 1 <= CORE_CYCLES <= RST_CYCLES and READY_CYCLES of at least 1");
   end
 
   // RELEASE SYNCHRONISER
@@ -36,10 +38,13 @@ module norsa_seq #(parameter int RST_CYCLES = 8, parameter int READY_CYCLES = 8)
   // OUTPUTS
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
+      rst_core <= 1'b1;
       rst <= 1'b1;
       ready <= 1'b0;
       blf <= 1'b0;
     end else if (released) begin
+      if (count == WIDTH'(CORE_CYCLES - 1))
+        rst_core <= 1'b0;
       if (count == WIDTH'(RST_CYCLES - 1)) begin
         rst <= 1'b0;
         blf <= 1'b1;

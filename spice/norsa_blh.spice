@@ -19,6 +19,22 @@ xworkn1 work_a rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0
 xworkn2 work_a blf_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwork_p workb_a work_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwork_n workb_a work_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast_a is blf and not rst, so that the switches of the auto-zero open before those of the
+* fast loop close, whatever the order in which rst and blf arrive
+xfastp1 nfastp blfb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastp2 fast_a rst_a nfastp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastn1 fast_a blfb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfastn2 fast_a rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfast_p fastb_a fast_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_n fastb_a fast_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* after_a rises only once rst_a has fallen, and idle_a is high outside rst and blf, later than
+* the switches of either phase have opened
+xaftp after_a rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaftn after_a rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidlep1 nidlep rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidlep2 idle_a fast_a nidlep vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidlen1 idle_a rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidlen2 idle_a fast_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT LIMITER
 * vout reaches the transconductor through an nfet whose current saturates at a few nA, so the
@@ -36,7 +52,7 @@ xmlds2 nmls2 vbn nmls1 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 xmlds3 nmls3 vbn nmls2 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlds4 nmls4 vbn nmls3 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlds5 vbl vbn nmls4 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcvlim vlim vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xcvlim vlim vssa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, see the pull-up below
 xmld1 nmld1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld2 nmld2 vbp nmld1 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld3 nmld3 vbp nmld2 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +61,9 @@ xmld5 nmld5 vbp nmld4 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xmld6 vlim vbp nmld5 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * During the reset vlim is pulled up, because a few nA would take hundreds of us to charge it
 * from power-down. Its current then flows into vbl, which the fast reference holds until the
-* reset ends, when the loop is open.
+* reset ends. The pull-up leaves vlim some 200 mV above its level at 4 nA, and the excess diode
+* current into vbl decays as C nUT/t, so vlim carries 0.2 pF rather than 1 pF: with 1 pF, vbl
+* was still 3 mV high at ready.
 xmlimup1 nlimup rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA into the diode
 xmlimup2 vlim pd_a nlimup vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbyn vout bypass_a g vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,15 +89,12 @@ xrgb vbl gb vssa sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm
 xcgb gb vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * FAST REFERENCE
-* vbl's divider is 4 Mohm, and with the pair's gate behind it settles in some 8 us from
-* power-down, too slowly for the fast loop. A second divider of twenty 20 kohm segments, 4.5 uA,
-* runs from power-up until 2 us after blf falls: the fast pair's reference, and tied to vbl
-* until then, so that vbl starts the working mode settled. Its 96 kohm also takes the fast
-* tail's turn-off at ready, which would move vbl by tens of mV.
-xfrn1 nfrn rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfrn2 nfrn bypass_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfrp1 nfrp rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfrp2 nfrn bypass_a nfrp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbl's divider is 4 Mohm and settles in some 8 us from power-down. A second divider of twenty
+* 20 kohm segments, 4.5 uA, holds it while rst is high and lets go when Mf is released, so that
+* vbl has settled on its own divider before ready.
+* own drive, since the 40 um top switch would slow rstb_a, and with it the auto-zero's release
+xfrn nfrn rst_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfrp nfrn rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfr_p fr_a nfrn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfr_n fr_a nfrn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wide top switches, whose resistance would otherwise lower the tap by a millivolt or more; 0.5 um
@@ -111,18 +126,20 @@ xtgfp gbf nfrn vbl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * WORKING TRANSCONDUCTOR
 * It runs at one constant tail current from the release of rst on, so that no current step
-* reaches its mirror nodes at ready. Its tail is boosted only while rst is high, which charges
-* the mirror nodes from power-down; they then relax for the eight clocks of blf, while the fast
-* loop holds the output.
-xmpa da gw tail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2, 0.55 mV sigma(VT)
-xmpb db gb tail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* While rst or blf is high the working pair's g side is tied to its reference, so that the
-* error of the wake-up, tens of mV for microseconds, does not starve one of its mirror chains,
-* whose nodes would then take tens of us at nA to recover after ready.
+* reaches its mirror nodes at ready. Its tail is boosted while rst is high, which charges the
+* mirror nodes from power-down. The pair is wide for its area, so that it stays in weak
+* inversion under the boost and keeps the offset it has at the working current. The mirrors keep
+* L = 10 um: at 40/2.5 um their output currents moved with the drain level, and the output rose
+* by 4 mV over 20 us after ready.
+xmpa da gw tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 400 um2, 0.55 mV sigma(VT)
+xmpb db gb tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The g side sees g in the working mode. While rst is high its own outputs drive it, so that it
+* settles where the transconductor is balanced, and while blf is high it is tied to the
+* reference, so that the errors of the fast loop do not starve a mirror chain.
 xmgwn g work_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgwp g workb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgwtn gb workb_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgwtp gb work_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgwtn gb fast_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgwtp gb fastb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * working tail, three long pfets in series on the unit line, about 3.5 nA
 xmtw1 ntw1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtw2 ntw2 vbp ntw1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -139,37 +156,50 @@ xmna da da vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 xmna2 dp da vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnb db db vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnb2 wsb db vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The a side reaches vh through two mirrors and the b side through one, so after the boost the
+* a side's current relaxes later and its excess lifted the output by 3 mV over 20 us after
+* ready. 1 pF on db gives the b side a lag of its own (2 pF overshot).
+xcdb db vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmpp dp dp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpp2 wsa dp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* output steering, into vh in the working mode and into the rails while rst or blf is high, so
-* that the mirror nodes' relaxation after the reset's boost does not set the fast loop's level
+* output steering: into vh in the working mode, into gw while rst is high, and into the rails
+* while blf is high, when the mirror nodes still relax from the boost
 xmwsan wsa work_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmwsap wsa workb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmwsad wsa workb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsad wsa blf_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmwsbn wsb work_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmwsbp wsb workb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmwsbu wsb work_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwsbu wsb blfb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwzan wsa rst_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwzap wsa rstb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwzbn wsb rst_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmwzbp wsb rstb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FAST TRANSCONDUCTOR
-* A second transconductor of the same input size runs while rst or blf is high. Its outputs
-* reach vh only while blf is high and go to the rails otherwise, so that its turn-off at ready
-* leaves vh alone; its tail stops at once, while the bypass still ties g to vout.
-xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=20.56 l=20 ad=5.96 as=5.96 pd=41.7 ps=41.7 $ 2.8% wider than its partner, see below
-xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* The two transconductors' copies see vh, not their diodes' levels. With equal pairs the working
-* one held vout 1.1 to 2.3 mV above vbl and the fast one 0.2 to 1.4 mV below its reference, which
-* sits 0.5 to 0.8 mV under vbl (operating points of the stability deck at tt, ss_cold and ff_hot,
-* 1 and 10 nA). The difference stays near 3 mV at every corner and level, and the fast pair's g
-* side is drawn 2.8% wider to take it out: with the three-unit tail the two modes' levels then
-* differ by 0.36 mV or less (operating points of the channel with blf high and low, the three
-* corners, 1 and 10 nA).
-* The fast pair's gates reach g and the fast reference only while rst or blf is high. At ready
-* they are let go before the tail stops, so that the tail's fall of some 0.4 V through their
-* 3 pF does not pull vout down by 10 mV and vbl by 40 mV for a few hundred ns.
-xmgfan g workb_a gfa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgfap g work_a gfa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgfbn gbf workb_a gfb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgfbp gbf work_a gfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* It runs while rst or blf is high. While rst is high it is wired as a follower onto its own a
+* gate, with its b gate on gb, and the series capacitor from pz (then on gw) stores its offset
+* against the working transconductor's balance point. While blf is high pz is on g and the
+* outputs reach vh, so the fast loop settles g where the working loop will hold it, whatever
+* the two offsets. At ready the gates are let go before the tail stops.
+xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcaz pz gfa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, some 20 times the gate at gfa
+* gfa is tied to pz unless a reset has ended within the last 15 us or so, that is in the working
+* mode and at any operating point where blf is high without a reset before it (the stability
+* bench), so that gfa always has a level. A reset charges nzh at once, and 10 Mohm on 2.3 pF
+* take it down only after blf has ended; the resistor is cut in power-down.
+xmzhup nzh rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrzh nzh nzhr vssa sky130_fd_pr__res_high_po w=0.35 l=10770 $ 10 Mohm
+xmzhpd nzhr pdb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xczh nzh vssa sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pF
+xzhp zh_a nzh vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar on the slow edge
+xzhn zh_a nzh vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmzh gfa zh_a pz vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpzrn gw rst_a pz vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpzrp gw rstb_a pz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpzbn g after_a pz vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nfet alone, g sits near 0.65 V
+xmgfbn gb workb_a gfb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgfbp gb work_a gfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * fast tail, a local diode fed three units, for 50 mV/us on the integrator
 xmtf ftail vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xmffd vff vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
@@ -181,16 +211,19 @@ xmffu2 vff blf_a nffu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xmfna fda fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfna2 fdp fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfnb fdb fdb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfnb2 fsb fdb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfnb2 fout fdb vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfpp fdp fdp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so the copy stays saturated at 1 uA
-xmfpp2 fsa fdp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* output steering, into vh while blf is high and into the rails otherwise
-xmfsan fsa blf_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfsap fsa blfb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfsad fsa blfb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfsbn fsb blf_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfsbp fsb blfb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfsbu fsb blf_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfpp2 fout fdp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The two copies share one output node, which reaches vh through one gate while blf is high and
+* gfa through another while rst is high. Their uA currents then never reach vh apart: with a
+* steering gate each, a few ns between the two turning off at ready left 18 fC on the integrator,
+* and the output rose by 3 mV.
+xmfsan fout fast_a vh vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfsap fout fastb_a vh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfzan fout rst_a gfa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfzap fout rstb_a gfa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak, so that the output node has a level in the working mode without pulling vh at ready
+xmfidle fout idle_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INTEGRATOR
 * pfet gate to VDDA, inverted at every level the output device conducts at; three times the

@@ -20,7 +20,7 @@ from model import channel, core, holder, shaper  # noqa: E402
 from model.parameters import ModelError  # noqa: E402
 from test_model import holder_parameters, synthetic_parameters  # noqa: E402
 
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_fit.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
@@ -86,7 +86,7 @@ def test_simulate_passes_a_good_deck_and_fails_a_broken_one(tmp_path):
 
 def test_bench_without_its_run_folder_exits_non_zero():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_fit.py")], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "model:" in result.stderr
@@ -329,7 +329,7 @@ def test_shaper_deck_holds_the_holder_at_its_preset_and_feeds_its_current(monkey
 def test_channel_deck_runs_the_top_level_with_blf_and_ten_pulses(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = decks.channel_deck("h", "n")
-    assert "xdut vdda 0 vin vout pd rst blf norsa" in text
+    assert "xdut vdda 0 vin vout pd rst rst blf norsa" in text
     starts = decks.train_starts()
     assert len(starts) == 10 and starts[1] - starts[0] == pytest.approx(10e-6)
     source = [line for line in text.splitlines() if line.startswith("iq 0 vin pwl(")][0]

@@ -8,6 +8,7 @@ module sequencer_reset;
   // Clock and pd start unknown, as at power-up, and the registers hold no value.
   logic clk = 1'bx;
   logic pd = 1'bx;
+  wire  rst_core;
   wire  rst;
   wire  ready;
   wire  blf;
@@ -17,22 +18,22 @@ module sequencer_reset;
   int   unknowns = 0;
   int   readies = 0;
 
-  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready), .blf(blf));
+  norsa_seq dut (.clk(clk), .pd(pd), .rst_core(rst_core), .rst(rst), .ready(ready), .blf(blf));
 
   // UNKNOWN OUTPUTS
   task automatic sample(input string where);
     samples++;
     // Icarus 13 returns true from $isunknown on a known concatenation, so an x or z is found
     // by a reduction XOR instead.
-    if ((^{rst, ready, blf}) === 1'bx) begin
+    if ((^{rst_core, rst, ready, blf}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 20)
-        $display("unknown output at %0.3f ns (%s): rst %b ready %b blf %b", $realtime, where, rst,
-                 ready, blf);
+        $display("unknown output at %0.3f ns (%s): rst_core %b rst %b ready %b blf %b", $realtime,
+                 where, rst_core, rst, ready, blf);
     end
   endtask
 
-  always @(rst or ready or blf)
+  always @(rst_core or rst or ready or blf)
     if (armed)
       sample("output change");
 

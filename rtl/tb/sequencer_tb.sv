@@ -3,8 +3,10 @@
 module sequencer_tb;
 
   localparam int SYNC_STAGES = 2;
-  localparam int RST_CYCLES = 8;
-  localparam int READY_CYCLES = 8;
+  localparam int CORE_CYCLES = 3;
+  localparam int RST_CYCLES = 7;
+  localparam int READY_CYCLES = 9;
+  localparam int CORE_EDGES = SYNC_STAGES + CORE_CYCLES;
   localparam int RELEASE_EDGES = SYNC_STAGES + RST_CYCLES;
   localparam int READY_EDGES = RELEASE_EDGES + READY_CYCLES;
 
@@ -16,6 +18,7 @@ module sequencer_tb;
 
   logic clk = 1'b0;
   logic pd = 1'b1;
+  wire  rst_core;
   wire  rst;
   wire  ready;
   wire  blf;
@@ -26,6 +29,7 @@ module sequencer_tb;
   int checks = 0;
   int failures = 0;
 
+  int rises_in_core = 0;
   int rises_in_rst = 0;
   int rises_in_ready = 0;
   int rises_near_edge = 0;
@@ -33,7 +37,7 @@ module sequencer_tb;
   int short_pulses = 0;
   int long_idles = 0;
 
-  norsa_seq dut (.clk(clk), .pd(pd), .rst(rst), .ready(ready), .blf(blf));
+  norsa_seq dut (.clk(clk), .pd(pd), .rst_core(rst_core), .rst(rst), .ready(ready), .blf(blf));
 
   // CLOCK
   // Rising edges fall at 500 ns plus whole periods.
@@ -43,7 +47,8 @@ module sequencer_tb;
 
   // REFERENCE MODEL
   // The model counts the clock edges seen with pd low since pd was last high. The release takes
-  // SYNC_STAGES of them, rst then holds for RST_CYCLES and ready follows READY_CYCLES later.
+  // SYNC_STAGES of them, rst_core then holds for CORE_CYCLES and rst for RST_CYCLES, and ready
+  // follows READY_CYCLES after rst.
   // blf is high from the edge on which rst falls to the edge on which ready rises.
   int edges = 0;
 
@@ -55,6 +60,10 @@ module sequencer_tb;
     else if (edges < READY_EDGES)
       edges = edges + 1;
   end
+
+  function automatic logic model_rst_core();
+    return pd || edges < CORE_EDGES;
+  endfunction
 
   function automatic logic model_rst();
     return pd || edges < RELEASE_EDGES;
@@ -70,19 +79,23 @@ module sequencer_tb;
 
   // COMPARISON
   task automatic check(input string where);
+    logic want_rst_core;
     logic want_rst;
     logic want_ready;
     logic want_blf;
+    want_rst_core = model_rst_core();
     want_rst = model_rst();
     want_ready = model_ready();
     want_blf = model_blf();
     checks++;
-    if (rst !== want_rst || ready !== want_ready || blf !== want_blf) begin
+    if (rst_core !== want_rst_core || rst !== want_rst || ready !== want_ready
+        || blf !== want_blf) begin
       failures++;
       if (failures <= 20)
-        $display({"mismatch at %0.3f ns (%s): rst %b ready %b blf %b, model %b %b %b, ",
-                  "%0d edges since pd"},
-                 $realtime, where, rst, ready, blf, want_rst, want_ready, want_blf, edges);
+        $display({"mismatch at %0.3f ns (%s): rst_core %b rst %b ready %b blf %b, ",
+                  "model %b %b %b %b, %0d edges since pd"},
+                 $realtime, where, rst_core, rst, ready, blf, want_rst_core, want_rst, want_ready,
+                 want_blf, edges);
     end
   endtask
 
@@ -189,7 +202,9 @@ module sequencer_tb;
       wait_edges(idle);
       phase = rise_phase();
       wait_phase(phase);
-      if (edges < RELEASE_EDGES)
+      if (edges < CORE_EDGES)
+        rises_in_core++;
+      else if (edges < RELEASE_EDGES)
         rises_in_rst++;
       else if (edges < READY_EDGES)
         rises_in_ready++;
@@ -217,13 +232,14 @@ module sequencer_tb;
 
     // COVERAGE
     // A stimulus class that never occurred leaves the bench blind, so it counts as a failure.
+    $display("pd rises during the rst_core count: %0d", rises_in_core);
     $display("pd rises during the rst count: %0d", rises_in_rst);
     $display("pd rises during the ready count: %0d", rises_in_ready);
     $display("pd rises near a clock edge: %0d", rises_near_edge);
     $display("pd falls near a clock edge: %0d", falls_near_edge);
     $display("pd pulses between two clock edges: %0d", short_pulses);
     $display("idle stretches of 1000 cycles or more: %0d", long_idles);
-    if (rises_in_rst == 0 || rises_in_ready == 0 || rises_near_edge == 0 || falls_near_edge == 0
+    if (rises_in_core == 0 || rises_in_rst == 0 || rises_in_ready == 0 || rises_near_edge == 0 || falls_near_edge == 0
         || short_pulses == 0 || long_idles == 0) begin
       $display("coverage hole");
       failures++;

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))  # ahead of this script's folder, whose model.py shares the name
+sys.path.insert(0, str(ROOT))
 
 import inl  # noqa: E402
 import model_decks as decks  # noqa: E402

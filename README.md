@@ -17,8 +17,25 @@ and a small sequencer on its own rail brings the channel out of power-down and r
  2 pF   +-[M1 folded cascode]   16 Cf   |  [ Miller  ]        C2     C3       follower    2 pF
  IL     |          |----Mc----(x16)    vrep (replica of the input branch)
         +--- vgf: replica diode of Mf units, source at vrep, native follower
- norsa_bias: beta multiplier, start-up, filtered unit lines    norsa_seq: pd, clk -> rst, ready, blf
+ norsa_bias: beta multiplier, start-up, filtered unit lines    norsa_seq: pd, clk -> rst_core, rst, ready, blf
  norsa_blh: vout against vbl (norsa_vbl, 0.4 VDDA) -> current into x, fast while blf is high
+```
+
+## Getting started
+
+On a fresh machine with the tools listed under Building and testing, one command installs the
+Python packages into a venv and runs every test, the sign-off included:
+
+```
+bash .ci/run
+```
+
+The channel's main job, the whole channel at typical with every block on transistors and the
+core extracted, runs with one command and prints each bench's figures (the run folders go to
+build/typical):
+
+```
+make typical
 ```
 
 ## Results
@@ -85,12 +102,12 @@ doc/norsa_core_layout.png (`make layout-png`).
 
 The replica's level-shift loop has been replaced by a baseline holder, `spice/norsa_blh.spice`,
 which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
-`spice/norsa_vbl.spice`. It moves the baseline by 0.87 to 1.04 mV from 1 to 10 nA over the
-three corners (run R), where the channel before it moved some 200 mV. A working transconductor at
-a constant nA tail holds the baseline with a loop near 1.2 kHz, and a second, fast one runs the
-loop near 100 to 120 kHz from the fall of `rst` to `ready`, when `blf` is high. The design notes (section
-Baseline holder) give the holder's stages, the hand-over at `ready`, the runs behind its figures
-and every attempt on the wake-up.
+`spice/norsa_vbl.spice`, where the channel before it moved some 200 mV from 1 to 10 nA. A
+working transconductor at a constant nA tail holds the baseline with a loop near 1.2 kHz. A
+second, fast one runs the loop near 100 kHz from the fall of `rst` to `ready`, when `blf` is
+high. While `rst` is high both are zeroed against each other, so that the fast loop leaves the
+output where the working loop holds it. The design notes (section Wake-up over mismatch) give
+the hand-over, the runs behind its figures and every attempt on the wake-up.
 
 ## Pins
 
@@ -105,26 +122,29 @@ and every attempt on the wake-up.
 | vddd, vssd | supply | | within 0.2 V of vdda |
 
 `pd` must stay high until both rails are in range, because it is the sequencer's only reset.
-The analog top level (`spice/norsa.spice`) takes `pd` and the sequencer's `rst` and `blf`; the sequencer
-is `rtl/norsa_seq.sv`.
+The analog top level (`spice/norsa.spice`) takes `pd` and the sequencer's `rst_core`, `rst` and
+`blf`; the sequencer is `rtl/norsa_seq.sv`. The benches that hold the channel enabled tie
+`rst_core` and `rst` low together.
 
 ## Sequencer
 
 The sequencer runs on VDDD from `clk`. A fall of `pd` is retimed by two flip-flops, and the
-count that follows releases `rst` and then raises `ready`. Every output is a flip-flop, reset
-at once while `pd` is high.
+count that follows releases the core's switches with `rst_core`, then Mf and the holder with
+`rst`, and then raises `ready`. Every output is a flip-flop, reset at once while `pd` is high.
 
 | port | direction | in power-down | function |
 |---|---|---|---|
 | clk | input | | clock, 1 MHz |
 | pd | input | | power-down, asynchronous reset of every register |
-| rst | output | high | falls on the 10th clock edge after `pd` falls (2 of synchronisation, RST_CYCLES = 8) |
-| ready | output | low | rises 8 edges after `rst` falls (READY_CYCLES = 8) |
+| rst_core | output | high | falls on the 5th clock edge after `pd` falls (2 of synchronisation, CORE_CYCLES = 3) and opens the seventeen reset switches of the drawn core |
+| rst | output | high | falls on the 9th clock edge after `pd` falls (RST_CYCLES = 7) and opens the hold switch across Mf, the filter bypasses, the `vgf` boost and the holder's preset |
+| ready | output | low | rises 9 edges after `rst` falls (READY_CYCLES = 9) |
 | blf | output | low | high from the edge on which `rst` falls to the edge on which `ready` rises |
 
-`blf` lets the baseline holder run its loop fast after the reset. The wake benches run the sequencer in d_cosim through `rtl/tb/norsa_seq_cosim.sv`
-(`make seq`), whose input vector is [clk_d pd_d] and whose output vector is
-[rst_d ready_d blf_d].
+`ready` still rises on the 18th edge after `pd` falls. `blf` lets the baseline holder run its
+loop fast after the reset. The wake bench runs the sequencer in d_cosim through
+`rtl/tb/norsa_seq_cosim.sv` (`make seq`), whose input vector is [clk_d pd_d] and whose output
+vector is [rst_core_d rst_d ready_d blf_d].
 
 ## Building and testing
 

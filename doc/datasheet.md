@@ -165,14 +165,17 @@ capacitors, and Mf and the sixteen Mc one array of nfet_01v8_lvt devices beside 
 | event | time after `pd` falls at 1 MHz |
 |---|---|
 | release synchronised | 2 clocks |
-| `rst` falls, the reset switches open | 10 clocks |
+| `rst_core` falls, the seventeen reset switches of the core open | 5 clocks |
+| `rst` falls, the hold switch across Mf opens and the holder leaves its preset | 9 clocks |
 | `ready` rises | 18 clocks, 17.90 us in the benches |
 
 `blf` is high from the fall of `rst` to the rise of `ready` and runs the baseline holder's fast
-loop. `RST_CYCLES` and `READY_CYCLES` (8 each) are parameters of `rtl/norsa_seq.sv`. A rise of `pd`
-at any time stops every analog current and returns the sequencer to reset at once, without a
-clock. While `rst` is high the reset switches short Mf and every Mc, so `vin`, `csa` and `x`
-charge quickly to their working levels.
+loop. `CORE_CYCLES`, `RST_CYCLES` and `READY_CYCLES` (3, 7 and 9) are parameters of
+`rtl/norsa_seq.sv`. A rise of `pd` at any time stops every analog current and returns the
+sequencer to reset at once, without a clock. While `rst_core` is high the reset switches short
+Mf and every Mc, so `vin`, `csa` and `x` charge quickly to their working levels. Between the two
+falls the hold switch keeps Mf shorted while `x` is free, so the shaper leaves the reset linear,
+and the holder zeroes its fast loop against its working loop.
 
 ## Application notes
 

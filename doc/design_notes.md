@@ -334,11 +334,13 @@ current, and the switch at `ready` moved the output by 5 to 10 mV for some 20 us
 
 ### Wake-up
 
-The sequencer holds `rst` for eight clocks and `blf` for the next eight, then raises `ready`. The
-wake bench judges the settling against the rest level of two reference channels that stay
-enabled from the start, so the transient begins from their settled operating point with the
-holder in its working mode. Their drift over the run is printed and held to 0.5 mV by the row
-wake_rest_converged. A residue left at `ready` therefore counts however slowly it decays.
+This section records the holder with two independent transconductors, before the changes of
+section Wake-up over mismatch. Its sequencer held `rst` for eight clocks and `blf` for the next
+eight, then raised `ready`. Its wake bench judged the settling against the rest level of two
+reference channels that stayed enabled from the start, so the transient began from their settled
+operating point with the holder in its working mode. Their drift over the run was printed and
+held to 0.5 mV by the row wake_rest_converged, since retired. A residue left at `ready`
+therefore counted however slowly it decayed.
 
 Each attempt below is a wake run at tt, either `signoff sim signoff/norsa.toml wake --corner tt`
 or a hand rerun of its deck with the attempt's holder in cells.spice, and gives the output's
@@ -555,6 +557,159 @@ and failed. Its `signoff run signoff/norsa.toml` gave these rows that the holder
   --corner tt` gives 106.75 degrees.
 - wake_rest_converged read 0.0001 mV, which signoff took for a missing prefix. The wake bench now
   lists it under as_printed.
+
+## Wake-up over mismatch
+
+The holder of section Baseline holder woke unsettled in 13 of 40 mismatch samples at ss_cold,
+judged against 20 us, and in 19 judged by ready_after_settle. It now wakes settled in 39 of the
+40 (run F, `signoff sim signoff/norsa.toml wake --corner ss_cold --samples 40 -j 8`). In sample
+33 the 10 nA output still falls at 2.65 mV/us at `ready` and passes the 5 mV band by 0.5 mV
+after it, so the own row wake_mismatch stands in `signoff/pending` at -1.73 us. Four things
+changed.
+
+- **The core leaves its reset in two steps.** The sequencer's new output `rst_core` opens the
+  seventeen switches of the drawn core on the 5th clock edge after `pd` falls, and `rst` follows
+  on the 9th. A hold switch of the core's unit size in norsa_core_bias keeps `vin` on `csa` until
+  `rst` falls, so Mf stays shorted while `x` is free and the shaper settles it linearly at `vrep`.
+  The output at the fall of `rst` now starts 41 to 165 mV below rest in the 80 channels of the
+  third attempt, where it started from -173 to +969 mV, several at a rail. The filter bypasses
+  of the core's gate levels, the `vgf` boost and the holder's preset still end with `rst`.
+  `ready` still rises on the 18th edge, after nine clocks of `blf`.
+- **The fast loop is zeroed against the working loop.** Both transconductors now reference `gb`.
+  While `rst` is high the working transconductor, on its boosted tail, drives its own input `gw`
+  to its balance point, and the fast one, wired as a follower onto its own a gate with its b gate
+  on `gb`, stores its offset against `gw` on a 2 pF series capacitor from `pz`. While `blf` is
+  high `pz` is on `g`, so the fast loop settles `g` where the working transconductor is
+  balanced, whatever the two offsets. The residue at `ready` fell from 2.5 and 2.3 mV rms (1 and
+  10 nA) to 1.1 and 0.8 mV rms over the 40 samples of the third attempt. The fast pair is a
+  4/4 um device, since its offset no longer counts.
+- **The working pair is 80/5 um**, the same area as the 20/20 um pair before it, so it stays in
+  weak inversion under the boost and keeps the offset that it has at the working current. With
+  the 20/20 pair the zeroed level came out 3.3 mV low at ss_cold.
+- **The hand-over at `ready` moves nothing.** The two fast copies share one output node behind
+  one switch, so their uA currents never reach `vh` apart, and the switches of the auto-zero
+  open before those of the fast loop close (the holder's own `fast_a` is `blf` and not `rst`).
+  1 pF on `db` gives the working mirror's one-mirror side a lag like that of its two-mirror side,
+  which halves the rise of the output after `ready` while the mirrors relax from the boost.
+
+The second divider now only precharges `vbl` during the reset, and `vlim` carries 0.2 pF rather
+than 1 pF. The excess diode current that the reset's pull-up leaves on `vlim` decays as
+C nUT/t into `vbl`, and with 1 pF `vbl` was still 3 mV high at `ready`.
+
+### Wake bench
+
+The wake bench no longer has reference channels. Its run starts enabled with `rst` and `blf`
+low, so the operating point at its start is the rest level of the same two channels with the
+holder in its working mode, mismatch included, and `pd` then holds them down for 5.1 us before
+the wake-up. The sequencer's flip-flops have seen no reset at that operating point, so XSPICE
+AND gates hold its outputs low until `pd` has reset them. An operating point after the transient
+was tried first, but Icarus runs once in a process, and the second analysis voided the run. The
+wake run at the nominal ss_cold corner gave margins of 4.31 and 2.07 us, where the earlier bench,
+which started from power-down, gave 4.24 and 1.90 us (run W2) on the same holder.
+
+The bench prints, for each channel, the output at the fall of `rst`, the residue and the slope
+at `ready`, and the largest error over the 40 us after `ready`. The own row wake_mismatch takes
+ready_margin_us over 40 samples at ss_cold, each against its own sample's rest level, and
+wake_rest_held (the rest level less `vbl`, within 5 mV) replaces wake_rest_converged.
+
+### Attempts
+
+Each attempt is the wake bench over the 40 samples at ss_cold. The first two are hand runs of
+the bench's sample decks (`.option seed=1` to 40 and the kit's mismatch switch on, as signoff
+writes them) with the attempt's netlist; the third and fourth are `signoff sim
+signoff/norsa.toml wake --corner ss_cold --samples 40`. A sample misses when either channel's ready_margin_us is
+negative.
+
+| n | attempt | samples that miss | largest error after `ready`, 1 and 10 nA (mV) | cause found |
+|---|---|---|---|---|
+| 1 | the core's switches on `rst_core` four clocks early, the hold switch, the holder unchanged | 17 of 40 | | the two modes' levels under mismatch, residues at `ready` up to 5 mV |
+| 2 | and the zeroed fast loop, the 80/5 pair, the 4/4 fast pair, 0.2 pF on `vlim` | 12 of 40 | 6.97, 6.65 | residues at `ready` within 3.3 mV; the output rose by up to 7 mV after `ready` |
+| 3 | and the joined fast output, 1 pF on `db`, `fast_a` | 2 of 40 (samples 12 and 26, both at 10 nA) | 4.56, 5.28 | the 10 nA output was still moving at `ready` (-0.6 and -2.1 mV/us) and passed the band by 0.3 and 0.1 mV |
+| 4 | and `gfa` tied to `pz` outside a wake-up, with the output node of the fast copies held low in the working mode (run F) | 1 of 40 (sample 33 at 10 nA) | 4.53, 5.50 | as in attempt 3: at 10 nA the fast loop is still slewing the integrator from its preset at `ready` |
+
+- Attempt 1 released the filter bypasses with `rst_core` too, at nominal ss_cold first: `vin`
+  then drifted by 3 mV over 40 us, because `gsink` follows its diode through 1.6 Mohm once the
+  bypass opens, and the output moved by 9 mV. The bypasses went back to `rst`.
+- Between attempts 1 and 2, single runs at nominal ss_cold found the rest of the changes:
+  working outputs steered into `vh` during `blf` pulled `vbl` for 10 us through the pair's gate;
+  40/2.5 um working mirrors (for weak inversion under the boost) moved their output currents with
+  the drain level and raised the output by 4 mV after `ready` (7 of the first 12 samples missed,
+  and the run was stopped); and a boost cut to a quarter left the zeroing unfinished at the fall
+  of `rst`, 3 mV low.
+- A split of six clocks of `rst` and ten of `blf` on attempt 3's netlist was worse: 4 of the
+  first 13 samples missed at 1 nA, where the core's levels were released a clock earlier, and
+  the run was stopped.
+- In attempt 3's netlist, `vbl`'s precharge divider first took its switches' drive from `rstb_a`.
+  The 40 um top switch slowed that node, and with it the auto-zero's release, and the nominal
+  ss_cold output came out 8.6 mV low at `ready`. The divider has its own inverter again.
+
+### Stability of the fast loop
+
+The stability bench probes the fast loop with `blf` high and `rst` low from its operating point,
+where no auto-zero has run, so the stored node `gfa` had no level: an off nfet to `pz` left it
+300 mV away at ss_cold, and the probe read 7.9 deg. `gfa` is now tied to `pz` unless a reset ended
+within some 15 us, through a switch that a 10 Mohm and 2.3 pF timer opens with `rst` and closes
+only after `blf` has ended. In the working mode and in the bench it is closed. The fast loop
+crosses over at 98 to 119 kHz with 70 to 78 deg, and the working loop keeps 67 to 75 deg
+(`signoff sim signoff/norsa.toml stability --corner ss_cold,tt,ff_hot -j 3`).
+
+## Simulation cost
+
+A CI run took 67.7 min before this change. Every transient bench now has its own largest step,
+KLU, and its first pulse 5 us after the operating point, which already starts the channel
+settled: the baseline over 1-3 us and 28-30 us agreed to 7 digits at tt and in two mismatch
+samples at ss_cold. KLU breaks .noise, so the noise decks switch to it with `option klu` after
+their .noise runs; `reset` drops the option, so the stability bench sets it again. Each bench
+was run once at tt at its old and new settings with `signoff sim signoff/norsa.toml BENCH
+--corner tt`.
+
+| bench | old step, length | new | figures at tt, old and new |
+|---|---|---|---|
+| gain | 2 ns, 56 us | 10 ns, 29 us | gain_2fc 29.3687, 29.3793 (+0.04%); gain_15fc 29.5207, 29.5672 (+0.16%); peak_ns 508.67, 508.82 |
+| undershoot | 2 ns, 80 us | 10 ns, 45 us | undershoot_pct 0.0645, 0.0652; undershoot_1na_pct 0.0264, 0.0269; overload_recovery_us 3.47, 3.25 |
+| noise | 2 ns, 34 us | 10 ns, 9 us | enc_e 214.66, 214.58; enc_10na_e 357.68, 357.57 |
+| polezero (40 samples at tt) | 2 ns, 40 us | 10 ns, 25 us | worst undershoot_pct 0.03949, 0.03990 |
+| baseline | 5 ns, 30 us | 10 ns, 4 us | vout_mv and holder_offset_mv identical in 3 samples at ss_cold |
+| power | 5 ns, 30 us | 10 ns, 4 us | active_uw 143.304, 143.304 |
+| powerdown | 10 ns, 20 us | 20 ns, 4 us | ipd_na 0.7358, 0.7353 |
+| startup | 5 ns, 24 us | 10 ns, 24 us | bias_pd_us 0.454, 0.445 |
+| stability | AC | KLU | all twelve figures identical |
+| model, channel run | 2 ns, 93.5 us | 5 ns | gain_error_pct 0.455, 0.483; rate_gain_pct -0.503, -0.504 |
+| model, core and shaper runs | 5 ns | 10 ns | |
+| wake | 5 ns, 56 us, four channels | 20 ns, 64 us, two channels | ready_margin_us 4.30, 4.31 and 2.08, 2.07 against 5 ns (ss_cold, same netlist) |
+
+- overload_recovery_us crosses its band on a slow tail, so it moves with the step whatever it is:
+  3.08, 3.47, 3.79 and 3.25 us at 1, 2, 5 and 10 ns. Its limit is 10 us.
+- The 1 nA tail windows keep their 19.5 us, because the tail's minimum lies at their end.
+
+The CPU seconds below are user time of `signoff sim` runs of one bench at a time on this
+machine with other jobs running, so read them as ratios within about 30%. The wake figure is the
+user time of the third attempt's 41 runs divided by 41; one ngspice of the wake deck alone took
+81 s of user time with KLU against 99 s without.
+
+| bench or fault | runs in CI | CPU s a run, old | CPU s a run, new | CPU s in CI, new |
+|---|---|---|---|---|
+| gain | 3 | 219 | 30 | 90 |
+| half_c1 (gain) | 3 | 219 | 30 | 90 |
+| undershoot | 3 | 349 | 34 | 103 |
+| long_mc, missing_mc (undershoot, layout redrawn) | 6 | 349 | 34 | 206 |
+| noise | 3 | 174 | 30 | 90 |
+| baseline | 40 | 22 | 4.1 | 165 |
+| polezero | 40 | 61 | 10.2 | 410 |
+| power, powerdown | 1, 2 | 16, 7 | 5.5, 3.0 | 12 |
+| stability | 3 | 29 | 24 | 72 |
+| small_cint (stability) | 3 | 29 | 24 | 72 |
+| startup | 3 | 65 | 30 | 91 |
+| open_startup (startup) | 3 | 65 | 30 | 91 |
+| model | 3 | 331 | 159 | 477 |
+| wake, with its VDDD and clock variants | 6 | about 570 (four channels, 5 ns) | 107 | 642 |
+| wake_mismatch | 40 | | 107 | 4,280 |
+| core (norsa_core) | 3 | about 28 | 28 | 83 |
+| total | | | | 6,974 s (1.9 h) |
+
+The sequencer and flow command benches and the layout checks are not in the table. The sum is
+1.9 h against an aim of 1.5 h, and the 40 wake samples are 61% of it. On a 2-core machine that
+is about an hour of simulation. The whole `.ci/run` on 8 cores took the time given under Results.
 
 ## Design failures and fixes
 
@@ -1269,7 +1424,7 @@ or the detector returned to VDDA, for the ENC to hold.
 ## Model
 
 The Python model (`model/`) builds the channel's pulse from block runs at the same corner,
-which the command bench `model` (`benches/model.py`) simulates with the core extracted, like
+which the command bench `model` (`benches/model_fit.py`) simulates with the core extracted, like
 every other bench.
 
 - The core run holds `x` at `vrep` with a voltage source and records the current that the core
@@ -1485,8 +1640,9 @@ baseline ahead of each pulse. It settles within 0.5 ms, with the loop's time con
   white term alone.
 - **Pulse windows overlapping.** The 2 fC pulse at 10 nA first came 6 us before the 15 fC pulse,
   so its window ended on the next edge. It now comes 6.5 us ahead.
-- **The bench imported itself.** `benches/model.py` and the package `model/` share a name, so
-  the script puts the project root ahead of its own folder on the path.
+- **The bench imported itself.** The script was first named `benches/model.py`, the name of the
+  package `model/`, and needed the project root ahead of its own folder on the path. It is now
+  `benches/model_fit.py`.
 - **A holder rate 10% high.** A single lag fitted to the small steps of the holder run gave k
   10% above the settled rate and 1.8% rms, because the mirror nodes add a delay of a few
   microseconds ahead of the main lag. Two lags (16 and 5 us at tt) leave 0.1% rms, and k is
@@ -1529,8 +1685,9 @@ names the row that must fail.
 
 ## Open
 
-- The wake-up over mismatch at ss_cold: 27 of 40 samples meet 20 us (section Baseline holder,
-  Wake-up).
+- The wake-up over mismatch: 39 of 40 samples wake settled (section Wake-up over mismatch). At
+  10 nA the fast loop is still slewing its integrator from the preset at `ready` in the worst
+  samples. A preset nearer the 10 nA level or a faster slew of the fast loop is the next step.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
