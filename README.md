@@ -38,64 +38,70 @@ build/typical):
 make typical
 ```
 
+It takes about 2 min on 8 cores. Its exit status is signoff's, so it is non-zero while a row of
+`signoff/pending` misses at tt (enc_10na today).
 ## Results
 
 The figures below come from the whole `signoff run signoff/norsa.toml` of `.ci/run` on a fresh
-clone of commit cb432c8 with an empty HOME (run R), the holder as committed. The drawn core
-(norsa_core) is simulated from Magic's extraction of its GDS in every bench, and the other
-blocks from their schematics with estimated wire loads. The corners are tt (1.80 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors
-and capacitors low).
+clone of commit 66159b3 with an empty HOME (run S). The drawn core (norsa_core) is simulated from
+Magic's extraction of its GDS in every bench, and the other blocks from their schematics with
+estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_2fc (mV/fC) | 24 to 36 | 29.37 | 26.02 | 33.31 |
-| gain_15fc (mV/fC) | 24 to 36 | 29.52 | 26.23 | 33.36 |
-| peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.7 | 631.0 | 402.0 |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.065 | 0.058 | 0.076 |
-| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.7 | 217.4 | 217.3 |
+| gain_2fc (mV/fC) | 24 to 36 | 29.38 | 26.02 | 33.32 |
+| gain_15fc (mV/fC) | 24 to 36 | 29.57 | 26.25 | 33.41 |
+| peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.8 | 631.1 | 402.2 |
+| undershoot at 10 nA (% of peak) | at most 1 | 0.065 | 0.059 | 0.077 |
+| enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.7 | 217.5 | 217.2 |
 | active_power (uW) | at most 150 | 143.3 | | |
-| powerdown_current (nA) | at most 200 | | | 27.3 |
+| powerdown_current (nA) | at most 200 | | | 27.8 |
 | wake (us) | at most 20 | 17.90 | 17.90 | 17.90 |
-| csa_stability (deg) | at least 60 | 106.8 | 110.7 | 104.0 |
+| csa_stability (deg) | at least 60 | 106.7 | 110.7 | 104.0 |
 | shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 |
-| bias_startup, the later of two starts (us) | at most 5 | 0.45 | 0.54 | 0.39 |
-| baseline_sigma, 40 mismatch samples (mV rms) | at most 10 | | 1.31 | |
-| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.46 | 0.17 | 0.76 |
-| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.304 | 0.243 | 0.327 |
+| bias_startup, the later of two starts (us) | at most 5 | 0.44 | 0.53 | 0.37 |
+| baseline_sigma, 40 mismatch samples (mV rms) | at most 10 | | 1.23 | |
+| model_gain, model against transistors at 15 fC (%) | at most 3 | 0.41 | 0.17 | 0.68 |
+| model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.289 | 0.236 | 0.308 |
 
 | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| undershoot_1na (% of peak) | at most 1 | 0.026 | 0.023 | 0.028 |
-| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.039 | |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.68 | 1.90 | 2.65 |
+| undershoot_1na (% of peak) | at most 1 | 0.029 | 0.026 | 0.030 |
+| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.699 | |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.93 | 2.43 | 3.27 |
+| wake_mismatch, least of 40 samples and both channels (us) | at least 0, pending | | -1.73 | |
+| wake_rest_held, rest level less vbl (mV) | within 5 | 0.90, 1.66 | 0.97, 1.78 | 1.02, 1.75 |
 | wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 |
 | wake_slow_clock, 0.9 MHz (us) | at most 20 | | 19.89 | |
-| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 40.1 |
+| powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 47.0 |
 | vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 |
 | vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
-| holder_stability (deg) | at least 45 | 76.0 | 73.0 | 78.8 |
-| holder_fast_stability (deg) | at least 45 | 66.2 | 63.8 | 71.7 |
-| holder_offset, 40 samples (mV², mean square) | at most 4 | | 2.88 | |
-| baseline_leakage (mV) | within 3 | 0.95 | 1.04 | 0.87 |
-| overload_recovery (us) | at most 10 | 3.47 | 3.75 | 3.08 |
-| enc_10na, an estimate from .noise (e- rms) | at most 350 | 357.7 | 378.3 | 339.9 |
-| rate_baseline (mV) | within 8 | -6.74 | -7.42 | -6.07 |
-| rate_gain (%) | within 1 | -0.50 | -0.55 | -0.46 |
-| rate_model (mV) | within 1 | -0.40 | -0.40 | -0.37 |
-| gain_spread, stretch (%) | at most 1.5 | 3.77 | 4.16 | 3.00 |
+| holder_stability (deg) | at least 45 | 71.0 | 67.0 | 75.1 |
+| holder_fast_stability (deg) | at least 45 | 73.3 | 70.4 | 78.1 |
+| holder_offset, 40 samples (mV², mean square) | at most 4 | | 2.18 | |
+| baseline_leakage (mV) | within 3 | 0.76 | 0.82 | 0.73 |
+| overload_recovery (us) | at most 10 | 3.24 | 3.89 | 2.72 |
+| enc_10na, an estimate from .noise (e- rms) | at most 350, pending | 357.8 | 378.5 | 339.9 |
+| rate_baseline (mV) | within 8 | -6.73 | -7.41 | -6.07 |
+| rate_gain (%) | within 1 | -0.63 | -0.72 | -0.55 |
+| rate_model (mV) | within 1 | -0.34 | -0.32 | -0.33 |
+| gain_spread, stretch (%) | at most 1.5 | 3.80 | 4.19 | 3.01 |
 
-- Run R's verdict for norsa is SIGNOFF OPEN: spec 38 of 39 items passed, the miss being
-  enc_10na, and faults 5 of 6, the miss being missing_mc; both stand in `signoff/pending`. The
-  sequencer's rows passed in the same run. norsa_core gave SIGNOFF PASS. The whole `.ci/run`
-  took 67.7 min.
-- The design notes (section Baseline holder) give the earlier runs C, W, W2 and U that the
-  holder's attempts were judged by. The datasheet also names run M, `signoff sim
-  signoff/norsa.toml model --corner ss_cold,tt,ff_hot -j 3`, before the fast loop's zero.
+- Run S's verdict for norsa is SIGNOFF OPEN: spec 38 of 40 items passed, the misses being
+  enc_10na and wake_mismatch, and faults 5 of 6, the miss being missing_mc. All three stand in
+  `signoff/pending`. The sequencer's and the flow's rows passed in the same run, and norsa_core
+  gave SIGNOFF PASS. The whole `.ci/run` took 16.1 min on 8 cores (67.7 min before the benches'
+  steps were chosen, run R of commit cb432c8).
+- wake_mismatch misses in one sample of 40, at 10 nA, by 0.5 mV (design notes, section Wake-up
+  over mismatch). The worst undershoot at 1 nA over mismatch is 0.70% in sample 25. Those
+  samples are other parts than in run R, because the hold switch added to norsa_core_bias moves
+  the mismatch draws of every device after it; the old holder on the same draws gives the same
+  0.70%.
+- The design notes give the earlier runs that the holder's attempts were judged by.
 
-Every wake row is met at the three corners. enc_10na is missed and stands in `signoff/pending`
-with the other open items, among them the wake-up over mismatch (design notes, section Baseline
-holder, Wake-up). The drawn core is 17,519 um2, and its picture is
+Every wake row is met at the three corners. enc_10na and wake_mismatch are missed and stand in
+`signoff/pending` with the other open items. The drawn core is 17,519 um2, and its picture is
 doc/norsa_core_layout.png (`make layout-png`).
 
 ## Baseline holder

@@ -69,62 +69,59 @@ with the core (amplifier, Cf, Mf, Cc, Mc and the reset switches) from Magic's ex
 drawn layout, and the other blocks from their schematics with estimated wire loads. The
 sign-off table labels these figures "on the schematic", because the channel's configuration is
 of kind models, while its netlists hold the extracted core. "Model" means the Python model with
-its parameters from block runs at the same corner. The runs are those of the README's tables:
-C (`signoff sim signoff/norsa.toml undershoot gain noise powerdown power startup polezero
-stability --corner tt,ss_cold,ff_hot --samples 0 -j 7`, before the holder's fast loop gained
-its zero), W2 (`signoff sim signoff/norsa.toml wake stability noise --corner
-tt,ss_cold,ff_hot --samples 0 -j 8`, the holder as committed), M (the model bench at the three
-corners, before the zero) and P (operating points of the powerdown
-deck at ff_hot with the holder as committed) and U (`signoff sim signoff/norsa.toml baseline
-polezero --corner ss_cold -j 8`, 40 mismatch samples); a row that names no run comes from C. Rows marked
-`make curves` come from `make curves JOBS=2` with the holder as committed. The detector is returned to VSSA in
-every run.
+its parameters from block runs at the same corner. Unless a row says otherwise, the figures come
+from run S, the whole `signoff run signoff/norsa.toml` of `.ci/run` on commit 66159b3, which the
+README's tables give. Run F is `signoff sim signoff/norsa.toml wake --corner ss_cold --samples
+40 -j 8` on the same netlist. Rows marked `make curves` come from `make curves JOBS=2` on the
+holder before its fast loop was zeroed against the working loop, and have not been rerun. The
+detector is returned to VSSA in every run.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| peak gain | 2 fC, 1 nA | 26.02 | 29.37 | 33.31 | 24 to 36 | mV/fC | extracted |
-| peak gain | 15 fC, 1 nA | 26.23 | 29.52 | 33.36 | 24 to 36 | mV/fC | extracted |
-| peak gain, largest over smallest less one | 2 and 15 fC, 1 and 10 nA | 3.00 | 3.77 | 4.16 | 1.5 (goal) | % | extracted |
-| peaking time | 2 fC, 1 nA | 402.0 | 508.8 | 631.0 | 475 to 525 at tt, 325 to 675 | ns | extracted |
-| undershoot after 15 fC | 10 nA | 0.058 | 0.064 | 0.076 | 1 | % of peak | extracted |
-| undershoot after 15 fC | 1 nA | 0.022 | 0.025 | 0.027 | 1 | % of peak | extracted |
-| undershoot after 15 fC, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.038 | 1 (own) | % of peak | extracted, U |
-| recovery within 5 mV of rest after 150 fC | 1 nA | 3.08 | 3.47 | 3.76 | 10 (own) | us | extracted |
-| positive tail 2 us after 15 fC | 1 nA | 1.39 | 1.45 | 1.54 | | % of charge | model, M |
-| integral nonlinearity | 0.5 to 15 fC, 1 nA | 0.244 | 0.305 | 0.328 | 0.5 (goal) | % of 15 fC | model, M |
-| model peak gain against the transistors | 15 fC, 1 nA | 0.17 | 0.46 | 0.76 | 3 | % | model and extracted, M |
-| ENC, an estimate from .noise | 2 pF, 1 nA | 214.6 | 214.6 | 217.4 | 350, 250 (goal) | e- rms | extracted |
-| ENC, an estimate from .noise | 2 pF, 10 nA | 339.9 | 357.6 | 378.2 | 350 (own), missed | e- rms | extracted |
+| peak gain | 2 fC, 1 nA | 26.02 | 29.38 | 33.32 | 24 to 36 | mV/fC | extracted |
+| peak gain | 15 fC, 1 nA | 26.25 | 29.57 | 33.41 | 24 to 36 | mV/fC | extracted |
+| peak gain, largest over smallest less one | 2 and 15 fC, 1 and 10 nA | 3.01 | 3.80 | 4.19 | 1.5 (goal) | % | extracted |
+| peaking time | 2 fC, 1 nA | 402.2 | 508.8 | 631.1 | 475 to 525 at tt, 325 to 675 | ns | extracted |
+| undershoot after 15 fC | 10 nA | 0.059 | 0.065 | 0.077 | 1 | % of peak | extracted |
+| undershoot after 15 fC | 1 nA | 0.026 | 0.029 | 0.030 | 1 | % of peak | extracted |
+| undershoot after 15 fC, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.70 | 1 (own) | % of peak | extracted |
+| recovery within 5 mV of rest after 150 fC | 1 nA | 2.72 | 3.24 | 3.89 | 10 (own) | us | extracted |
+| positive tail 2 us after 15 fC | 1 nA | 1.41 | 1.46 | 1.54 | | % of charge | model |
+| integral nonlinearity | 0.5 to 15 fC, 1 nA | 0.236 | 0.289 | 0.308 | 0.5 (goal) | % of 15 fC | model |
+| model peak gain against the transistors | 15 fC, 1 nA | 0.17 | 0.41 | 0.68 | 3 | % | model and extracted |
+| ENC, an estimate from .noise | 2 pF, 1 nA | 214.7 | 214.7 | 217.5 | 350, 250 (goal) | e- rms | extracted |
+| ENC, an estimate from .noise | 2 pF, 10 nA | 339.9 | 357.8 | 378.5 | 350 (own), missed | e- rms | extracted |
 | ENC, an estimate from .noise | 1 pF and 4 pF, 1 nA, tt | | 178.4, 296.0 | | | e- rms | extracted, `make curves` |
-| output baseline, 0.4 of VDDA and the holder's offset | 1 nA | 649.2 | 721.3 | 793.5 | | mV | extracted |
-| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.31 | 10 | mV rms | extracted, U |
-| output baseline less `vbl`, rms of 40 mismatch samples | 1 nA, ss_cold | | | 1.70 | 2 (own) | mV | extracted, U |
-| output baseline at 10 nA less at 1 nA | | 0.87 | 0.95 | 1.04 | within 3 (own) | mV | extracted |
-| output baseline under 15 fC at 100 kHz, at equilibrium less at rest | 1 nA | -7.42 | -6.74 | -6.07 | within 8 (own) | mV | model, M |
+| output baseline, 0.4 of VDDA and the holder's offset | 1 nA | 648.9 | 721.0 | 793.4 | | mV | extracted |
+| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.23 | 10 | mV rms | extracted |
+| output baseline less `vbl`, rms of 40 mismatch samples | 1 nA, ss_cold | | | 1.48 | 2 (own) | mV | extracted |
+| output baseline at 10 nA less at 1 nA | | 0.73 | 0.76 | 0.82 | within 3 (own) | mV | extracted |
+| output baseline under 15 fC at 100 kHz, at equilibrium less at rest | 1 nA | -7.41 | -6.73 | -6.07 | within 8 (own) | mV | model |
 | largest output | 15 fC, 1 nA | 1.043 | 1.164 | 1.294 | | V | extracted |
 | active power | tt | | 143.3 | | 150 | uW | extracted |
-| VDDA current in power-down | ff_hot | | | 27.3 | 200 | nA | extracted, P |
-| VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 40.1 | 200 | nA | extracted, P |
-| `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 17.90 | 20 | us | extracted, W2 |
-| output within 5 mV of rest before `ready` by | 1 and 10 nA | 1.90 | 2.68 | 4.26 | 0 (own) | us | extracted, W2 |
-| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted, W2 |
-| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.38 | 0.45 | 0.60 | 5 | us | extracted |
+| VDDA current in power-down | ff_hot | | | 27.8 | 200 | nA | extracted |
+| VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 47.0 | 200 | nA | extracted |
+| `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 17.90 | 20 | us | extracted |
+| output within 5 mV of rest before `ready` by | 1 and 10 nA | 2.43 | 2.93 | 3.27 | 0 (own) | us | extracted |
+| the same, least of 40 mismatch samples | 1 and 10 nA, ss_cold | | -1.73 | | 0 (own), missed | us | extracted |
+| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted |
+| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.37 | 0.44 | 0.53 | 5 | us | extracted |
 | supply to output, detector returned to VSSA | 1 kHz, 100 kHz, 1 MHz, tt | | -1.6, 28.8, 36.2 | | | dB | extracted, `make curves` |
 | supply to output, detector returned to VDDA | 1 kHz, 100 kHz, 1 MHz, tt | | -2.9, 1.2, 3.3 | | | dB | extracted, `make curves` |
-| phase margin, charge amplifier | | 104.0 | 106.8 | 110.7 | 60 | deg | extracted |
+| phase margin, charge amplifier | | 104.0 | 106.7 | 110.7 | 60 | deg | extracted |
 | phase margin, shaper amplifier | | 81.0 | 86.6 | 92.9 | 60 | deg | extracted |
 | phase margin, replica loops | vrep, vgf | 71.1 | | 83.4 | 45 (own) | deg | extracted |
-| phase margin, baseline holder, working and fast | | 73.0, 63.8 | 76.0, 66.2 | 78.8, 71.7 | 45 (own) | deg | extracted, W2 |
+| phase margin, baseline holder, working and fast | | 67.0, 70.4 | 71.0, 73.3 | 75.1, 78.1 | 45 (own) | deg | extracted |
 
 The sequencer is judged once, with no analog corner.
 
 | parameter | value | limit | run |
 |---|---|---|---|
-| self-checking bench failures, RTL | 0 of 202,054 checks | 0 | `sequencer` bench |
+| self-checking bench failures, RTL | 0 of 201,631 checks | 0 | `sequencer` bench |
 | unknown outputs after `pd` in Icarus | 0 | 0 | `sequencer` bench |
 | routing and DRC violations, stock flow on sky130hd | 0 | 0 | `flow` bench |
-| worst setup slack, slow and fast corners, 5% derate | 991.3 ns | 0 or more | `flow` bench |
-| worst hold slack, slow and fast corners, 5% derate | 0.209 ns | 0 or more | `flow` bench |
+| worst setup slack, slow and fast corners, 5% derate | 991.5 ns | 0 or more | `flow` bench |
+| worst hold slack, slow and fast corners, 5% derate | 0.211 ns | 0 or more | `flow` bench |
 | self-checking bench failures, routed gate netlist | 0 | 0 | `flow` bench |
 
 ## Curves
@@ -211,27 +208,24 @@ corners, so a fixed threshold above it holds its charge.
 
 | holder figure | value | run |
 |---|---|---|
-| `vbl` | 0.648, 0.720 and 0.792 V at ss_cold, tt and ff_hot | C |
-| working loop | crosses over near 1.2 kHz, time constant about 130 us | C |
-| fast loop, while `blf` is high after the reset | crosses over near 100 to 122 kHz, with a zero near 200 kHz from 13 kohm in series with the integrator | W2 |
-| rise of its input under a pulse | 0.9 to 1.9 mV/us; a fall is followed at once | M |
-| after 150 fC, back within 5 mV of rest | 3.1 to 3.8 us | C |
-| under 15 fC at 100 kHz | the tenth pulse 0.46 to 0.54% low, the baseline 2.2 to 2.3 mV low; 6.1 to 7.4 mV low at equilibrium, from the model | M |
+| `vbl` | 0.648, 0.720 and 0.792 V at ss_cold, tt and ff_hot | S |
+| working loop | crosses over near 1.4 to 1.6 kHz, time constant about 110 us | S |
+| fast loop, while `blf` is high after the reset | crosses over near 100 to 120 kHz, with a zero near 200 kHz from 13 kohm in series with the integrator | S |
+| rise of its input under a pulse | 0.9 to 1.9 mV/us; a fall is followed at once | M, the model bench before the fast loop's zero |
+| after 150 fC, back within 5 mV of rest | 2.7 to 3.9 us | S |
+| under 15 fC at 100 kHz | the tenth pulse 0.55 to 0.72% low, the baseline 2.7 to 3.0 mV low; 6.1 to 7.4 mV low at equilibrium, from the model | S |
 
 - The holder's input stage lets its input rise only at about 1 mV/us, so a pulse lifts it by a
   few mV and the holder does not hold the average of a pulse train; it answers a fall of the
   output at once.
 - In power-down the holder draws nothing and its integrator rests at VSSA. While `rst` is high
-  the integrator is held at a preset current, and from the fall of `rst` to `ready` the fast
-  loop brings the output to rest. At `ready` the holder hands over to its working loop without
-  a step: at every corner the output is within 0.3 mV of rest at `ready` and settled 1.9 us or
-  more before it (W2).
-- Over the 40 mismatch samples at ss_cold (a run outside CI, design notes, Baseline holder),
-  27 samples meet 20 us in both channels, and the error at `ready` stays within 4.4 mV in 38 of
-  them. In 19 samples the output is not yet within 5 mV of rest at `ready` or leaves that band
-  after it, by up to 10.8 mV, and in 7 it is still outside at the end of the 50 us run. At the
-  slow corner a part's baseline can thus sit up to about 10 mV off for some tens of us after
-  `ready`.
+  the integrator is held at a preset current, and the fast loop is zeroed against the working
+  loop, so that from the fall of `rst` to `ready` it brings the output to the level that the
+  working loop holds. At `ready` the holder hands over to its working loop.
+- Over the 40 mismatch samples at ss_cold (run F of the design notes, section Wake-up over
+  mismatch), 39 samples wake settled in both channels. The error at `ready` is 1.5 and 1.1 mV
+  rms (1 and 10 nA), and the largest error in the 40 us after `ready` is 4.5 and 5.5 mV. In
+  one sample the 10 nA output passes the 5 mV band by 0.5 mV after `ready`.
 - At 20 nA, twice the specified leakage, no pulse was run.
 
 Each Mc is drawn 2.5% wider than Mf, so that the pole-zero ratio holds over mismatch at 1 nA.

@@ -678,6 +678,10 @@ was run once at tt at its old and new settings with `signoff sim signoff/norsa.t
 | model, core and shaper runs | 5 ns | 10 ns | |
 | wake | 5 ns, 56 us, four channels | 20 ns, 64 us, two channels | ready_margin_us 4.30, 4.31 and 2.08, 2.07 against 5 ns (ss_cold, same netlist) |
 
+- Each fault reruns its row alone at the three corners, on the bench that its row lives on:
+  long_mc and missing_mc the undershoot bench, half_c1 gain, open_startup startup, small_cint
+  stability and single_sync the sequencer. With the shorter decks the six faults took 128 s of
+  wall time in run S.
 - overload_recovery_us crosses its band on a slow tail, so it moves with the step whatever it is:
   3.08, 3.47, 3.79 and 3.25 us at 1, 2, 5 and 10 ns. Its limit is 10 us.
 - The 1 nA tail windows keep their 19.5 us, because the tail's minimum lies at their end.
@@ -709,7 +713,15 @@ user time of the third attempt's 41 runs divided by 41; one ngspice of the wake 
 
 The sequencer and flow command benches and the layout checks are not in the table. The sum is
 1.9 h against an aim of 1.5 h, and the 40 wake samples are 61% of it. On a 2-core machine that
-is about an hour of simulation. The whole `.ci/run` on 8 cores took the time given under Results.
+is about an hour of simulation. The whole `.ci/run` on a fresh clone of commit 66159b3 with an
+empty HOME (run S of the README) took 16.1 min on 8 cores, with 103 min of user time; the
+sign-off's spec check took 774 s and its faults 128 s.
+
+Run S found the worst undershoot at 1 nA over mismatch at 0.70% (sample 25), where run R had
+0.039%. The hold switch added to norsa_core_bias moves the mismatch draws of every device after
+it, the core's included, so the 40 samples are other parts. A scratch run of the polezero bench
+over the 40 samples with the holder of run R and the new norsa_core_bias gave the same 0.70%, so
+the holder is not the cause.
 
 ## Design failures and fixes
 
@@ -1249,18 +1261,20 @@ found the problem that D3 of the review names.
 
 ## Wake-up sequencer
 
-`rtl/norsa_seq.sv` has the ports (clk, pd, rst, ready, blf) and the counts of the wake bench.
-`blf` was added for the baseline holder, which runs its loop fast between the release of the
-reset and `ready`. It is a flip-flop of its own, so it cannot glitch, and `rst` and `ready` kept
-their timing.
+`rtl/norsa_seq.sv` has the ports (clk, pd, rst_core, rst, ready, blf) and the counts of the
+wake bench. `blf` was added for the baseline holder, which runs its loop fast between the
+release of the reset and `ready`, and `rst_core` for the core's switches, which open four clocks
+before `rst` (section Wake-up over mismatch). Each is a flip-flop of its own, so none can glitch,
+and `ready` kept its timing.
 
 | register | width | reset by pd | function |
 |---|---|---|---|
 | meta | 1 | 0 | first flop of the release synchroniser |
 | released | 1 | 0 | second flop, high from the second clock edge after pd falls |
 | count | 4 | 0 | clock edges since the release, stops at 15 |
-| rst | 1 | 1 | falls 8 edges after the release |
-| ready | 1 | 0 | rises 8 edges after `rst` falls |
+| rst_core | 1 | 1 | falls 3 edges after the release (CORE_CYCLES) |
+| rst | 1 | 1 | falls 7 edges after the release (RST_CYCLES) |
+| ready | 1 | 0 | rises 9 edges after `rst` falls (READY_CYCLES) |
 | blf | 1 | 0 | rises on the edge on which `rst` falls, falls on the edge on which `ready` rises |
 
 ### Testbench and reset test
@@ -1283,12 +1297,14 @@ fails when any of the three outputs differs.
 The last run (`signoff sim signoff/norsa.toml sequencer`, after `blf` was added) drew 506
 rises during the rst count, 495 during the ready count, 869 rises and 351 falls within 50 ns of
 a clock edge, 537 pulses between two clock edges and 77 idle stretches of 1000 cycles or more,
-with 202,054 checks.
+with 202,054 checks. With `rst_core` added, run S of the README drew 286 rises during the
+rst_core count, 220 during the rst count, 497 during the ready count, 871 rises and 351 falls
+near an edge, 539 short pulses and 77 long idles, with 201,631 checks and no failure.
 
 `rtl/tb/sequencer_reset.sv` starts with `clk`, `pd` and every register unknown, raises `pd`
 with the clock running, and from 20 ns later counts every sample and every change at which
-`rst`, `ready` or `blf` is x or z. It runs a long `pd`, a 10 ns pulse and a `pd` across three
-clock edges, and the run is void unless `ready` rises after each.
+`rst_core`, `rst`, `ready` or `blf` is x or z. It runs a long `pd`, a 10 ns pulse and a `pd`
+across three clock edges, and the run is void unless `ready` rises after each.
 
 `benches/sequencer.py` compiles both with Icarus and prints `failures` and `unknown_outputs`.
 It exits non-zero when a compile or a run fails, or a summary line is missing, doubled or not
@@ -1691,4 +1707,7 @@ names the row that must fail.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
+- `make crossings`, `make curves` and `make records` were not rerun on the holder of section
+  Wake-up over mismatch, so the crossings table, the datasheet's curves and the model's records
+  are of the holder before it.
 - The items of `signoff/pending` are open.
