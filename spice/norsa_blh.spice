@@ -178,9 +178,9 @@ xmwzbp wsb rstb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * FAST TRANSCONDUCTOR
 * It runs while rst or blf is high. While rst is high it is wired as a follower onto its own a
 * gate, with its b gate on gb, and the series capacitor from pz (then on gw) stores its offset
-* against the working transconductor's balance point. While blf is high pz is on g and the
-* outputs reach vh, so the fast loop settles g where the working loop will hold it, whatever
-* the two offsets. At ready the gates are let go before the tail stops.
+* against the working transconductor's balance point. Once rst has fallen pz is on g, and while
+* blf is high the outputs reach vh, so the fast loop settles g where the working loop will hold
+* it, whatever the two offsets. At ready the outputs are let go before the tail stops.
 xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcaz pz gfa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, some 20 times the gate at gfa

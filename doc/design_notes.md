@@ -636,6 +636,9 @@ negative.
   the drain level and raised the output by 4 mV after `ready` (7 of the first 12 samples missed,
   and the run was stopped); and a boost cut to a quarter left the zeroing unfinished at the fall
   of `rst`, 3 mV low.
+- A fast tail of four units on attempt 4's netlist, for a faster slew of the integrator at
+  10 nA, was worse: sample 4 missed at 10 nA (5.04 mV after `ready`) among the first 7, and the
+  run was stopped.
 - A split of six clocks of `rst` and ten of `blf` on attempt 3's netlist was worse: 4 of the
   first 13 samples missed at 1 nA, where the core's levels were released a clock earlier, and
   the run was stopped.
