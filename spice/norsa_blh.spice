@@ -70,9 +70,10 @@ xmbyn vout bypass_a g vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmbyp vout bypassb_a g vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BYPASS DRIVE
-* The bypass closes when blf rises and opens about 2 us after blf falls, once the fast tail's
-* turn-off has passed through the pair's gate into vout rather than into g, which the limiter
-* lets rise only slowly. bypass_a is blf or its copy delayed by 1 Mohm and 2 pF.
+* The bypass closes when blf rises and opens about 2 us after blf falls. The delay dates from the
+* holder whose fast pair sat on g, when the fast tail's turn-off had to pass into vout rather
+* than into g; it was kept, and the wake-up was judged with it. bypass_a is blf or its copy
+* delayed by 1 Mohm and 2 pF.
 xrbyd blf_a nbyd vssa sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
 xcbyd nbyd vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 xbydp1 nbydp blf_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -181,7 +182,7 @@ xmwzbp wsb rstb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * against the working transconductor's balance point. Once rst has fallen pz is on g, and while
 * blf is high the outputs reach vh, so the fast loop settles g where the working loop will hold
 * it, whatever the two offsets. At ready the outputs are let go before the tail stops.
-xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfa fda gfa ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of the 20/20 pair it replaces, same gm; small, since its offset is zeroed
 xmfb fdb gfb ftail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcaz pz gfa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, some 20 times the gate at gfa
 * gfa is tied to pz unless a reset has ended within the last 15 us or so, that is in the working
@@ -232,8 +233,8 @@ xcint1 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.
 xcint2 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
 xcint3 vdda vhc vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=20 nf=8 ad=17.4 as=20.3 pd=129.2 ps=154.2 $ about 20 pF
 * The transconductors' current reaches the capacitor through 13 kohm, a zero near 200 kHz that
-* lifts the fast loop's phase margin from 54 to 64 deg at ss_cold and lets its tail grow from
-* two units to three: the fast loop then settles before ready at every corner. At 26.5 kohm the
+* lifted the fast loop's phase margin from 54 to 64 deg at ss_cold (70 deg with the zeroed fast
+* loop) and let its tail grow from two units to three: the fast loop then settles before ready at every corner. At 26.5 kohm the
 * zero sat inside the loop's band and left a slow tail of 5 to 10 mV at 10 nA. The working loop
 * near 1 kHz does not see it.
 xrz vh vhc vssa sky130_fd_pr__res_high_po w=0.35 l=13 $ 13 kohm
