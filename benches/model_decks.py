@@ -141,7 +141,7 @@ xreplica{k} vdda 0 vrep{k} vgf{k} rst pd_a{k} pdb_a{k} vbn{k} vbp{k} gsink{k} gl
 xshaper{k} vdda 0 {shaper_x} {shaper_x} vrep{k} o{k} sh{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_shaper
 xbuffer{k} vdda 0 sh{k} vout{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_buffer
 xvbl{k} vdda 0 vbl{k} pd_a{k} norsa_vbl
-xholder{k} vdda 0 vout{k} vbl{k} {holder_x} blf {holder_rst} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_blh
+xholder{k} vdda 0 vout{k} vbl{k} {holder_x} blf {holder_rst} rsw{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_blh
 cload{k} vout{k} 0 2p
 """
 
@@ -196,7 +196,8 @@ echo "rest_vbl_v = $&rest_vbl_v"
 def holder_bench(x_level, offset, steps=()):
     """The holder with its own bias and vbl, vout driven from vbl through a source resistance."""
     return bias(1) + f"""xvbl1 vdda 0 vbl1 pd_a1 norsa_vbl
-xholder1 vdda 0 vout1 vbl1 x1 blf rst pd_a1 pdb_a1 vbn1 vbp1 norsa_blh
+* no core here, so the preset of the stored gates follows pd alone
+xholder1 vdda 0 vout1 vbl1 x1 blf rst pd_a1 pd_a1 pdb_a1 vbn1 vbp1 norsa_blh
 * x at the channel's rest level; the source's current is the holder's
 vx x1 0 {x_level:.9g}
 evbl nref 0 vbl1 0 1

@@ -25,7 +25,7 @@ xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd n
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
 xvbl vdda 0 vbl pd_a norsa_vbl
-xholder vdda 0 vholder vbl x blf rst pd_a pdb_a vbn vbp norsa_blh
+xholder vdda 0 vholder vbl x blf rst rsw pd_a pdb_a vbn vbp norsa_blh
 * The holder also feeds x. For every probe but its own, the inductor and capacitor take away its
 * input's AC, so that the other loops read as they do at the holder's bandwidth and above.
 lholder vsense vholder 1e6

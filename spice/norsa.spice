@@ -6,5 +6,5 @@ xreplica vdda vssa vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrep vgf 
 xshaper vdda vssa x x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda vssa sh vout pd_a pdb_a vbn vbp norsa_buffer
 xvbl vdda vssa vbl pd_a norsa_vbl
-xholder vdda vssa vout vbl x blf rst pd_a pdb_a vbn vbp norsa_blh
+xholder vdda vssa vout vbl x blf rst rsw pd_a pdb_a vbn vbp norsa_blh
 .ends norsa

@@ -1,4 +1,4 @@
-.subckt norsa_blh vdda vssa vout vbl x blf rst pd_a pdb_a vbn vbp
+.subckt norsa_blh vdda vssa vout vbl x blf rst rsw pd_a pdb_a vbn vbp
 
 * CONTROL INVERTERS
 * Every switch and gate of the holder is 0.5 um long: at 0.15 um their off currents came to some
@@ -284,5 +284,14 @@ xmffpd vff pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * vhc rests at VSSA in power-down, so that on waking the preset's copies pull it up with several
 * uA each rather than the sink pulling 60 pF down with its 6 uA.
 xmpredn vpre pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STORED GATES PRESET
+* gw, pz and gfa store the auto-zero and have no driven level of their own in power-down. They
+* are held at vbl in power-down and until the core's switches open (rsw), so that the auto-zero
+* starts from the offsets alone, however long the power-down and after a supply ramp. vbl sits at
+* VSSA in power-down and follows the fast reference from the fall of pd.
+xmprgw gw rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nfet alone, vbl sits near 0.7 V
+xmprpz pz rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmprgfa gfa rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends norsa_blh

@@ -305,7 +305,7 @@ def test_every_deck_includes_the_corner_and_the_extracted_cells(deck, extra, mon
     assert "vblf blfin 0 0\nxpd pdin pd vddd driver\nxrst rstin rst vddd driver\nxblf blfin blf vddd driver" in text
     for line in text.splitlines():
         if line.startswith("xholder"):
-            assert len(line.split()) == 13 and line.split()[-1] == "norsa_blh"
+            assert len(line.split()) == 14 and line.split()[-1] == "norsa_blh"
 
 
 def test_core_deck_holds_x_at_vrep_and_the_shaper_and_holder_apart(monkeypatch):
