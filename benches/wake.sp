@@ -14,7 +14,9 @@ vddd vddd 0 {vddd}
 * down for 5.1 us and falls 0.9 of a period before a clock edge, which gives the longest
 * synchronisation.
 .param period=1u
-vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period})
+* The clock stops two periods after ready, when the sequencer holds every output, because its
+* edges took a third of the run time.
+vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period} 26)
 vpd pdin 0 pwl(0 0 {0.5*period} 0 {0.5*period+3n} {vddd} {5.6*period} {vddd} {5.6*period+3n} 0)
 xclock clockin clk vddd driver
 xpd pdin pd vddd driver
@@ -53,9 +55,9 @@ cload10 vout10 0 2p
 .control
 save v(pd) v(half) v(rst) v(ready) v(blf) v(vout1) v(vout10) v(xdut1.vbl) v(xdut10.vbl) v(xdut1.vgf) v(xdut10.vgf) v(xdut10.csa)
 let stop = 63.9e-6
-* 20 ns largest step and KLU: the margins within 0.01 us of a 5 ns run at ss_cold, 0.6 of the time
+* 40 ns largest step and KLU: the margins within 0.01 us of a 20 ns run at ss_cold, 0.7 of the time
 option klu
-tran 5n 64u 0 20n
+tran 5n 64u 0 40n
 
 * REST LEVELS
 * The holder holds vout at vbl plus its offset, so a rest level far from vbl would show an

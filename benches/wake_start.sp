@@ -19,7 +19,8 @@ vddd_up vddd_up 0 pwl(0 0 {ramp} {vddd})
 * that rail, as the datasheet's power-up rule asks.
 .param period=1u
 .param pd_fall={6.6*period}
-vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period})
+* The clock stops two periods after ready, as in the wake bench.
+vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period} 27)
 vpd pdin 0 pwl(0 {vddd} {pd_fall} {vddd} {pd_fall+3n} 0)
 xclock clockin clk vddd driver
 xpd pdin pd vddd driver
@@ -91,7 +92,7 @@ save v(pd) v(half) v(ready) v(vout_sleep1) v(vout_sleep10) v(vout_powerup1) v(vo
 let stop = 64.9e-6
 * the wake bench's step and solver
 option klu
-tran 5n 65u 0 20n
+tran 5n 65u 0 40n
 
 * REST LEVELS
 meas tran rest1 find v(vout_rest1) at=0
