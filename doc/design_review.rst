@@ -365,3 +365,9 @@ at ss_cold. Items marked pending stand in ``signoff/pending``.
      - a fragile import
      - The script is ``benches/model_fit.py``.
      - the model bench and its pytest cases
+   * - H9
+     - After a long sleep or a supply ramp the holder's stored gates start off balance, 35 mV at
+       ``ready`` at ss_cold.
+     - misses wake-up
+     - ``gw``, ``pz``, ``gfa`` held at ``vbl`` until ``rst_core`` falls
+     - wake_start; own rows wake_sleep (pending), wake_powerup

@@ -112,7 +112,9 @@ which sets the current into `x` so that `vout` rests at `vbl`, 0.4 of VDDA from
 working transconductor at a constant nA tail holds the baseline with a loop near 1.2 kHz. A
 second, fast one runs the loop near 100 kHz from the fall of `rst` to `ready`, when `blf` is
 high. While `rst` is high both are zeroed against each other, so that the fast loop leaves the
-output where the working loop holds it. The design notes (section Wake-up over mismatch) give
+output where the working loop holds it. The gates that store that zero are held at `vbl` in
+power-down and until the core's switches open, so the zeroing starts from the same state after
+any power-down and after power-up. The design notes (section Wake-up over mismatch) give
 the hand-over, the runs behind its figures and every attempt on the wake-up.
 
 ## Pins

@@ -172,7 +172,9 @@ loop. `CORE_CYCLES`, `RST_CYCLES` and `READY_CYCLES` (3, 7 and 9) are parameters
 sequencer to reset at once, without a clock. While `rst_core` is high the reset switches short
 Mf and every Mc, so `vin`, `csa` and `x` charge quickly to their working levels. Between the two
 falls the hold switch keeps Mf shorted while `x` is free, so the shaper leaves the reset linear,
-and the holder zeroes its fast loop against its working loop.
+and the holder zeroes its fast loop against its working loop. The holder's stored gates are
+held at `vbl` in power-down and until `rst_core` falls, so the zeroing starts from the same
+state however long the channel slept.
 
 ## Application notes
 
@@ -235,9 +237,12 @@ closely by a fraction of a percent.
 
 ## Not met or not measured
 
-- Over the 40 mismatch samples at ss_cold the wake-up misses 20 us in 13 samples (up to the end
-  of the 50 us run): at 10 nA the output is still approaching rest at `ready`, and after `ready`
-  it drifts while the charge amplifier still settles. The locked row is met at every corner.
+- After a long power-down at ss_cold the output is within 2 mV of rest at `ready` but rises by
+  some 4.5 mV in the 15 us after it and leaves the 5 mV band by 0.5 mV at 1 nA, while the bias
+  lines, the filtered gates of the core and the gate bias of Mf still settle. After a short
+  power-down, after a 1 us supply ramp and at tt and ff_hot the wake-up meets 20 us.
+- After a 200 us supply ramp at ss_cold the output is 9.7 mV low at `ready` and settles 11.9 us
+  later (a hand run at 1 nA, design notes). At tt the same ramp wakes within 17.90 us.
 - The ENC at 10 nA is 339.9 to 378.2 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
 

@@ -656,6 +656,97 @@ only after `blf` has ended. In the working mode and in the bench it is closed. T
 crosses over at 98 to 119 kHz with 70 to 78 deg, and the working loop keeps 67 to 75 deg
 (`signoff sim signoff/norsa.toml stability --corner ss_cold,tt,ff_hot -j 3`).
 
+## Wake-up after a long power-down and after power-up
+
+The wake bench starts enabled and holds `pd` high for 5.1 us, so the holder's stored gates `gw`,
+`gfa` and `pz` keep their working levels on their own capacitance. A badge sleeps for seconds,
+and it powers up with `pd` high. The bench wake_start covers both. Its sleep channels start from
+the operating point of power-down (`pd`, `rst_core` and `rst` high, `blf` low), which is the
+state that a long sleep leaves. Its power-up channels start with every node at 0 V, their rails
+ramp in 1 us with `pd` following VDDD, and the leakage ramps with the rails. In both, `pd` falls
+6.6 us into the run, 0.1 of a period after a clock edge. Two channels that stay enabled give the
+working rest level at 1 and 10 nA, and each woken channel is judged against it for 40 us after
+`ready`. The own rows wake_sleep and wake_powerup hold both at 20 us.
+
+Before the change (run P, `signoff sim signoff/norsa.toml wake_start --corner tt,ss_cold,ff_hot
+--samples 0 -j 3` with the netlists of commit d4655cd) the bench gave these wake-ups (us) and
+errors at `ready` (mV), 1 and 10 nA.
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sleep | 17.90, 19.13; +1.4, +1.7 | 58.30, 58.30 (end of run); -35.4, -34.3 | 17.90, 17.90; -1.8, -1.5 |
+| power-up | 58.30, 58.30; -11.4, -11.1 | 58.30, 58.30; -3.0, -2.1 | 17.90, 17.90; -2.0, -1.7 |
+
+- **Cause.** In power-down `gw`, `pz` and `gfa` have no driven level. After a long sleep at
+  ss_cold they sit at 0.57, 0.57 and 0.37 V (operating point of the sleep channel), and after a
+  ramp wherever the ramp left them. The working pair starts far from balance with its mirrors empty, rings, and is
+  still 27 mV under `gb` when `rst` falls (hand run of the sleep channel at ss_cold with the
+  holder's nodes saved). `xcaz` stores that error, and the fast loop settles the output 35 mV
+  low. The working loop then needs far more than 40 us to take it back.
+- **Fix.** Three nfets hold `gw`, `pz` and `gfa` at `vbl` while `rsw` (`rst_core` or `pd`) is
+  high. `vbl` is at VSSA in power-down and follows the fast reference from the fall of `pd`, so
+  at the 5th clock edge the auto-zero starts from the two offsets alone, whatever came before.
+  They sit at the end of the holder's netlist, so that in a deck of one channel no earlier
+  device's mismatch draw moves. The same command after the change (run Q) gives these figures.
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sleep, wake (us) | 17.90, 17.90 | 43.38, 19.37 | 17.90, 17.90 |
+| sleep, error at `ready`; largest in the 40 us after it (mV) | -0.5, -0.2; 1.9, 3.3 | +0.9, +1.9; 5.5, 5.1 | -1.7, -1.4; 4.1, 4.4 |
+| power-up, wake (us) | 17.90, 17.90 | 17.90, 17.90 | 17.90, 17.90 |
+| power-up, error at `ready`; largest after it (mV) | +0.3, +0.6; 2.6, 4.0 | -0.0, +0.9; 4.7, 4.2 | -1.7, -1.4; 4.1, 4.4 |
+
+- The wake bench, with its short power-down, gave margins of 5.52 and 2.45 us at ss_cold after
+  the change against 5.41 and 2.43 us before (`signoff sim signoff/norsa.toml wake --corner
+  ss_cold --samples 0`).
+- A 200 us ramp was run once by hand at tt and ss_cold on a copy of the bench with the power-up
+  channel at 1 nA and its reference alone, `pd` falling 5.6 us after the ramp. At tt it wakes
+  in 17.90 us, 0.8 mV off at `ready` and within 3.2 mV after it. At ss_cold the output is still
+  9.7 mV low at `ready` and settles 11.9 us after it (29.77 us). That case is not in CI, because
+  the run takes 264 us of simulated time, and its cause has not been traced.
+
+### What is left at ss_cold after a long sleep
+
+With the holder's gates preset, the output at `ready` is within 2 mV of rest in every case, but
+after a long sleep at ss_cold it then rises by 4.5 mV over some 15 us and leaves the band by
+0.5 mV at 1 nA. A hand run of the sleep channel with every node saved (ss_cold, 1 nA) shows the
+channel's own slow parts still settling at `ready`, against the enabled reference:
+
+- the unit line `vbp` is 1.7 mV above its final level while it is bypassed, 2.4 mV at `ready`,
+  and it decays through its 1 Mohm filter over some 20 us; its diode `nbp` is within 0.2 mV
+  once the bypass opens, so the line holds what the reset left on it;
+- the filtered gates `gsink` and `vcn` are 6 and 9 mV low at `ready`;
+- `vgf` is 10 mV low at `ready`: after a long sleep the inner nodes of the replica's ten-pfet
+  stack are pulled down to near threshold when its devices turn on, and the stack starves the
+  gate-bias diode for some 20 us after the boost ends.
+
+The fast loop cancels all of these until `ready`, and the working loop near 1.2 kHz does not
+follow them afterwards. After the 5.1 us power-down of the wake bench `vgf` is 5 mV low at
+`ready` (a hand run with both cases in one deck), and the output stays within 2.0 and 2.4 mV at
+ss_cold.
+
+### Attempts
+
+Each attempt was first run by hand on a copy of wake_start with the sleep channel at 1 nA and
+its enabled reference, at ss_cold (attempt 3 at all three corners). Attempts 1, 2 and 5 were then
+run with `signoff sim` on wake_start and the wake bench at the three corners, and attempt 4 on
+the wake bench alone. Attempts 6 and 7 were hand runs at ss_cold only.
+
+| n | attempt | result | kept |
+|---|---|---|---|
+| 1 | `gw`, `pz` and `gfa` held at `vbl` while `rsw` is high | run Q above; sleep at ss_cold 5.5 and 5.1 mV after `ready` | yes |
+| 2 | and the replica stack's inner nodes held at VDDA by pfets while `rsw` is high | sleep at ss_cold within 4.4 mV; but the stack now settles from above, `vgf` is 3 mV high at `ready`, and the wake bench misses at every corner (6.4 to 7.8 mV after `ready`) | no |
+| 3 | the same, released at the end of the bias boost, 2 us after `pd` falls | 3.1 mV at ss_cold, but 4.7 mV at tt and 6.8 mV at ff_hot | no |
+| 4 | attempt 1 with the line filters of norsa_bias bypassed until `ready`, and the holder's preset, boost and fast tail on the unfiltered unit lines | `vbp` within 0.1 mV at `ready`, sleep at ss_cold within 4.4 mV; but `gsink` and `vcn` then pull the output down, and the wake bench misses at ss_cold (6.3 and 7.6 mV) and at 10 nA at tt and ff_hot (5.0 and 5.3 mV) | no |
+| 5 | and the core's filter bypasses held until `ready` | `gsink` and `vcn` within 1.2 mV at `ready`, but the output steps 2 mV down just after it; wake_start misses at ss_cold after a sleep at 10 nA (30.4 us) and after power-up (27.4 and 56.8 us), and the wake bench at 10 nA (5.7 mV) | no |
+| 6 | attempt 1 with the replica stack's gates on a local filter of `vbp`, 1 Mohm and 1 pF | `vbp` 5.8 mV high at `ready` and the output 14.2 mV off after it: the stack had been pulling the line the other way | no |
+| 7 | and the holder's stacks on local filters of `vbp` and `vbn` too | `vbp` 10.9 mV high at `ready`, 26.2 mV after it; the local filters start from VDDA and settle through 1 Mohm | no |
+
+The row wake_sleep stands in `signoff/pending` with the figure of run Q. Every slow part above
+is shared by the wake from a short power-down, whose own balance holds, so a mend must keep it.
+The next step is a replica stack whose inner nodes have a defined level in power-down, or a
+reset that ends the unit lines' bypass from their own settling.
+
 ## Simulation cost
 
 A CI run took 67.7 min before this change. Every transient bench now has its own largest step,
@@ -689,8 +780,37 @@ was run once at tt at its old and new settings with `signoff sim signoff/norsa.t
   3.08, 3.47, 3.79 and 3.25 us at 1, 2, 5 and 10 ns. Its limit is 10 us.
 - The 1 nA tail windows keep their 19.5 us, because the tail's minimum lies at their end.
 
-The CPU seconds below are user time of `signoff sim` runs of one bench at a time on this
-machine with other jobs running, so read them as ratios within about 30%. The wake figure is the
+### The wake decks
+
+With wake_start added, the first `.ci/run` of the holder's preset took 39.1 min on 8 cores with
+249 min of user time (run T1), and its 46 wake runs took 8,933 s of wall time between them. One
+ngspice of the wake deck at ss_cold took 175 s alone on the machine of this change, against the
+81 s of the table below, which was measured on another. The clock ran through the 40 us after
+`ready`, and the 3 ns edges of every period forced short steps. The clock now stops two periods
+after `ready`, when the sequencer holds every output and nothing in the channel depends on it,
+and the largest step is 40 ns. wake_start takes the same settings, and its rows now come first
+among the own rows, so that its three long runs start early. Each setting was run once at
+ss_cold with ngspice on a copy of the run folder, the reference with the clock stopped.
+
+| wake deck at ss_cold | s alone | ready_margin_us, 1 and 10 nA | error at `ready` (mV) | largest after `ready` (mV) |
+|---|---|---|---|---|
+| 20 ns, clock running | 175 | 5.522, 2.453 | -1.646, -0.970 | 1.981, 2.418 |
+| 20 ns, clock stopped | 121 | 5.522, 2.453 | -1.646, -0.970 | 1.981, 2.417 |
+| 40 ns, clock stopped | 83 | 5.512, 2.446 | -1.649, -0.954 | 1.981, 2.392 |
+| 2 ns, clock stopped, reference | 529, beside two other runs | 5.506, 2.462 | -1.642, -0.987 | 1.976, 2.426 |
+
+| wake_start at ss_cold | sleep, wake (us) | sleep, largest after `ready` (mV) | power-up, ready_margin_us | power-up, largest after `ready` (mV) |
+|---|---|---|---|---|
+| 20 ns, clock running (run Q) | 43.38, 19.37 | 5.471, 5.092 | 5.162, 1.944 | 4.702, 4.167 |
+| 40 ns, clock stopped | 43.49, 19.39 | 5.485, 5.115 | 5.174, 1.937 | 4.688, 4.176 |
+| 5 ns, clock stopped, reference | 42.74, 19.32 | 5.404, 5.044 | 5.150, 1.969 | 4.588, 4.077 |
+
+The wake-ups after a long sleep at ss_cold, 1 nA, are the crossing of a slow rise that peaks
+within 0.5 mV of the band, so they move by 0.7 us with the step; every other figure is within
+0.1 mV and 0.07 us of the 5 ns run.
+
+The CPU seconds below are user time of `signoff sim` runs of one bench at a time on the
+machine of the earlier change with other jobs running, so read them as ratios within about 30%. The wake figure is the
 user time of the third attempt's 41 runs divided by 41; one ngspice of the wake deck alone took
 81 s of user time with KLU against 99 s without.
 
@@ -711,12 +831,14 @@ user time of the third attempt's 41 runs divided by 41; one ngspice of the wake 
 | model | 3 | 331 | 159 | 477 |
 | wake, with its VDDD and clock variants | 6 | about 570 (four channels, 5 ns) | 107 | 642 |
 | wake_mismatch | 40 | | 107 | 4,280 |
+| wake_start, six channels (user time of one `signoff sim` at the three corners, over 3) | 3 | | 681 | 2,043 |
 | core (norsa_core) | 3 | about 28 | 28 | 83 |
-| total | | | | 6,974 s (1.9 h) |
+| total | | | | 9,017 s (2.5 h) |
 
 The sequencer and flow command benches and the layout checks are not in the table. The sum is
-1.9 h against an aim of 1.5 h, and the 40 wake samples are 61% of it. On a 2-core machine that
-is about an hour of simulation. The whole `.ci/run` on a fresh clone of commit 66159b3 with an
+2.5 h against an aim of 1.5 h, and the 40 wake samples are 47% of it. On a 2-core machine that
+is about 1.3 h of simulation. One wake_start run takes some 12 min of wall time, the longest
+single run in CI. The whole `.ci/run` on a fresh clone of commit 66159b3 with an
 empty HOME (run S of the README) took 16.1 min on 8 cores, with 103 min of user time; the
 sign-off's spec check took 774 s and its faults 128 s.
 
@@ -786,6 +908,13 @@ the holder is not the cause.
   stub from one via3 at its capm edge, the Mc columns are mirrored so that neighbouring strips
   carry the same net, and a vssa track lies between the x and the csa tracks. The coupling is
   11.7 fF, 5.8 fF of it in the Mc rows (`signoff extract signoff/norsa_core.toml`, Cw csa x).
+
+- **A wake-up after a long power-down or a supply ramp.** The holder's stored gates `gw`, `pz`
+  and `gfa` had no driven level in power-down, and the wake bench held `pd` high for only 5.1 us,
+  so it never saw them start elsewhere. After a long sleep the output was 35 mV low at `ready` at
+  ss_cold, and after a 1 us ramp 11 mV low at tt (run P). They are now held at `vbl` until
+  `rst_core` falls, and wake_start covers both cases (section Wake-up after a long power-down and
+  after power-up).
 
 ## Block notes
 
@@ -1710,7 +1839,11 @@ names the row that must fail.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
+- The wake-up after a long power-down at ss_cold leaves the 5 mV band by 0.5 mV after `ready`
+  (section Wake-up after a long power-down and after power-up).
+- After a supply ramp of 200 us at ss_cold the output is 9.7 mV low at `ready` (a hand run, same
+  section); the cause is not traced.
 - `make crossings`, `make curves` and `make records` were not rerun on the holder of section
-  Wake-up over mismatch, so the crossings table, the datasheet's curves and the model's records
-  are of the holder before it.
+  Wake-up over mismatch or on the preset of its stored gates, so the crossings table, the
+  datasheet's curves and the model's records are of the holder before them.
 - The items of `signoff/pending` are open.
