@@ -53,7 +53,7 @@ capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | gain_2fc (mV/fC) | 24 to 36 | 29.38 | 26.02 | 33.32 |
 | gain_15fc (mV/fC) | 24 to 36 | 29.57 | 26.25 | 33.41 |
 | peaking (ns), peaking_tt at tt | 325 to 675, 475 to 525 at tt | 508.8 | 631.1 | 402.2 |
-| undershoot at 10 nA (% of peak) | at most 1 | 0.065 | 0.059 | 0.077 |
+| undershoot at 10 nA, deepest point within 20 us of the pulse (% of peak) | at most 1 | 0.065 | 0.059 | 0.077 |
 | enc, an estimate from .noise (e- rms) | at most 350, stretch 250 | 214.7 | 217.5 | 217.2 |
 | active_power (uW) | at most 150 | 143.3 | | |
 | powerdown_current (nA) | at most 200 | | | 27.8 |
@@ -67,8 +67,8 @@ capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| undershoot_1na (% of peak) | at most 1 | 0.029 | 0.026 | 0.030 |
-| undershoot_1na_mismatch, worst of 40 samples (% of peak) | at most 1 | | 0.699 | |
+| undershoot_1na, deepest point within 20 us of the pulse (% of peak) | at most 1 | 0.029 | 0.026 | 0.030 |
+| undershoot_1na_mismatch, deepest point within 20 us of the pulse, worst of 40 samples (% of peak) | at most 1 | | 0.699 | |
 | ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.93 | 2.43 | 3.27 |
 | wake_mismatch, least of 40 samples and both channels (us) | at least 0, pending | | -1.73 | |
 | wake_rest_held, rest level less vbl (mV) | within 5 | 0.90, 1.66 | 0.97, 1.78 | 1.02, 1.75 |

@@ -82,9 +82,9 @@ detector is returned to VSSA in every run.
 | peak gain | 15 fC, 1 nA | 26.25 | 29.57 | 33.41 | 24 to 36 | mV/fC | extracted |
 | peak gain, largest over smallest less one | 2 and 15 fC, 1 and 10 nA | 3.01 | 3.80 | 4.19 | 1.5 (goal) | % | extracted |
 | peaking time | 2 fC, 1 nA | 402.2 | 508.8 | 631.1 | 475 to 525 at tt, 325 to 675 | ns | extracted |
-| undershoot after 15 fC | 10 nA | 0.059 | 0.065 | 0.077 | 1 | % of peak | extracted |
-| undershoot after 15 fC | 1 nA | 0.026 | 0.029 | 0.030 | 1 | % of peak | extracted |
-| undershoot after 15 fC, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.70 | 1 (own) | % of peak | extracted |
+| undershoot after 15 fC, deepest point within 20 us of the pulse | 10 nA | 0.059 | 0.065 | 0.077 | 1 | % of peak | extracted |
+| undershoot after 15 fC, deepest point within 20 us of the pulse | 1 nA | 0.026 | 0.029 | 0.030 | 1 | % of peak | extracted |
+| undershoot after 15 fC, deepest point within 20 us of the pulse, worst of 40 mismatch samples | 1 nA, ss_cold | | | 0.70 | 1 (own) | % of peak | extracted |
 | recovery within 5 mV of rest after 150 fC | 1 nA | 2.72 | 3.24 | 3.89 | 10 (own) | us | extracted |
 | positive tail 2 us after 15 fC | 1 nA | 1.41 | 1.46 | 1.54 | | % of charge | model |
 | integral nonlinearity | 0.5 to 15 fC, 1 nA | 0.236 | 0.289 | 0.308 | 0.5 (goal) | % of 15 fC | model |
@@ -206,7 +206,9 @@ would lift the output by about 23 mV/nA. The baseline holder (norsa_blh) takes i
 compares `vout` with `vbl`, 0.4 of VDDA from a divider of matched resistors (norsa_vbl), and
 sets a current of 0.2 to 1.0 uA into the shaper's input so that `vout` rests at `vbl` plus an
 offset of about 1.2 mV. From 1 to 10 nA the baseline moves by 0.87 to 1.04 mV over the three
-corners, so a fixed threshold above it holds its charge.
+corners, so a fixed threshold above it holds its charge. The holder answers the slow tail of a
+pulse, so the baseline dips again some tens of us after it, deeper than the undershoot rows,
+which read the first 20 us.
 
 | holder figure | value | run |
 |---|---|---|
