@@ -294,4 +294,14 @@ xmprgw gw rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmprpz pz rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmprgfa gfa rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* MIRROR CHARGE
+* In power-down the working pair's mirror nodes da, db and dp keep whatever a sleep or a supply
+* ramp left on them, and at 0.4 of a unit their 100 um2 diodes took most of the auto-zero to slew
+* to their levels, so the stored balance followed that history. While rsw is high two more units,
+* five times the boost's own feed, charge its diode, so the mirrors reach their levels before the
+* stored gates are let go. The feed draws nothing in power-down, where vbn is at VSSA. These
+* devices sit at the end of the netlist, so no earlier mismatch draw moves.
+xmwbr vwb rsw nwbr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwbf2 nwbr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+
 .ends norsa_blh

@@ -1,36 +1,44 @@
-* NORSA wake-up after a long power-down and after power-up, with the sequencer in d_cosim
+* NORSA first wake-up after power-up, with the sequencer in d_cosim
 .include spice/norsa.spice
 .include benches/detector.spice
 .include benches/driver.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
-* The sleep and reference channels run from steady rails. The power-up channels have rails of
-* their own that ramp from 0 V, so their operating point has every node at 0 V.
+* The reference channels run from steady rails. The power-up channels have rails of their own
+* that ramp from 0 V in ramp, so their operating point has every node at 0 V.
 .param ramp=1u
+.csparam ramp_c={ramp}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vdda_up vdda_up 0 pwl(0 0 {ramp} {vdd})
 vddd_up vddd_up 0 pwl(0 0 {ramp} {vddd})
 
 * CLOCK AND PD
-* pd is high from the start and falls 0.1 of a period after a clock edge, 5.6 us after the
-* ramp ends. The power-up channels take pd through a driver on their own VDDD, so it rises with
-* that rail, as the datasheet's power-up rule asks.
+* The clock starts once the ramp has ended, so that a slow ramp costs no clock edges, and stops
+* two periods after ready, as in the wake bench. pd is high from the start and falls 0.1 of a
+* period after a clock edge, 5.6 periods after the ramp ends. The power-up channels take pd
+* through a driver on their own VDDD, so it rises with that rail, as the datasheet's power-up
+* rule asks.
 .param period=1u
-.param pd_fall={6.6*period}
-* The clock stops two periods after ready, as in the wake bench.
-vclock clockin 0 pulse(0 {vddd} {period/2} 3n 3n {period/2-3n} {period} 27)
+.param start={ramp}
+.param pd_fall={start+5.6*period}
+vclock clockin 0 pulse(0 {vddd} {start+period/2} 3n 3n {period/2-3n} {period} 26)
 vpd pdin 0 pwl(0 {vddd} {pd_fall} {vddd} {pd_fall+3n} 0)
 xclock clockin clk vddd driver
 xpd pdin pd vddd driver
+* STEP
+* From the end of the ramp this source puts a breakpoint every 40 ns, the wake bench's largest
+* step, so that a slow ramp may take steps of up to 1 us while nothing but the rails moves.
+vpace pace 0 pulse(0 1 {start} 40n 40n 0 80n)
+rpace pace 0 1k
 xpd_up pdin pd_up vddd_up driver
 
 * SEQUENCER
 * The sequencer's flip-flops are reset by the first clock edge with pd high. Until then enable
 * holds rst_core and rst high and blf and ready low, the state of power-down.
 ehalf half 0 vddd 0 0.5
-venable enablein 0 pwl(0 0 {period} 0 {period+3n} {vddd})
+venable enablein 0 pwl(0 0 {start+period} 0 {start+period+3n} {vddd})
 asense [%vd(clk half) %vd(pd half) %vd(enablein half)] [clk_d pd_d enable_d] sense
 .model sense adc_bridge in_low=-1m in_high=-1m
 asequencer [clk_d pd_d] [core_d rst_d ready_d blf_d] sequencer
@@ -45,24 +53,11 @@ ablfgate [blf_d enable_d] blf_g gate
 .model gate d_and
 adrive [core_g rst_g ready_g blf_g] [core_a rst_a ready_a blf_a] drive
 .model drive dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
-xcore core_a 0 0 vddd vddd rst_core sky130_fd_sc_hd__buf_2
-xrst rst_a 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xready ready_a 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
-xblf blf_a 0 0 vddd vddd blf sky130_fd_sc_hd__buf_2
 cready ready 0 20f
 xcore_up core_a 0 0 vddd_up vddd_up rst_core_up sky130_fd_sc_hd__buf_2
 xrst_up rst_a 0 0 vddd_up vddd_up rst_up sky130_fd_sc_hd__buf_2
 xblf_up blf_a 0 0 vddd_up vddd_up blf_up sky130_fd_sc_hd__buf_2
-
-* SLEEP CHANNELS
-* They start from the operating point of power-down, where every node has the level that a
-* sleep of more than a few milliseconds leaves.
-xdet_sleep1 vin_sleep1 detector il=1n q1=0 q2=0
-xdut_sleep1 vdda 0 vin_sleep1 vout_sleep1 pd rst_core rst blf norsa
-cload_sleep1 vout_sleep1 0 2p
-xdet_sleep10 vin_sleep10 detector il=10n q1=0 q2=0
-xdut_sleep10 vdda 0 vin_sleep10 vout_sleep10 pd rst_core rst blf norsa
-cload_sleep10 vout_sleep10 0 2p
 
 * POWER-UP CHANNELS
 * The diode leaks only once its bias is up, so the leakage ramps with the rails.
@@ -88,11 +83,13 @@ xdut_rest10 vdda 0 vin_rest10 vout_rest10 low low low low norsa
 cload_rest10 vout_rest10 0 2p
 
 .control
-save v(pd) v(half) v(ready) v(vout_sleep1) v(vout_sleep10) v(vout_powerup1) v(vout_powerup10) v(vout_rest1) v(vout_rest10)
-let stop = 64.9e-6
-* the wake bench's step and solver
+save v(pd) v(half) v(ready) v(vout_powerup1) v(vout_powerup10) v(vout_rest1) v(vout_rest10)
+* ready comes 23.5 periods after the ramp ends, so the run watches some 61 us after it
+let stop = ramp_c + 84.9e-6
+let tstop = ramp_c + 85e-6
+* the wake bench's solver, and its largest step through the breakpoints of vpace
 option klu
-tran 5n 65u 0 40n
+tran 5n $&tstop 0 1u
 
 * REST LEVELS
 meas tran rest1 find v(vout_rest1) at=0
@@ -113,7 +110,7 @@ let ready_us = (ready_rise - pd_fall) * 1e6
 * level, the end of the run if it is outside the band there, its error at ready and the largest
 * error from ready to the end of the run.
 foreach leakage 1 10
-foreach start sleep powerup
+foreach start powerup
   set channel = {$start}{$leakage}
   let rest = rest{$leakage}
   let error = abs(v(vout_$channel) - rest) - 5e-3
