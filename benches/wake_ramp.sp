@@ -27,11 +27,6 @@ vclock clockin 0 pulse(0 {vddd} {start+period/2} 3n 3n {period/2-3n} {period} 26
 vpd pdin 0 pwl(0 {vddd} {pd_fall} {vddd} {pd_fall+3n} 0)
 xclock clockin clk vddd driver
 xpd pdin pd vddd driver
-* STEP
-* From the end of the ramp this source puts a breakpoint every 40 ns, the wake bench's largest
-* step, so that a slow ramp may take steps of up to 1 us while nothing but the rails moves.
-vpace pace 0 pulse(0 1 {start} 40n 40n 0 80n)
-rpace pace 0 1k
 xpd_up pdin pd_up vddd_up driver
 
 * SEQUENCER
@@ -87,9 +82,11 @@ save v(pd) v(half) v(ready) v(vout_powerup1) v(vout_powerup10) v(vout_rest1) v(v
 * ready comes 23.5 periods after the ramp ends, so the run watches some 61 us after it
 let stop = ramp_c + 84.9e-6
 let tstop = ramp_c + 85e-6
-* the wake bench's solver, and its largest step through the breakpoints of vpace
+* the wake bench's step and solver, through the ramp too: with a largest step of 1 us and a
+* breakpoint every 40 ns from the end of the ramp, Icarus in d_cosim refused a step back in time
+* at ready (200 us ramp, ss_cold)
 option klu
-tran 5n $&tstop 0 1u
+tran 5n $&tstop 0 40n
 
 * REST LEVELS
 meas tran rest1 find v(vout_rest1) at=0
