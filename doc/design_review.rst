@@ -370,4 +370,10 @@ at ss_cold. Items marked pending stand in ``signoff/pending``.
        ``ready`` at ss_cold.
      - misses wake-up
      - ``gw``, ``pz``, ``gfa`` held at ``vbl`` until ``rst_core`` falls
-     - wake_start; own rows wake_sleep (pending), wake_powerup
+     - wake_sleep, wake_ramp; own rows wake_sleep, wake_powerup
+   * - H10
+     - The working pair's mirrors slewed through the auto-zero, so the stored balance followed the
+       sleep or the supply ramp.
+     - misses wake-up
+     - two more units feed the boost's diode while ``rsw`` is high
+     - wake_sleep, wake_ramp; ss crossings pending

@@ -43,10 +43,10 @@ It takes about 2 min on 8 cores. Its exit status is signoff's, so it is non-zero
 ## Results
 
 The figures below come from the whole `signoff run signoff/norsa.toml` of `.ci/run` on a fresh
-clone of commit 66159b3 with an empty HOME (run S). The drawn core (norsa_core) is simulated from
-Magic's extraction of its GDS in every bench, and the other blocks from their schematics with
-estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+clone of commit f43c14b with an empty HOME (run T4). The drawn core (norsa_core) is simulated
+from Magic's extraction of its GDS in every bench, and the other blocks from their schematics
+with estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -60,49 +60,59 @@ capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | wake (us) | at most 20 | 17.90 | 17.90 | 17.90 |
 | csa_stability (deg) | at least 60 | 106.7 | 110.7 | 104.0 |
 | shaper_stability (deg) | at least 60 | 86.6 | 92.9 | 81.0 |
-| bias_startup, the later of two starts (us) | at most 5 | 0.44 | 0.53 | 0.37 |
-| baseline_sigma, 40 mismatch samples (mV rms) | at most 10 | | 1.23 | |
+| bias_startup, the later of two starts (us) | at most 5 | 0.45 | 0.53 | 0.38 |
+| baseline_sigma, 40 mismatch samples (mV rms) | at most 10 | | 1.24 | |
 | model_gain, model against transistors at 15 fC (%) | at most 3 | 0.41 | 0.17 | 0.68 |
 | model_inl, stretch, from the model (% of 15 fC) | at most 0.5 | 0.289 | 0.236 | 0.308 |
 
 | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| wake_sleep, after a long power-down, `pd` 0.1 of a period after an edge (us) | at most 20 | 17.90 | 17.90 | 17.90 |
+| wake_sleep_mid, the same with `pd` mid-period (us) | at most 20 | 17.50 | 17.50 | 17.50 |
+| wake_powerup, after a 1 us supply ramp (us) | at most 20 | 17.90 | 17.90 | 17.90 |
+| wake_powerup_200us, after a 200 us ramp (us) | at most 20 | 17.90 | 17.90 | 17.90 |
+| wake_powerup_1ms, after a 1 ms ramp (us) | at most 20 | 17.90 | 17.90 | 17.90 |
 | undershoot_1na, deepest point within 20 us of the pulse (% of peak) | at most 1 | 0.029 | 0.026 | 0.030 |
 | undershoot_1na_mismatch, deepest point within 20 us of the pulse, worst of 40 samples (% of peak) | at most 1 | | 0.699 | |
-| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.93 | 2.43 | 3.27 |
-| wake_mismatch, least of 40 samples and both channels (us) | at least 0, pending | | -1.73 | |
-| wake_rest_held, rest level less vbl (mV) | within 5 | 0.90, 1.66 | 0.97, 1.78 | 1.02, 1.75 |
+| ready_after_settle, least of 1 and 10 nA (us) | at least 0 | 2.93 | 2.56 | 3.28 |
+| wake_mismatch, least of 40 samples and both channels (us) | at least 0 | | 1.70 | |
+| wake_rest_held, rest level less vbl (mV) | within 5 | 0.91, 1.67 | 0.97, 1.79 | 1.03, 1.76 |
 | wake_low_vddd_slow and _fast, VDDD 0.2 V low (us) | at most 20 | | 17.90 | 17.90 |
-| wake_slow_clock, 0.9 MHz (us) | at most 20 | | 19.89 | |
+| wake_slow_clock, 0.9 MHz (us) | at most 20, pending at ff_hot | 19.89 | 19.89 | 57.68 |
 | powerdown_low_vddd, VDDD 1.78 V (nA) | at most 200 | | | 47.0 |
 | vrep_stability (deg) | at least 45 | 71.1 | 71.4 | 71.1 |
 | vgf_stability (deg) | at least 45 | 74.8 | 73.8 | 83.4 |
 | holder_stability (deg) | at least 45 | 71.0 | 67.0 | 75.1 |
-| holder_fast_stability (deg) | at least 45 | 73.3 | 70.4 | 78.1 |
-| holder_offset, 40 samples (mV², mean square) | at most 4 | | 2.18 | |
+| holder_fast_stability (deg) | at least 45 | 73.2 | 70.4 | 78.1 |
+| holder_offset, 40 samples (mV², mean square) | at most 4 | | 2.20 | |
 | baseline_leakage (mV) | within 3 | 0.76 | 0.82 | 0.73 |
 | overload_recovery (us) | at most 10 | 3.24 | 3.89 | 2.72 |
 | enc_10na, an estimate from .noise (e- rms) | at most 350, pending | 357.8 | 378.5 | 339.9 |
 | rate_baseline (mV) | within 8 | -6.73 | -7.41 | -6.07 |
 | rate_gain (%) | within 1 | -0.63 | -0.72 | -0.55 |
-| rate_model (mV) | within 1 | -0.34 | -0.32 | -0.33 |
+| rate_model (mV) | within 1 | -0.38 | -0.35 | -0.36 |
 | gain_spread, stretch (%) | at most 1.5 | 3.80 | 4.19 | 3.01 |
 
-- Run S's verdict for norsa is SIGNOFF OPEN: spec 38 of 40 items passed, the misses being
-  enc_10na and wake_mismatch, and faults 5 of 6, the miss being missing_mc. All three stand in
-  `signoff/pending`. The sequencer's and the flow's rows passed in the same run, and norsa_core
-  gave SIGNOFF PASS. The whole `.ci/run` took 16.1 min on 8 cores (67.7 min before the benches'
-  steps were chosen, run R of commit cb432c8).
-- wake_mismatch misses in one sample of 40, at 10 nA, by 0.5 mV (design notes, section Wake-up
-  over mismatch). The worst undershoot at 1 nA over mismatch is 0.70% in sample 25. Those
-  samples are other parts than in run R, because the hold switch added to norsa_core_bias moves
-  the mismatch draws of every device after it; the old holder on the same draws gives the same
-  0.70%.
-- The design notes give the earlier runs that the holder's attempts were judged by.
+- Run T4's verdict for norsa is SIGNOFF OPEN: spec 43 of 45 items passed, the misses being
+  enc_10na and wake_slow_clock at ff_hot, and faults 5 of 6, the miss being missing_mc. All three
+  stand in `signoff/pending`. The sequencer's and the flow's rows passed in the same run, and
+  norsa_core gave SIGNOFF PASS. The whole `.ci/run` took 16.7 min on 8 cores with 120 min of user
+  time; the sign-off's spec check took 873 s and its faults 84 s.
+- wake_sleep and wake_sleep_mid wake the channel from the operating point of power-down, the
+  state that a long sleep leaves, and the wake_powerup rows after both rails ramp from 0 V with
+  `pd` high; each is judged against an enabled channel's rest level for some 60 us after `ready`
+  (design notes, section Wake-up after a long power-down and after power-up). In the wake bench
+  over the 40 mismatch samples the output is 2.43 and 1.72 mV rms off its sample's rest at
+  `ready` (1 and 10 nA) and within 4.79 and 4.52 mV of it after `ready`.
+- At the crossing ss, 1.98 V, 0 C the wake-up misses after a long power-down and after the wake
+  bench's short one, and at ss, 1.62 V, 70 C after a long one at 10 nA. The crossings are outside
+  CI (`make crossings`), and the miss stands in `signoff/pending` as wake_crossings.
+- The worst undershoot at 1 nA over mismatch is 0.70%. The design notes give the earlier runs
+  that the holder's attempts were judged by.
 
-Every wake row is met at the three corners. enc_10na and wake_mismatch are missed and stand in
-`signoff/pending` with the other open items. The drawn core is 17,519 um2, and its picture is
-doc/norsa_core_layout.png (`make layout-png`).
+enc_10na and wake_slow_clock at ff_hot are missed and stand in `signoff/pending` with the other
+open items. The drawn core is 17,519 um2, and its picture is doc/norsa_core_layout.png (`make
+layout-png`).
 
 ## Baseline holder
 
@@ -113,9 +123,11 @@ working transconductor at a constant nA tail holds the baseline with a loop near
 second, fast one runs the loop near 100 kHz from the fall of `rst` to `ready`, when `blf` is
 high. While `rst` is high both are zeroed against each other, so that the fast loop leaves the
 output where the working loop holds it. The gates that store that zero are held at `vbl` in
-power-down and until the core's switches open, so the zeroing starts from the same state after
-any power-down and after power-up. The design notes (section Wake-up over mismatch) give
-the hand-over, the runs behind its figures and every attempt on the wake-up.
+power-down and until the core's switches open, and the working pair's mirrors are charged with
+six times the boost's current in that time, so the zeroing starts from the same state after any
+power-down and after power-up. The design notes (sections Wake-up over mismatch and Wake-up
+after a long power-down and after power-up) give the hand-over, the runs behind its figures and
+every attempt on the wake-up.
 
 ## Pins
 

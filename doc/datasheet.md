@@ -70,9 +70,9 @@ drawn layout, and the other blocks from their schematics with estimated wire loa
 sign-off table labels these figures "on the schematic", because the channel's configuration is
 of kind models, while its netlists hold the extracted core. "Model" means the Python model with
 its parameters from block runs at the same corner. Unless a row says otherwise, the figures come
-from run S, the whole `signoff run signoff/norsa.toml` of `.ci/run` on commit 66159b3, which the
-README's tables give. Run F is `signoff sim signoff/norsa.toml wake --corner ss_cold --samples
-40 -j 8` on the same netlist. Rows marked `make curves` come from `make curves JOBS=2` on the
+from run T4, the whole `signoff run signoff/norsa.toml` of `.ci/run` on commit f43c14b, which
+the README's tables give; the output baseline and the largest output are read from the logs of
+its wake and gain benches. Rows marked `make curves` come from `make curves JOBS=2` on the
 holder before its fast loop was zeroed against the working loop, and have not been rerun. The
 detector is returned to VSSA in every run.
 
@@ -93,7 +93,7 @@ detector is returned to VSSA in every run.
 | ENC, an estimate from .noise | 2 pF, 10 nA | 339.9 | 357.8 | 378.5 | 350 (own), missed | e- rms | extracted |
 | ENC, an estimate from .noise | 1 pF and 4 pF, 1 nA, tt | | 178.4, 296.0 | | | e- rms | extracted, `make curves` |
 | output baseline, 0.4 of VDDA and the holder's offset | 1 nA | 648.9 | 721.0 | 793.4 | | mV | extracted |
-| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.23 | 10 | mV rms | extracted |
+| output baseline dispersion, 40 mismatch samples | 1 nA, ss_cold | | | 1.24 | 10 | mV rms | extracted |
 | output baseline less `vbl`, rms of 40 mismatch samples | 1 nA, ss_cold | | | 1.48 | 2 (own) | mV | extracted |
 | output baseline at 10 nA less at 1 nA | | 0.73 | 0.76 | 0.82 | within 3 (own) | mV | extracted |
 | output baseline under 15 fC at 100 kHz, at equilibrium less at rest | 1 nA | -7.41 | -6.73 | -6.07 | within 8 (own) | mV | model |
@@ -102,16 +102,19 @@ detector is returned to VSSA in every run.
 | VDDA current in power-down | ff_hot | | | 27.8 | 200 | nA | extracted |
 | VDDA current in power-down | ff_hot, VDDD 1.78 V | | | 47.0 | 200 | nA | extracted |
 | `pd` falling to the output within 5 mV of rest and `ready` | 1 and 10 nA | 17.90 | 17.90 | 17.90 | 20 | us | extracted |
-| output within 5 mV of rest before `ready` by | 1 and 10 nA | 2.43 | 2.93 | 3.27 | 0 (own) | us | extracted |
-| the same, least of 40 mismatch samples | 1 and 10 nA, ss_cold | | -1.73 | | 0 (own), missed | us | extracted |
-| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 19.89 | 20 (own) | us | extracted |
-| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.37 | 0.44 | 0.53 | 5 | us | extracted |
+| output within 5 mV of rest before `ready` by | 1 and 10 nA | 2.56 | 2.93 | 3.28 | 0 (own) | us | extracted |
+| the same, least of 40 mismatch samples | 1 and 10 nA, ss_cold | | 1.70 | | 0 (own) | us | extracted |
+| `pd` falling to `ready` at 0.9 MHz | 1 and 10 nA | 19.89 | 19.89 | 57.68 | 20 (own), missed at ff_hot | us | extracted |
+| `pd` falling to the output within 5 mV of rest and `ready`, after a long power-down | 1 and 10 nA, `pd` 0.1 of a period after an edge | 17.90 | 17.90 | 17.90 | 20 (own) | us | extracted |
+| the same, `pd` mid-period | 1 and 10 nA | 17.50 | 17.50 | 17.50 | 20 (own) | us | extracted |
+| the same, after a supply ramp with `pd` high | 1 us, 200 us and 1 ms, 1 and 10 nA | 17.90 | 17.90 | 17.90 | 20 (own) | us | extracted |
+| bias start-up, from `pd` falling and from a 1 us supply ramp | | 0.38 | 0.45 | 0.53 | 5 | us | extracted |
 | supply to output, detector returned to VSSA | 1 kHz, 100 kHz, 1 MHz, tt | | -1.6, 28.8, 36.2 | | | dB | extracted, `make curves` |
 | supply to output, detector returned to VDDA | 1 kHz, 100 kHz, 1 MHz, tt | | -2.9, 1.2, 3.3 | | | dB | extracted, `make curves` |
 | phase margin, charge amplifier | | 104.0 | 106.7 | 110.7 | 60 | deg | extracted |
 | phase margin, shaper amplifier | | 81.0 | 86.6 | 92.9 | 60 | deg | extracted |
 | phase margin, replica loops | vrep, vgf | 71.1 | | 83.4 | 45 (own) | deg | extracted |
-| phase margin, baseline holder, working and fast | | 67.0, 70.4 | 71.0, 73.3 | 75.1, 78.1 | 45 (own) | deg | extracted |
+| phase margin, baseline holder, working and fast | | 67.0, 70.4 | 71.0, 73.2 | 75.1, 78.1 | 45 (own) | deg | extracted |
 
 The sequencer is judged once, with no analog corner.
 
@@ -172,9 +175,10 @@ loop. `CORE_CYCLES`, `RST_CYCLES` and `READY_CYCLES` (3, 7 and 9) are parameters
 sequencer to reset at once, without a clock. While `rst_core` is high the reset switches short
 Mf and every Mc, so `vin`, `csa` and `x` charge quickly to their working levels. Between the two
 falls the hold switch keeps Mf shorted while `x` is free, so the shaper leaves the reset linear,
-and the holder zeroes its fast loop against its working loop. The holder's stored gates are
-held at `vbl` in power-down and until `rst_core` falls, so the zeroing starts from the same
-state however long the channel slept.
+and the holder zeroes its fast loop against its working loop. The holder's stored gates are held
+at `vbl` in power-down and until `rst_core` falls, and the mirrors of its working pair are
+charged with six times the boost's current in that time, so the zeroing starts from the same
+state however long the channel slept and however slowly the supply rose.
 
 ## Application notes
 
@@ -210,6 +214,9 @@ corners, so a fixed threshold above it holds its charge. The holder answers the 
 pulse, so the baseline dips again some tens of us after it, deeper than the undershoot rows,
 which read the first 20 us.
 
+In the table, S is run S, the `.ci/run` on commit 66159b3; the holder's changes since then act
+only while `rsw` is high, from power-down to the fall of `rst_core`. M is the model bench.
+
 | holder figure | value | run |
 |---|---|---|
 | `vbl` | 0.648, 0.720 and 0.792 V at ss_cold, tt and ff_hot | S |
@@ -226,10 +233,10 @@ which read the first 20 us.
   the integrator is held at a preset current, and the fast loop is zeroed against the working
   loop, so that from the fall of `rst` to `ready` it brings the output to the level that the
   working loop holds. At `ready` the holder hands over to its working loop.
-- Over the 40 mismatch samples at ss_cold (run F of the design notes, section Wake-up over
-  mismatch), 39 samples wake settled in both channels. The error at `ready` is 1.5 and 1.1 mV
-  rms (1 and 10 nA), and the largest error in the 40 us after `ready` is 4.5 and 5.5 mV. In
-  one sample the 10 nA output passes the 5 mV band by 0.5 mV after `ready`.
+- Over the 40 mismatch samples at ss_cold (run T4) every sample wakes settled in both
+  channels, the output within 5 mV of its rest level at least 1.70 us before `ready`. The error
+  at `ready` is 2.43 and 1.72 mV rms (1 and 10 nA), and the largest error in the 40 us after
+  `ready` is 4.79 and 4.52 mV.
 - At 20 nA, twice the specified leakage, no pulse was run.
 
 Each Mc is drawn 2.5% wider than Mf, so that the pole-zero ratio holds over mismatch at 1 nA.
@@ -239,13 +246,15 @@ closely by a fraction of a percent.
 
 ## Not met or not measured
 
-- After a long power-down at ss_cold the output is within 2 mV of rest at `ready` but rises by
-  some 4.5 mV in the 15 us after it and leaves the 5 mV band by 0.5 mV at 1 nA, while the bias
-  lines, the filtered gates of the core and the gate bias of Mf still settle. After a short
-  power-down, after a 1 us supply ramp and at tt and ff_hot the wake-up meets 20 us.
-- After a 200 us supply ramp at ss_cold the output is 9.7 mV low at `ready` and settles 11.9 us
-  later (a hand run at 1 nA, design notes). At tt the same ramp wakes within 17.90 us.
-- The ENC at 10 nA is 339.9 to 378.2 e- against the project's own 350 e-; the feedback device's
+- At the slowest clock of 0.9 MHz at ff_hot the output is 2.5 mV off rest at `ready` and then
+  moves 5.5 and 5.8 mV from it (1 and 10 nA), so the wake-up misses 20 us there (57.68 us,
+  run T4). At 1 MHz ff_hot meets, within 4.7 mV after `ready`.
+- At the crossing ss, 1.98 V, 0 C, outside CI, the wake-up misses after a long power-down (the
+  output up to 8.0 mV from rest after `ready`) and after a short one (6.3 mV at 10 nA), and at
+  ss, 1.62 V, 70 C after a long power-down at 10 nA (6.1 mV), while the long nA stacks on the
+  unit lines settle (design notes, section Wake-up after a long power-down and after power-up).
+  The wake-up after a supply ramp was not run at the crossings.
+- The ENC at 10 nA is 339.9 to 378.5 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
 
 - The goal of 1.5% on the spread of the peak gain over charge and leakage is missed (3.00 to

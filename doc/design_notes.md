@@ -564,8 +564,10 @@ The holder of section Baseline holder woke unsettled in 13 of 40 mismatch sample
 judged against 20 us, and in 19 judged by ready_after_settle. It now wakes settled in 39 of the
 40 (run F, `signoff sim signoff/norsa.toml wake --corner ss_cold --samples 40 -j 8`). In sample
 33 the 10 nA output still falls at 2.65 mV/us at `ready` and passes the 5 mV band by 0.5 mV
-after it, so the own row wake_mismatch stands in `signoff/pending` at -1.73 us. Four things
-changed.
+after it, so the own row wake_mismatch stood in `signoff/pending` at -1.73 us. Four things
+changed. Since the preset of the holder's stored gates and the charge of its mirrors (section
+Wake-up after a long power-down and after power-up) every sample wakes settled, at least 1.70 us
+before `ready` in run T4 of the README, and the row has left the pending list.
 
 - **The core leaves its reset in two steps.** The sequencer's new output `rst_core` opens the
   seventeen switches of the drawn core on the 5th clock edge after `pd` falls, and `rst` follows
@@ -660,13 +662,21 @@ crosses over at 98 to 119 kHz with 70 to 78 deg, and the working loop keeps 67 t
 
 The wake bench starts enabled and holds `pd` high for 5.1 us, so the holder's stored gates `gw`,
 `gfa` and `pz` keep their working levels on their own capacitance. A badge sleeps for seconds,
-and it powers up with `pd` high. The bench wake_start covers both. Its sleep channels start from
-the operating point of power-down (`pd`, `rst_core` and `rst` high, `blf` low), which is the
-state that a long sleep leaves. Its power-up channels start with every node at 0 V, their rails
-ramp in 1 us with `pd` following VDDD, and the leakage ramps with the rails. In both, `pd` falls
-6.6 us into the run, 0.1 of a period after a clock edge. Two channels that stay enabled give the
-working rest level at 1 and 10 nA, and each woken channel is judged against it for 40 us after
-`ready`. The own rows wake_sleep and wake_powerup hold both at 20 us.
+and it powers up with `pd` high. Two benches cover both. wake_sleep starts its woken channels
+from the operating point of power-down (`pd`, `rst_core` and `rst` high, `blf` low), the state
+that a long sleep leaves, and lets `pd` fall 0.1 of a clock period after an edge (own row
+wake_sleep) or half a period after it (wake_sleep_mid), where `ready` comes 0.4 us sooner
+against the channel's slow settling. wake_ramp starts with every node at 0 V and ramps both
+rails in 1 us, 200 us or 1 ms (wake_powerup, wake_powerup_200us, wake_powerup_1ms), with `pd`
+following VDDD and the leakage ramping with the rails; `pd` falls 5.6 us after the ramp ends,
+0.1 of a period after an edge. In both, two channels that stay enabled give the working rest
+level at 1 and 10 nA, and each woken channel is judged against it for some 60 us after `ready`.
+The crossings configuration has ss at 1.98 V and 0 C (ss_cold_high) beside ss at 1.62 V and
+70 C (ss_hot_low), and `make crossings` runs both benches there.
+
+The first bench of this kind, wake_start, held one sleep channel and one 1 us ramp per leakage
+in a single deck, both with `pd` 0.1 of a period after an edge, and watched 40 us after `ready`.
+Runs P and Q are of it.
 
 Before the change (run P, `signoff sim signoff/norsa.toml wake_start --corner tt,ss_cold,ff_hot
 --samples 0 -j 3` with the netlists of commit d4655cd) the bench gave these wake-ups (us) and
@@ -705,7 +715,7 @@ errors at `ready` (mV), 1 and 10 nA.
   9.7 mV low at `ready` and settles 11.9 us after it (29.77 us). That case is not in CI, because
   the run takes 264 us of simulated time, and its cause has not been traced.
 
-### What is left at ss_cold after a long sleep
+### What the preset left at ss_cold
 
 With the holder's gates preset, the output at `ready` is within 2 mV of rest in every case, but
 after a long sleep at ss_cold it then rises by 4.5 mV over some 15 us and leaves the band by
@@ -725,12 +735,106 @@ follow them afterwards. After the 5.1 us power-down of the wake bench `vgf` is 5
 `ready` (a hand run with both cases in one deck), and the output stays within 2.0 and 2.4 mV at
 ss_cold.
 
+Later hand runs with more nodes saved found the causes behind these readings, in the holder's
+mirrors and in the long stacks on the unit lines (the two sections below).
+
+### The working pair's mirrors
+
+Hand runs of wake_ramp at ss_cold, with one power-up channel at 1 nA and its reference and the
+holder's nodes saved, compared a 200 us ramp with a 1 us ramp on the netlists of commit 25f4c60.
+In power-down the working pair's mirror nodes keep what the ramp left: `da` 75 mV lower and `db`
+24 mV higher after the slow ramp. From the fall of `pd` the boost's 0.4 of a unit charges the
+100 um2 diodes, so `db` climbs from 0.05 to 0.54 V and `dp` falls from 1.61 to 0.51 V over some
+8 us, and they reach their levels only 0.1 us before `rst` falls. The auto-zero from the fall of
+`rst_core` therefore ran while they slewed: there `dp` was 74 mV and `db` 21 mV higher after the
+slow ramp, `gw` was stored 6 mV below `gb` against 1 mV above it after the fast ramp, and the
+output came 9.7 mV low at `ready` against 0.04 mV. After a long sleep at ss the same slewing
+left the output rising for some 15 us after `ready`.
+
+While `rsw` is high two more units feed the boost's diode, six times its current in all, and the
+tail with it. 4 us after `pd` falls the two ramps then leave the mirror nodes within 0.5 mV of
+each other, before the stored gates are let go. In the same hand runs both ramps give -2.17 mV
+at `ready` and 2.81 mV after it, within 0.03 mV of each other. The feed draws nothing in
+power-down, where `vbn` is at VSSA, and nothing in the working mode. The two devices sit at the
+end of the holder's netlist, and the ENC from .noise at ss_cold is unchanged (217.5 and 378.5 e-
+at 1 and 10 nA).
+
+With the netlists of commit 25f4c60, the two benches at ss_cold gave (`signoff sim
+signoff/norsa.toml wake_sleep --corner ss_cold --samples 0 --at phase=0.1`, the same with 0.5,
+and wake_ramp with `--at ramp=1e-6`, `200e-6` and `1e-3`, the deck then with a 40 ns largest
+step all through):
+
+| case at ss_cold | wake at 1 and 10 nA (us) |
+|---|---|
+| long power-down, `pd` 0.1 of a period after an edge | 43.01, 19.38 |
+| the same, mid-period | 56.64, 49.05 |
+| ramp of 1 us | 17.90, 17.90 |
+| ramp of 200 us | 29.54, 79.30 (end of run) |
+| ramp of 1 ms | 27.95, 79.30 (end of run) |
+
+With the mirrors charged (run U, commit d43ee9f: `signoff sim signoff/norsa.toml wake_sleep
+--corner tt,ss_cold,ff_hot --samples 0 --at phase=0.1,0.5 -j 6`, wake_ramp the same with `--at
+ramp=1e-6,200e-6` at a 40 ns largest step and with `--at ramp=1e-3` at a 1 us largest step with
+breakpoints every 40 ns from the end of the ramp, and the wake bench at the three corners) every
+case wakes in 17.90 us (17.50 us mid-period), and the largest errors after `ready` at 1 and 10
+nA are (mV):
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| long power-down, 0.1 of a period | 1.86, 3.22 | 2.98, 2.28 | 4.07, 4.38 |
+| long power-down, mid-period | 2.05, 3.43 | 4.32, 3.23 | 3.65, 3.99 |
+| ramp of 1 us | 1.88, 3.24 | 2.84, 2.08 | 4.07, 4.38 |
+| ramp of 200 us | 1.89, 3.25 | 2.82, 2.06 | 4.07, 4.39 |
+| ramp of 1 ms | 1.91, 3.27 | 2.87, 2.08 | 4.05, 4.38 |
+| wake bench, short power-down | 1.83, 2.87 | 2.66, 2.81 | 4.37, 4.69 |
+
+The wake bench's margins before `ready` are 6.79 and 2.93 us at tt, 6.58 and 2.56 us at
+ss_cold and 5.64 and 3.28 us at ff_hot (5.51 and 2.45 us at ss_cold before).
+
+### What is left at the slow crossings and at 0.9 MHz
+
+The crossings configuration now has ss at 1.98 V and 0 C (ss_cold_high). With the mirrors
+charged, `signoff sim signoff/crossings/norsa_crossings.toml wake_sleep --corner
+ss_cold_high,ss_hot_low --samples 0 --at phase=0.1,0.5 -j 2` and the wake bench at the same
+crossings give:
+
+| case | ss_cold_high, wake (us) | largest after `ready` (mV) | ss_hot_low, wake (us) | largest after `ready` (mV) |
+|---|---|---|---|---|
+| long power-down, 0.1 of a period | 48.84, 44.37 | 6.43, 6.89 | 17.90, 19.85 | 2.99, 5.54 |
+| long power-down, mid-period | 57.45, 52.80 | 8.04, 7.76 | 17.50, 46.59 | 3.95, 6.07 |
+| wake bench | 17.90, 20.05 | 4.55, 6.28 | 17.90, 17.90 | 2.18, 4.97 |
+
+The wake bench misses at ss_cold_high with the netlists of commit 25f4c60 too (6.62 mV at 10 nA),
+so that crossing was open before this change and no earlier crossing run had it. Its ramps were
+not run at the crossings. The wake bench at 0.9 MHz misses at ff_hot, 5.49 and 5.77 mV after
+`ready` and outside the band at the end of the run (57.68 us), and did so with the netlists of
+commit 25f4c60 (5.48 and 5.75 mV); the row wake_slow_clock ran at ss_cold alone until now. Both
+stand in `signoff/pending`.
+
+Hand runs of the sleep channel at ss_cold_high, mid-period, 1 nA (8.05 mV after `ready`) found
+the lines behind it. Pulling one line of the woken channel to the reference's level from the
+fall of `rst` on left 3.93 mV for `vbp`, 3.97 mV for `gsink`, 7.46 mV for `vcn` and 2.18 mV for
+`vbp`, `vbn`, `gsink`, `vcn`, `gload` and `vcp` together. `vbp` sat 2.0 mV high at the fall of
+`rst`, rose to 3.5 mV over the next 3.5 us and took some 25 us to return, while its diode `nbp`
+stayed within 0.2 mV: a current of some 3 nA flowed back through the 1 Mohm filter. Moving
+groups of its loads onto an ideal copy of `vbp` named the sources: the replica's ten-pfet stack
+(4.45 mV left), the holder's tail and limiter-diode stacks (5.30 mV), both (3.47 mV), while the
+core bias's feeds and the shaper's tails changed nothing. These long nA stacks settle for tens
+of us after a long power-down, and their channel charge moves with them. The holder's preset,
+boost and fast tail, which switch at the fall of `rst` and at `ready`, kicked `vbn` by -3.6 and
+-1.4 mV in the same way. The attempts 9 to 14 below took these on, and the one that met every
+case raised the ENC at 10 nA.
+
 ### Attempts
 
 Each attempt was first run by hand on a copy of wake_start with the sleep channel at 1 nA and
 its enabled reference, at ss_cold (attempt 3 at all three corners). Attempts 1, 2 and 5 were then
 run with `signoff sim` on wake_start and the wake bench at the three corners, and attempt 4 on
-the wake bench alone. Attempts 6 and 7 were hand runs at ss_cold only.
+the wake bench alone. Attempts 6 and 7 were hand runs at ss_cold only. Attempt 8 was run as above
+(run U). Attempts 9 to 14 were hand runs of the sleep channel at ss_cold_high, mid-period, at
+1 nA and at 10 nA, with .noise of the noise bench at ss_cold; the ENC there was 217.5 and
+378.5 e- at 1 and 10 nA before them. Attempt 13 was then run with `signoff sim` on every deck
+bench at the three corners, and attempt 14 by hand at ss_cold and ff_hot too.
 
 | n | attempt | result | kept |
 |---|---|---|---|
@@ -741,11 +845,19 @@ the wake bench alone. Attempts 6 and 7 were hand runs at ss_cold only.
 | 5 | and the core's filter bypasses held until `ready` | `gsink` and `vcn` within 1.2 mV at `ready`, but the output steps 2 mV down just after it; wake_start misses at ss_cold after a sleep at 10 nA (30.4 us) and after power-up (27.4 and 56.8 us), and the wake bench at 10 nA (5.7 mV) | no |
 | 6 | attempt 1 with the replica stack's gates on a local filter of `vbp`, 1 Mohm and 1 pF | `vbp` 5.8 mV high at `ready` and the output 14.2 mV off after it: the stack had been pulling the line the other way | no |
 | 7 | and the holder's stacks on local filters of `vbp` and `vbn` too | `vbp` 10.9 mV high at `ready`, 26.2 mV after it; the local filters start from VDDA and settle through 1 Mohm | no |
+| 8 | the boost's diode fed six times its current while `rsw` is high | sections above: every case at the three corners within 4.7 mV after `ready`; ss_cold_high still 8.05 mV | yes |
+| 9 | and the holder's switched sinks and the replica's boost on the unfiltered diode nodes of `vbn` and `vbp` | 9.14 mV at ss_cold_high | no |
+| 10 | attempt 8 with the long stacks on a line of their own, an unfiltered unit diode, and the switched sinks on another | 1.83 and 2.43 mV at ss_cold_high, and with the stacks' line alone the wake bench at ff_hot at 0.9 MHz within 3.15 and 2.98 mV; but the ENC rose to 218.3 and 379.1 e-, and the .noise contributions that grew most were the beta multiplier's | no |
+| 11 | the stacks' line filtered as `vbp`, 1 Mohm and 6.5 pF, bypassed during the reset | 2.71 and 3.78 mV; ENC 218.0 and 378.8 e- | no |
+| 12 | the stacks on `vbp`'s diode node | 2.78 and 3.88 mV; ENC 218.2 and 379.0 e- | no |
+| 13 | the switched sinks' line of attempt 10 alone, and `vbp`'s filter at 250 kohm with four times the capacitance | 4.20 and 4.16 mV at ss_cold_high and ENC 217.2 and 378.5 e-; but the larger capacitance no longer settles within the reset, and the wake bench misses at every corner (58.3 us) | no |
+| 14 | the switched sinks' line alone | 8.73 and 8.31 mV at ss_cold_high; at ss_cold 4.79 mV after a long power-down mid-period, and the wake bench at ff_hot at 10 nA 5.06 mV: removing the kicks on `vbn` alone made these cases worse | no |
 
-The row wake_sleep stands in `signoff/pending` with the figure of run Q. Every slow part above
-is shared by the wake from a short power-down, whose own balance holds, so a mend must keep it.
-The next step is a replica stack whose inner nodes have a defined level in power-down, or a
-reset that ends the unit lines' bypass from their own settling.
+The crossings ss_cold_high and ss_hot_low and wake_slow_clock at ff_hot stand in
+`signoff/pending`. Attempt 10 shows what they need: the long nA stacks and the switched sinks off
+the shared unit lines, with the stacks' line as quiet as `vbp` in the band of the shaper. The
+next step is a filter for that line that settles within the reset, a capacitor on its diode with
+a boost of its own.
 
 ## Simulation cost
 
@@ -788,9 +900,10 @@ ngspice of the wake deck at ss_cold took 175 s alone on the machine of this chan
 81 s of the table below, which was measured on another. The clock ran through the 40 us after
 `ready`, and the 3 ns edges of every period forced short steps. The clock now stops two periods
 after `ready`, when the sequencer holds every output and nothing in the channel depends on it,
-and the largest step is 40 ns. wake_start takes the same settings, and its rows now come first
-among the own rows, so that its three long runs start early. Each setting was run once at
-ss_cold with ngspice on a copy of the run folder, the reference with the clock stopped.
+and the largest step is 40 ns. wake_start took the same settings, and its rows came first among
+the own rows, so that its three long runs started early; the rows of its successors do. Each
+setting was run once at ss_cold with ngspice on a copy of the run folder, the reference with the
+clock stopped.
 
 | wake deck at ss_cold | s alone | ready_margin_us, 1 and 10 nA | error at `ready` (mV) | largest after `ready` (mV) |
 |---|---|---|---|---|
@@ -808,6 +921,25 @@ ss_cold with ngspice on a copy of the run folder, the reference with the clock s
 The wake-ups after a long sleep at ss_cold, 1 nA, are the crossing of a slow rise that peaks
 within 0.5 mV of the band, so they move by 0.7 us with the step; every other figure is within
 0.1 mV and 0.07 us of the 5 ns run.
+
+wake_start is now split into wake_sleep and wake_ramp, each with two woken channels and their
+two references, and with the same step and clock; wake_ramp's clock starts when the ramp ends.
+A ramp of 1 ms at 40 ns takes 25,000 steps while nothing but the rails moves, so the deck was
+first given a largest step of 1 us and a pulse source with a breakpoint every 40 ns from the end
+of the ramp on. Hand runs of its power-up channel at 1 nA with its reference, at ss_cold with the
+mirrors charged and a 1 us ramp, gave:
+
+| wake_ramp at ss_cold, 1 us ramp | error at `ready` (mV) | largest after `ready` (mV) |
+|---|---|---|
+| 2 ns largest step, reference | -2.165 | 2.812 |
+| 40 ns largest step | -2.171 | 2.810 |
+| 1 us largest step, breakpoints every 40 ns from the end of the ramp | -2.164 | 2.858 |
+
+The breakpoints kept the figures within 0.05 mV of the 2 ns run and halved the time of a 200 us
+ramp, but in the `.ci/run` of commit d43ee9f (run T3) the 200 us ramp at ss_cold stopped at
+`ready`: XSPICE stepped back by 0.9 ns after d_cosim had advanced, and the Icarus shim refused the
+time reversal, so the row wake_powerup_200us gave no value there. The deck now takes 40 ns from
+the start, as every other wake deck.
 
 The CPU seconds below are user time of `signoff sim` runs of one bench at a time on the
 machine of the earlier change with other jobs running, so read them as ratios within about 30%. The wake figure is the
@@ -829,18 +961,21 @@ user time of the third attempt's 41 runs divided by 41; one ngspice of the wake 
 | startup | 3 | 65 | 30 | 91 |
 | open_startup (startup) | 3 | 65 | 30 | 91 |
 | model | 3 | 331 | 159 | 477 |
-| wake, with its VDDD and clock variants | 6 | about 570 (four channels, 5 ns) | 107 | 642 |
+| wake, with its VDDD and clock variants | 8 | about 570 (four channels, 5 ns) | 107 | 856 |
 | wake_mismatch | 40 | | 107 | 4,280 |
-| wake_start, six channels (user time of one `signoff sim` at the three corners, over 3) | 3 | | 681 | 2,043 |
+| wake_sleep, four channels (one run beside four others) | 6 | | 141 | 846 |
+| wake_ramp, four channels, ramps of 1 us, 200 us and 1 ms (one run each beside four others) | 9 | | 134, 225, 566 | 2,775 |
 | core (norsa_core) | 3 | about 28 | 28 | 83 |
-| total | | | | 9,017 s (2.5 h) |
+| total | | | | 10,809 s (3.0 h) |
 
 The sequencer and flow command benches and the layout checks are not in the table. The sum is
-2.5 h against an aim of 1.5 h, and the 40 wake samples are 47% of it. On a 2-core machine that
-is about 1.3 h of simulation. One wake_start run takes some 12 min of wall time, the longest
-single run in CI. The whole `.ci/run` on a fresh clone of commit 66159b3 with an
-empty HOME (run S of the README) took 16.1 min on 8 cores, with 103 min of user time; the
-sign-off's spec check took 774 s and its faults 128 s.
+3.0 h against an aim of 1.5 h, and the 40 wake samples are 40% of it. On a 2-core machine that
+is about 1.5 h of simulation. The three 1 ms ramps are the longest single runs, some 9.5 min
+each, and their rows come first. The whole `.ci/run` on a fresh clone of commit f43c14b with an
+empty HOME (run T4 of the README) took 16.7 min on 8 cores, with 120 min of user time; the
+sign-off's spec check took 873 s and its faults 84 s. Run S, on commit 66159b3 before the wake
+decks of this section, took 16.1 min with 103 min of user time. The table's figures, taken with
+other runs beside them, sum to more than that user time.
 
 Run S found the worst undershoot at 1 nA over mismatch at 0.70% (sample 25), where run R had
 0.039%. The hold switch added to norsa_core_bias moves the mismatch draws of every device after
@@ -910,11 +1045,18 @@ the holder is not the cause.
   11.7 fF, 5.8 fF of it in the Mc rows (`signoff extract signoff/norsa_core.toml`, Cw csa x).
 
 - **A wake-up after a long power-down or a supply ramp.** The holder's stored gates `gw`, `pz`
-  and `gfa` had no driven level in power-down, and the wake bench held `pd` high for only 5.1 us,
-  so it never saw them start elsewhere. After a long sleep the output was 35 mV low at `ready` at
-  ss_cold, and after a 1 us ramp 11 mV low at tt (run P). They are now held at `vbl` until
-  `rst_core` falls, and wake_start covers both cases (section Wake-up after a long power-down and
-  after power-up).
+  and `gfa` had no driven level in power-down, and the wake bench held `pd` high for only 5.1
+  us, so it never saw them start elsewhere. After a long sleep the output was 35 mV low at
+  `ready` at ss_cold, and after a 1 us ramp 11 mV low at tt (run P). They are now held at `vbl`
+  until `rst_core` falls, and wake_sleep and wake_ramp cover both cases (section Wake-up after a
+  long power-down and after power-up).
+
+- **The working pair's mirrors during the auto-zero.** With the stored gates preset, the mirror
+  nodes of the holder's working pair still slewed from their power-down levels at 0.4 of a unit
+  through most of the auto-zero, so the stored balance followed the sleep or the ramp: 9.7 mV
+  low at `ready` after a 200 us ramp at ss_cold, and a rise after `ready` after a long sleep at
+  ss. The boost's diode is now fed six times its current while `rsw` is high (section Wake-up
+  after a long power-down and after power-up).
 
 ## Block notes
 
@@ -1343,6 +1485,11 @@ core). The table holds the worst value of each row at each crossing.
 | ff_cold_high | ff | 1.98 V | 0 C | low |
 | ss_cold_rc_low | ss | 1.62 V | 0 C | low |
 | ff_hot_rc_high | ff | 1.98 V | 70 C | high |
+| ss_cold_high | ss | 1.98 V | 0 C | high |
+
+ss_cold_high joined the configuration after the run of the table below, and the table has no
+column for it; only the wake bench and wake_sleep have run there (section Wake-up after a long
+power-down and after power-up).
 
 | row (unit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
@@ -1833,17 +1980,16 @@ names the row that must fail.
 
 ## Open
 
-- The wake-up over mismatch: 39 of 40 samples wake settled (section Wake-up over mismatch). At
-  10 nA the fast loop is still slewing its integrator from the preset at `ready` in the worst
-  samples. A preset nearer the 10 nA level or a faster slew of the fast loop is the next step.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
-- The wake-up after a long power-down at ss_cold leaves the 5 mV band by 0.5 mV after `ready`
-  (section Wake-up after a long power-down and after power-up).
-- After a supply ramp of 200 us at ss_cold the output is 9.7 mV low at `ready` (a hand run, same
-  section); the cause is not traced.
-- `make crossings`, `make curves` and `make records` were not rerun on the holder of section
-  Wake-up over mismatch or on the preset of its stored gates, so the crossings table, the
-  datasheet's curves and the model's records are of the holder before them.
+- At the crossing ss_cold_high the wake-up misses after a long power-down and after a short one,
+  and at ss_hot_low after a long power-down at 10 nA; at 0.9 MHz it misses at ff_hot (section
+  Wake-up after a long power-down and after power-up).
+- `make crossings` has not been run whole since ss_cold_high joined it: only the wake bench and
+  wake_sleep ran there and at ss_hot_low, so the crossings table has no ss_cold_high column, and
+  wake_ramp has not run at any crossing.
+- `make curves` and `make records` were not rerun on the holder of section Wake-up over mismatch,
+  on the preset of its stored gates or on the charge of its mirrors, so the datasheet's curves
+  and the model's records are of the holder before them, and so is the crossings table.
 - The items of `signoff/pending` are open.
