@@ -301,7 +301,7 @@ xmprgfa gfa rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * five times the boost's own feed, charge its diode, so the mirrors reach their levels before the
 * stored gates are let go. The feed draws nothing in power-down, where vbn is at VSSA. These
 * devices sit at the end of the netlist, so no earlier mismatch draw moves.
-xmwbr vwb rsw nwbr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwbr vwb rsw nwbr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the size of xmwbs, 0.5 um long like every switch here
 xmwbf2 nwbr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
 
 .ends norsa_blh
