@@ -50,14 +50,19 @@ bench: seq gds
 
 # Every bench but the mismatch runs, at the crossings of the specified ranges; outside CI
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_rc_low,ff_hot_rc_high
+# The wake-ups after a short and a long power-down also run at the other crossings of the two
+# supply ends and the two temperature ends with tt, ss and ff transistors
+WAKE_CROSSINGS := $(CROSSINGS),ss_hot_high,ff_cold_low,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 # The wake-ups after a long power-down and after power-up run with every pd phase and ramp of
 # their rows. A miss in one command does not stop the others, and the target fails if any missed.
 crossings: seq gds
 	@status=0; \
 	signoff sim signoff/crossings/norsa_crossings.toml startup stability gain undershoot power \
-	  powerdown wake noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings \
+	  powerdown noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings \
 	  || status=1; \
-	signoff sim signoff/crossings/norsa_crossings.toml wake_sleep --corner $(CROSSINGS) \
+	signoff sim signoff/crossings/norsa_crossings.toml wake --corner $(WAKE_CROSSINGS) \
+	  --samples 0 --at period=1e-6,1.111e-6 -j $(JOBS) --out build/crossings-wake || status=1; \
+	signoff sim signoff/crossings/norsa_crossings.toml wake_sleep --corner $(WAKE_CROSSINGS) \
 	  --samples 0 --at phase=0.1,0.5 -j $(JOBS) --out build/crossings-sleep || status=1; \
 	signoff sim signoff/crossings/norsa_crossings.toml wake_ramp --corner $(CROSSINGS) \
 	  --samples 0 --at ramp=1e-6,200e-6,1e-3 -j $(JOBS) --out build/crossings-ramp || status=1; \

@@ -671,8 +671,9 @@ rails in 1 us, 200 us or 1 ms (wake_powerup, wake_powerup_200us, wake_powerup_1m
 following VDDD and the leakage ramping with the rails; `pd` falls 5.6 us after the ramp ends,
 0.1 of a period after an edge. In both, two channels that stay enabled give the working rest
 level at 1 and 10 nA, and each woken channel is judged against it for some 60 us after `ready`.
-The crossings configuration has ss at 1.98 V and 0 C (ss_cold_high) beside ss at 1.62 V and
-70 C (ss_hot_low), and `make crossings` runs both benches there.
+The crossings configuration holds every crossing of the two supply ends and the two temperature
+ends with tt, ss and ff transistors. `make crossings` runs the wake bench and wake_sleep at all
+twelve crossings and wake_ramp at the six of its other benches.
 
 The first bench of this kind, wake_start, held one sleep channel and one 1 us ramp per leakage
 in a single deck, both with `pd` 0.1 of a period after an edge, and watched 40 us after `ready`.
@@ -791,7 +792,7 @@ nA are (mV):
 The wake bench's margins before `ready` are 6.79 and 2.93 us at tt, 6.58 and 2.56 us at
 ss_cold and 5.64 and 3.28 us at ff_hot (5.51 and 2.45 us at ss_cold before).
 
-### What is left at the slow crossings and at 0.9 MHz
+### The slow crossings and 0.9 MHz on the shared unit lines
 
 The crossings configuration now has ss at 1.98 V and 0 C (ss_cold_high). With the mirrors
 charged, `signoff sim signoff/crossings/norsa_crossings.toml wake_sleep --corner
@@ -808,8 +809,8 @@ The wake bench misses at ss_cold_high with the netlists of commit 25f4c60 too (6
 so that crossing was open before this change and no earlier crossing run had it. Its ramps were
 not run at the crossings. The wake bench at 0.9 MHz misses at ff_hot, 5.49 and 5.77 mV after
 `ready` and outside the band at the end of the run (57.68 us), and did so with the netlists of
-commit 25f4c60 (5.48 and 5.75 mV); the row wake_slow_clock ran at ss_cold alone until now. Both
-stand in `signoff/pending`.
+commit 25f4c60 (5.48 and 5.75 mV); the row wake_slow_clock ran at ss_cold alone until then. Both
+stood in `signoff/pending` until the change of the next section.
 
 Hand runs of the sleep channel at ss_cold_high, mid-period, 1 nA (8.05 mV after `ready`) found
 the lines behind it. Pulling one line of the woken channel to the reference's level from the
@@ -822,8 +823,60 @@ groups of its loads onto an ideal copy of `vbp` named the sources: the replica's
 core bias's feeds and the shaper's tails changed nothing. These long nA stacks settle for tens
 of us after a long power-down, and their channel charge moves with them. The holder's preset,
 boost and fast tail, which switch at the fall of `rst` and at `ready`, kicked `vbn` by -3.6 and
--1.4 mV in the same way. The attempts 9 to 14 below took these on, and the one that met every
-case raised the ENC at 10 nA.
+-1.4 mV in the same way. Attempts 9 to 15 below took these on.
+
+### Lines of their own for the slow and switched loads
+
+norsa_slowbias, the last block of the channel, makes two more unit lines from the beta
+multiplier's gates, each a unit diode at 1 uA with no filter: `vbps` for the long nA stacks (the
+replica's ten-pfet stack and its boost, the holder's tail and its limiter diode's pull-up) and
+`vbns` for the holder's switched sinks (the preset, the boost's feeds and the fast tail). `vbp`
+and `vbn` keep every other load and their filters. This is attempt 10, whose ENC rise of some
+0.5 e- at 10 nA was then the reason to set it aside. The lines draw 2 uA, 3.6 uW at 1.8 V. Being
+last, the block moves no earlier mismatch draw.
+
+Run X1 is that change alone: `signoff sim signoff/crossings/norsa_crossings.toml wake --corner`
+at the three corners and the twelve crossings `--samples 0 --at period=1e-6,1.111e-6`,
+wake_sleep at the twelve crossings `--at phase=0.1,0.5`, wake_ramp at ss_cold_high and
+ss_hot_low `--at ramp=1e-3,200e-6,1e-6`, and the noise bench at the three corners.
+
+- The ENC from .noise is 215.3, 218.3 and 217.8 e- at 1 nA and 358.3, 379.1 and 340.4 e- at
+  10 nA (tt, ss_cold, ff_hot), against 214.7, 217.5 and 217.2 and 357.8, 378.5 and 339.9 e- in
+  run T4: 0.6 to 0.8 e- more at 1 nA and 0.5 to 0.6 e- at 10 nA.
+- At ss_cold_high the output now stays within 1.92 and 2.66 mV of rest after `ready` after a long
+  power-down, 1.90 and 2.58 mV in the wake bench and 1.94 and 2.66 mV after the ramps (1 and
+  10 nA). At ss_hot_low the same cases give 2.86 and 2.18, 2.83 and 1.98, and 2.36 and 2.11 mV.
+- At 0.9 MHz at ff_hot the wake bench wakes in 19.89 us, within 3.24 and 3.08 mV after `ready`.
+- Four crossings that no earlier run had held misses, all at 10 nA: at ff_cold_low (ff, 1.62 V,
+  0 C) the wake bench (6.89 mV after `ready`, outside the band at the end of the run) and the
+  long power-down (7.22 and 7.18 mV at the two phases); at ss_hot_high (ss, 1.98 V, 70 C) the long
+  power-down (5.13 and 5.27 mV) and the wake bench with VDDD at 1.42 V (5.15 mV); at tt_cold_low
+  the long power-down mid-period (5.09 mV). The wake bench on the netlists of commit 4a919f5,
+  before the lines, missed at both: 5.56 mV at 10 nA at ff_cold_low, and 8.44 and 10.27 mV at
+  ss_hot_high.
+
+### The gate bias's boost release
+
+Hand runs of the wake bench at ff_cold_low with both channels' nodes saved found the cause of
+the 10 nA misses. Under the replica's 40-times boost `vgf`, the gate bias of Mf and the Mc, sat
+125 mV above its level. When `rst` fell and the boost was cut, `vgf` dropped to 131 mV below its
+level within 1.4 us and came back only at the 3 nA of the ten-pfet stack, still 6 mV low at
+`ready`. The diode loop crosses over near 70 kHz at 3 nA but above the follower's pole near
+0.9 MHz at 40 times that, so `gd` fell faster than `vgf` could follow. At 10 nA `csa`, released
+from its hold at the same fall of `rst`, followed `vgf`: it was 62 mV low 5.5 us later and still
+rising by 1 mV/us at `ready`, and the shaper passed that slow step to the output, which fell to
+6.9 mV below rest 9 us after `ready` and took the working loop's 100 us or so to return. At
+1 nA `csa` moves less and within the holder's reach. The netlists of commit 4a919f5 give the
+same `vgf`.
+
+The boost's gate `ngb` now sits on `vbps` while `rst` is high, and from the fall of `rst` an RC of
+17 us (8.5 Mohm onto 2 pF, switched on at that fall) pulls it towards VDDA. Over its first
+150 mV it rises at some 55 to 65 mV/us, so the boost fades by a decade every 1.5 us or so and the
+loop follows it; the boost's current is gone some 6 us after `rst` falls. Attempts 16 to 22 below
+led there. They were hand runs on copies of run X1's folders; their figures are the largest
+errors after `ready` at 1 and 10 nA.
+
+@@X2TABLE@@
 
 ### Attempts
 
@@ -834,7 +887,10 @@ the wake bench alone. Attempts 6 and 7 were hand runs at ss_cold only. Attempt 8
 (run U). Attempts 9 to 14 were hand runs of the sleep channel at ss_cold_high, mid-period, at
 1 nA and at 10 nA, with .noise of the noise bench at ss_cold; the ENC there was 217.5 and
 378.5 e- at 1 and 10 nA before them. Attempt 13 was then run with `signoff sim` on every deck
-bench at the three corners, and attempt 14 by hand at ss_cold and ff_hot too.
+bench at the three corners, and attempt 14 by hand at ss_cold and ff_hot too. Attempt 15 is run
+X1. Attempts 16 to 22 were hand runs of the wake bench at ff_cold_low with both channels, then at
+ss_cold, ss_hot_high and ff_hot_rc_high and of wake_sleep at ss_hot_high; attempts 16 and 21 were
+also run with `signoff sim` of the three wake benches at the crossings, stopped once they missed.
 
 | n | attempt | result | kept |
 |---|---|---|---|
@@ -852,12 +908,19 @@ bench at the three corners, and attempt 14 by hand at ss_cold and ff_hot too.
 | 12 | the stacks on `vbp`'s diode node | 2.78 and 3.88 mV; ENC 218.2 and 379.0 e- | no |
 | 13 | the switched sinks' line of attempt 10 alone, and `vbp`'s filter at 250 kohm with four times the capacitance | 4.20 and 4.16 mV at ss_cold_high and ENC 217.2 and 378.5 e-; but the larger capacitance no longer settles within the reset, and the wake bench misses at every corner (58.3 us) | no |
 | 14 | the switched sinks' line alone | 8.73 and 8.31 mV at ss_cold_high; at ss_cold 4.79 mV after a long power-down mid-period, and the wake bench at ff_hot at 10 nA 5.06 mV: removing the kicks on `vbn` alone made these cases worse | no |
+| 15 | attempt 10 as it stood: the lines `vbps` and `vbns` of norsa_slowbias | run X1: ss_cold_high, ss_hot_low and 0.9 MHz at ff_hot met; ENC 0.5 to 0.8 e- up; misses at 10 nA at ff_cold_low, ss_hot_high and tt_cold_low | yes |
+| 16 | the replica's 40-times boost ended with `rsw`, four clocks before `rst`, and a boost of about four times (w=0.42 l=20) kept until `rst` | ff_cold_low 3.10 and 3.19 mV; but at ss_cold, ss_cold_high and ss_hot_low `gd` had not charged from power-down by then, `vgf` was 330 mV low at `ready` at ss_cold, and the output 21 to 55 mV off at 10 nA | no |
+| 17 | the boost at about four times alone (w=0.42 l=20) | ff_cold_low 3.16 and 3.45 mV, with `vgf` still rising at the fall of `rst`; not run at ss, where attempt 16 shows `gd` too slow | no |
+| 18 | the boost at some eight times alone (w=0.42 l=8) | ff_cold_low 3.19 and 4.76 mV, `vgf` 90 mV low after the release | no |
+| 19 | 0.5 pF, then 1 pF, from `gd` to `vgf` | ff_cold_low 5.20 and 4.60 mV at 10 nA | no |
+| 20 | the boost's gate pulled up from the fall of `rst` by a pfet on `vbps`, w=0.42 l=6, onto 1 pF | ff_cold_low 3.37 and 3.49, ss_cold 3.44 and 3.24 mV, but ss_hot_high 4.56 mV at 10 nA | no |
+| 21 | the same pfet at l=12, then l=8 | l=12: ff_cold_low 3.22 and 2.89, ss_cold 3.24 and 1.72, ss_hot_high 2.16 and 3.14 mV; but at ff_hot_rc_high 5.52 (wake bench) and 5.64 mV (long power-down) at 10 nA, `vgf` still 18 mV high at `ready`. l=8: ff_hot_rc_high 4.61 and 4.94, ss_hot_high 4.35 and 4.72 mV at 10 nA | no |
+| 22 | the pull-up an 8.5 Mohm resistor onto 2 pF, switched on at the fall of `rst` | ff_cold_low 3.26 and 2.50, ff_hot_rc_high 3.08 and 3.59, ss_hot_high 1.78 and 3.08 (wake bench) and 1.96 and 3.11 mV (long power-down mid-period); run X2 | yes |
 
-The crossings ss_cold_high and ss_hot_low and wake_slow_clock at ff_hot stand in
-`signoff/pending`. Attempt 10 shows what they need: the long nA stacks and the switched sinks off
-the shared unit lines, with the stacks' line as quiet as `vbp` in the band of the shaper. The
-next step is a filter for that line that settles within the reset, a capacitor on its diode with
-a boost of its own.
+A current pull-up from `vbps` scales with the unit current and the capacitor with the corner, so
+the fade that suited ss at 1.98 V and 70 C was too slow for ff at 1.98 V and 70 C with resistors
+high. With the resistor the rate moves only with the corner's resistors and capacitors and with
+VDDA less `vbps`.
 
 ## Simulation cost
 
