@@ -9,5 +9,4 @@
 .include spice/norsa_buffer.spice
 .include spice/norsa_vbl.spice
 .include spice/norsa_blh.spice
-.include spice/norsa_slowbias.spice
 .include benches/stability.sp

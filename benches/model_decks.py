@@ -130,23 +130,19 @@ xblf blfin blf vddd driver
 
 
 def bias(k):
-    return f"xbias{k} vdda 0 pd rst pd_a{k} pdb_a{k} boost_a{k} boost_b{k} vbn{k} vbp{k} vn{k} vp{k} norsa_bias\n"
-
-
-def slowbias(k):
-    return f"xslowbias{k} vdda 0 vn{k} vp{k} pd_a{k} pdb_a{k} vbps{k} vbns{k} norsa_slowbias\n"
+    return f"xbias{k} vdda 0 pd rst pd_a{k} pdb_a{k} boost_a{k} boost_b{k} vbn{k} vbp{k} norsa_bias\n"
 
 
 def blocks(k, x, shaper_x, holder_x, holder_rst="rst"):
     """The channel's blocks as in spice/norsa.spice, with the core, shaper and holder on their own x."""
     return bias(k) + f"""xcorebias{k} vdda 0 vin{k} csa{k} rst rst pd_a{k} pdb_a{k} boost_a{k} boost_b{k} vbn{k} vbp{k} rsw{k} gsink{k} gload{k} vcn{k} vcp{k} norsa_core_bias
 xcore{k} vdda 0 vin{k} vin{k} csa{k} {x} vgf{k} rsw{k} gsink{k} gload{k} vcn{k} vcp{k} norsa_core
-xreplica{k} vdda 0 vrep{k} vgf{k} rst pd_a{k} pdb_a{k} vbn{k} vbps{k} gsink{k} gload{k} vcn{k} vcp{k} vrep{k} vgf{k} norsa_replica
+xreplica{k} vdda 0 vrep{k} vgf{k} rst pd_a{k} pdb_a{k} vbn{k} vbp{k} gsink{k} gload{k} vcn{k} vcp{k} vrep{k} vgf{k} norsa_replica
 xshaper{k} vdda 0 {shaper_x} {shaper_x} vrep{k} o{k} sh{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_shaper
 xbuffer{k} vdda 0 sh{k} vout{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_buffer
 xvbl{k} vdda 0 vbl{k} pd_a{k} norsa_vbl
-xholder{k} vdda 0 vout{k} vbl{k} {holder_x} blf {holder_rst} rsw{k} pd_a{k} pdb_a{k} vbn{k} vbns{k} vbps{k} norsa_blh
-{slowbias(k)}cload{k} vout{k} 0 2p
+xholder{k} vdda 0 vout{k} vbl{k} {holder_x} blf {holder_rst} rsw{k} pd_a{k} pdb_a{k} vbn{k} vbp{k} norsa_blh
+cload{k} vout{k} 0 2p
 """
 
 
@@ -201,8 +197,8 @@ def holder_bench(x_level, offset, steps=()):
     """The holder with its own bias and vbl, vout driven from vbl through a source resistance."""
     return bias(1) + f"""xvbl1 vdda 0 vbl1 pd_a1 norsa_vbl
 * no core here, so the preset of the stored gates follows pd alone
-xholder1 vdda 0 vout1 vbl1 x1 blf rst pd_a1 pd_a1 pdb_a1 vbn1 vbns1 vbps1 norsa_blh
-{slowbias(1)}* x at the channel's rest level; the source's current is the holder's
+xholder1 vdda 0 vout1 vbl1 x1 blf rst pd_a1 pd_a1 pdb_a1 vbn1 vbp1 norsa_blh
+* x at the channel's rest level; the source's current is the holder's
 vx x1 0 {x_level:.9g}
 evbl nref 0 vbl1 0 1
 voffset noffset nref {offset:.9g}

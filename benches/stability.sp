@@ -18,15 +18,14 @@ xblf blfin blf vddd driver
 * CHANNEL
 * The top level is wired here block by block, so that each loop can be opened at a probe.
 xdet vin detector il=1n q1=0 q2=0
-xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp vn vp norsa_bias
+xbias vdda 0 pd rst pd_a pdb_a boost_a boost_b vbn vbp norsa_bias
 xcorebias vdda 0 vfb csa rst rst pd_a pdb_a boost_a boost_b vbn vbp rsw gsink gload vcn vcp norsa_core_bias
 xcore vdda 0 vin vfb csa x vgf rsw gsink gload vcn vcp norsa_core
-xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbps gsink gload vcn vcp vrepg vgfd norsa_replica
+xreplica vdda 0 vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd norsa_replica
 xshaper vdda 0 xin x vrep o sh pd_a pdb_a vbn vbp norsa_shaper
 xbuffer vdda 0 sh vout pd_a pdb_a vbn vbp norsa_buffer
 xvbl vdda 0 vbl pd_a norsa_vbl
-xholder vdda 0 vholder vbl x blf rst rsw pd_a pdb_a vbn vbns vbps norsa_blh
-xslowbias vdda 0 vn vp pd_a pdb_a vbps vbns norsa_slowbias
+xholder vdda 0 vholder vbl x blf rst rsw pd_a pdb_a vbn vbp norsa_blh
 * The holder also feeds x. For every probe but its own, the inductor and capacitor take away its
 * input's AC, so that the other loops read as they do at the holder's bandwidth and above.
 lholder vsense vholder 1e6

@@ -376,10 +376,10 @@ at ss_cold. Items marked pending stand in ``signoff/pending``.
        sleep or the supply ramp.
      - misses wake-up
      - two more units feed the boost's diode while ``rsw`` is high
-     - wake_sleep, wake_ramp; own rows wake_sleep, wake_powerup_200us, wake_powerup_1ms
+     - wake_sleep, wake_ramp; ss crossings pending
    * - H11
-     - Long nA stacks and switched sinks moved the shared unit lines after ``ready``; the gate
-       bias's boost, cut at once, left ``vgf`` low.
-     - misses wake-up
-     - own unit lines (norsa_slowbias); the boost fades
-     - wake benches at twelve crossings
+     - Slow stacks and switched sinks move the unit lines after ``ready``; the cut gate-bias
+       boost leaves ``vgf`` low.
+     - misses wake-up at crossings
+     - open; lines of their own and a fading boost failed wake_mismatch
+     - twelve crossings; pending

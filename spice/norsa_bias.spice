@@ -1,5 +1,4 @@
-.subckt norsa_bias vdda vssa pd rst pd_a pdb_a boost_a boost_b vbn vbp vn vp
-* vn and vp, the beta multiplier's gates, also feed the unit lines of norsa_slowbias
+.subckt norsa_bias vdda vssa pd rst pd_a pdb_a boost_a boost_b vbn vbp
 
 * POWER-DOWN INVERTERS
 xmi1p pdb_a pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks pA with pd at VDDA - 0.2 V

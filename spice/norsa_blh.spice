@@ -1,4 +1,4 @@
-.subckt norsa_blh vdda vssa vout vbl x blf rst rsw pd_a pdb_a vbn vbns vbps
+.subckt norsa_blh vdda vssa vout vbl x blf rst rsw pd_a pdb_a vbn vbp
 
 * CONTROL INVERTERS
 * Every switch and gate of the holder is 0.5 um long: at 0.15 um their off currents came to some
@@ -53,12 +53,12 @@ xmlds3 nmls3 vbn nmls2 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 xmlds4 nmls4 vbn nmls3 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlds5 vbl vbn nmls4 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvlim vlim vssa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, see the pull-up below
-xmld1 nmld1 vbps vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld2 nmld2 vbps nmld1 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld3 nmld3 vbps nmld2 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld4 nmld4 vbps nmld3 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld5 nmld5 vbps nmld4 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld6 vlim vbps nmld5 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld1 nmld1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld2 nmld2 vbp nmld1 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld3 nmld3 vbp nmld2 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld4 nmld4 vbp nmld3 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld5 nmld5 vbp nmld4 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld6 vlim vbp nmld5 vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * During the reset vlim is pulled up, because a few nA would take hundreds of us to charge it
 * from power-down. Its current then flows into vbl, which the fast reference holds until the
 * reset ends. The pull-up leaves vlim some 200 mV above its level at 4 nA, and the excess diode
@@ -141,15 +141,15 @@ xmgwn g work_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmgwp g workb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgwtn gb fast_a gw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgwtp gb fastb_a gw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* working tail, three long pfets in series on vbps, the long stacks' unit line, about 3.5 nA
-xmtw1 ntw1 vbps vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtw2 ntw2 vbps ntw1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtw3 tail vbps ntw2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* working tail, three long pfets in series on the unit line, about 3.5 nA
+xmtw1 ntw1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtw2 ntw2 vbp ntw1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtw3 tail vbp ntw2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * boost while rst is high, a local diode fed 0.4 of a unit and pulled off when rst falls
 xmtb tail vwb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmwbd vwb vwb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmwbs vwb rst_a nwb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwbf nwb vbns vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 0.4 of a unit
+xmwbf nwb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ 0.4 of a unit
 xmwbu vwb rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once when rst falls
 * vh swings over the whole supply, because the output device's gate reaches 0.3 V at ss_cold
 * with 20 nA of leakage, so vh is driven by mirrors rather than from the pair's drain.
@@ -206,7 +206,7 @@ xmtf ftail vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=
 xmffd vff vff vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=1.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xmffr vff rst_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmffb vff blf_a nff vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff nff vbns vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units
+xmff nff vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units
 xmffu1 nffu rst_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at once when both are low
 xmffu2 vff blf_a nffu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfna fda fda vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -268,12 +268,12 @@ xmpr15 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 
 xmpr16 vpre vpre npre vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprs npre pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprk vpre rst_a nprk vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk1 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk2 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk3 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk4 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk5 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprk6 nprk vbns vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk1 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk2 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk3 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk4 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk5 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprk6 nprk vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtgn vhc rst_a vpre vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its leakage at 70 C would sit on the integrator
 xmtgp vhc rstb_a vpre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -299,9 +299,9 @@ xmprgfa gfa rsw vbl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * ramp left on them, and at 0.4 of a unit their 100 um2 diodes took most of the auto-zero to slew
 * to their levels, so the stored balance followed that history. While rsw is high two more units,
 * five times the boost's own feed, charge its diode, so the mirrors reach their levels before the
-* stored gates are let go. The feed draws nothing in power-down, where vbns is at VSSA. These
+* stored gates are let go. The feed draws nothing in power-down, where vbn is at VSSA. These
 * devices sit at the end of the netlist, so no earlier mismatch draw moves.
 xmwbr vwb rsw nwbr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the size of xmwbs, 0.5 um long like every switch here
-xmwbf2 nwbr vbns vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+xmwbf2 nwbr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
 
 .ends norsa_blh

@@ -1,4 +1,4 @@
-.subckt norsa_replica vdda vssa vrep vgf rst pd_a pdb_a vbn vbps gsink gload vcn vcp vrepg vgfd
+.subckt norsa_replica vdda vssa vrep vgf rst pd_a pdb_a vbn vbp gsink gload vcn vcp vrepg vgfd
 * vrepg and vgfd are the gates of the two loops, joined to vrep and vgf at the top level;
 * the stability testbench opens the loops there
 
@@ -29,21 +29,21 @@ xmd9 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.
 xmd10 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmd11 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmd12 gd vgfd vrep vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* 3 nA from a stack of ten long pfets on vbps, the long stacks' own unit line
-xmdi1 gd vbps ndi1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi2 ndi1 vbps ndi2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi3 ndi2 vbps ndi3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi4 ndi3 vbps ndi4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi5 ndi4 vbps ndi5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi6 ndi5 vbps ndi6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi7 ndi6 vbps ndi7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi8 ndi7 vbps ndi8 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi9 ndi8 vbps ndi9 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdi10 ndi9 vbps vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* While rst is high the diode gets about 40 times its current, which charges gd from power-down,
-* and the boost then fades over some 5 us (BOOST RELEASE below), so vgf settles from above
-xmdb gd ngb ndb vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmdbp ndb pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* 3 nA from a stack of ten long pfets on the unit line
+xmdi1 gd vbp ndi1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi2 ndi1 vbp ndi2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi3 ndi2 vbp ndi3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi4 ndi3 vbp ndi4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi5 ndi4 vbp ndi5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi6 ndi5 vbp ndi6 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi7 ndi6 vbp ndi7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi8 ndi7 vbp ndi8 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi9 ndi8 vbp ndi9 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdi10 ndi9 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* During reset the diode gets about 40 times its current, so vgf settles from above
+xmdb gd vbp ndb vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmdbr ndb rstb_a ndb2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmdbp ndb2 pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * sets the diode loop near 70 kHz, well below the follower pole
 xcgd gd vssa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
@@ -61,23 +61,5 @@ xrstp rstb_a rst vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xrstn rstb_a rst vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ overrides the weak pfet
 xmvgfup vgf pdb_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmrepdn vrep pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* BOOST RELEASE
-* At 40 times its current the diode loop crosses over above the follower's pole. Cut at once when
-* rst fell, the boost left gd running 130 mV below its level before vgf followed, and the 3 nA
-* stack took some 9 us to lift it back, so csa was still moving at ready and the output left the
-* 5 mV band at 10 nA (wake bench, ff transistors at 1.62 V and 0 C). The boost's gate ngb sits on
-* vbps while rst is high, and from the fall of rst an RC of 17 us pulls it towards VDDA, at
-* first at VDDA less vbps (0.9 to 1.15 V) over 17 us, some 55 to 65 mV/us, so the boost fades by a
-* decade every 1.5 us or so and the loop follows it. A pull-up from vbps instead moved with the
-* corner: fast enough for ss at 1.98 V and 70 C, it was too slow for ff at 1.98 V and 70 C with
-* resistors high.
-xmngn vbps rst_a ngb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on rst_a, since from rst at VDDD 1.42 V under VDDA 1.98 V it stayed off and gd never charged
-xmngp vbps rstb_a ngb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ for the high vbps of ff_hot
-xcngb vdda ngb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, with the resistor the fade's 17 us
-xrngu vdda nngu vssa sky130_fd_pr__res_high_po w=0.35 l=9150 $ 8.5 Mohm, where a current pull-up moved with the corner
-xmngs ngb rst_a nngu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while rst is high, so vbps carries no pull-up current
-xrsta_p rst_a rstb_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrsta_n rst_a rstb_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends norsa_replica

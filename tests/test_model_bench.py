@@ -303,16 +303,9 @@ def test_every_deck_includes_the_corner_and_the_extracted_cells(deck, extra, mon
     assert "/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in text
     assert "vdda vdda 0 {vdd}" in text and text.rstrip().endswith(".end")
     assert "vblf blfin 0 0\nxpd pdin pd vddd driver\nxrst rstin rst vddd driver\nxblf blfin blf vddd driver" in text
-    holders = [line.split() for line in text.splitlines() if line.startswith("xholder")]
-    for words in holders:
-        assert len(words) == 15 and words[-1] == "norsa_blh"
-        # the holder's own unit lines come from a norsa_slowbias of the same channel
-        k = words[0][len("xholder"):]
-        assert f"xslowbias{k} vdda 0 vn{k} vp{k} pd_a{k} pdb_a{k} vbps{k} vbns{k} norsa_slowbias" in text
-    for words in (line.split() for line in text.splitlines() if line.startswith("xreplica")):
-        # the replica's stack and boost on vbps, the long stacks' own line
-        k = words[0][len("xreplica"):]
-        assert words[9] == f"vbps{k}" and words[-1] == "norsa_replica"
+    for line in text.splitlines():
+        if line.startswith("xholder"):
+            assert len(line.split()) == 14 and line.split()[-1] == "norsa_blh"
 
 
 def test_core_deck_holds_x_at_vrep_and_the_shaper_and_holder_apart(monkeypatch):
@@ -350,7 +343,6 @@ def test_holder_deck_steps_vout_from_its_rest_through_the_source(monkeypatch):
     text = decks.holder_deck("h", "n", 0.875, 1.7e-3)
     assert "vx x1 0 0.875" in text and "voffset noffset nref 0.0017" in text
     assert "xvbl1 vdda 0 vbl1 pd_a1 norsa_vbl" in text and "norsa_bias" in text
-    assert "vbps1 vbns1 norsa_slowbias" in text
     source = [line for line in text.splitlines() if line.startswith("vstep ")][0]
     points = numpy.array(source.split("pwl(")[1][:-1].split(), dtype=float).reshape(-1, 2)
     for start, level in decks.HOLDER_STEPS:

@@ -104,9 +104,12 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capac
   (design notes, section Wake-up after a long power-down and after power-up). In the wake bench
   over the 40 mismatch samples the output is 2.43 and 1.72 mV rms off its sample's rest at
   `ready` (1 and 10 nA) and within 4.79 and 4.52 mV of it after `ready`.
-- At the crossing ss, 1.98 V, 0 C the wake-up misses after a long power-down and after the wake
-  bench's short one, and at ss, 1.62 V, 70 C after a long one at 10 nA. The crossings are outside
-  CI (`make crossings`), and the miss stands in `signoff/pending` as wake_crossings.
+- At six of the twelve crossings of the supply and temperature ends the wake-up misses 20 us in
+  some cases: at ss with 1.98 V and 70 C in all of them, at ss with 1.98 V and 0 C and with
+  1.62 V and 70 C after a long power-down, at ff with 1.98 V and 70 C and resistors high after a
+  long power-down at 10 nA, and in the wake bench at ff with 1.62 V and 0 C at 10 nA and at ss
+  with 1.62 V and 0 C and resistors low at 1 nA (run H of the design notes). The crossings are
+  outside CI (`make crossings`), and the misses stand in `signoff/pending` as wake_crossings.
 - The worst undershoot at 1 nA over mismatch is 0.70%. The design notes give the earlier runs
   that the holder's attempts were judged by.
 
@@ -174,8 +177,9 @@ environment. While designing, `make bench BENCH=gain CORNER=tt` runs one bench a
 `make linearity` runs the channel with six charges from 0.5 to 15 fC and prints the integral
 nonlinearity at each corner of `LINEARITY_CORNERS` (tt by default). It stays outside CI, because
 its configuration is `benches/linearity.toml`, and the design notes record its results.
-`make crossings` runs every bench but the mismatch runs at the five crossings of the specified
-ranges, also outside CI. `make gds` draws the core into build/gds/norsa_core.gds, which every
+`make crossings` runs every bench but the mismatch runs at six crossings of the specified ranges,
+and the wake bench and wake_sleep at all twelve crossings of the supply and temperature ends with
+tt, ss and ff transistors, also outside CI. `make gds` draws the core into build/gds/norsa_core.gds, which every
 sign-off run extracts.
 
 The datasheet (doc/datasheet.md) takes its curves from `make curves`, which runs the decks of

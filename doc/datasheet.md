@@ -249,11 +249,15 @@ closely by a fraction of a percent.
 - At the slowest clock of 0.9 MHz at ff_hot the output is 2.5 mV off rest at `ready` and then
   moves 5.5 and 5.8 mV from it (1 and 10 nA), so the wake-up misses 20 us there (57.68 us,
   run T4). At 1 MHz ff_hot meets, within 4.7 mV after `ready`.
-- At the crossing ss, 1.98 V, 0 C, outside CI, the wake-up misses after a long power-down (the
-  output up to 8.0 mV from rest after `ready`) and after a short one (6.3 mV at 10 nA), and at
-  ss, 1.62 V, 70 C after a long power-down at 10 nA (6.1 mV), while the long nA stacks on the
-  unit lines settle (design notes, section Wake-up after a long power-down and after power-up).
-  The wake-up after a supply ramp was not run at the crossings.
+- At six of the twelve crossings of 1.62 and 1.98 V with 0 and 70 C for tt, ss and ff
+  transistors, outside CI, the wake-up misses 20 us in some cases: at ss, 1.98 V, 70 C in all
+  of them (the output up to 12.3 mV from rest after `ready`), at ss, 1.98 V, 0 C and ss, 1.62 V,
+  70 C after a long power-down, at ff, 1.98 V, 70 C with resistors high after a long power-down
+  at 10 nA, and in the wake bench at ff, 1.62 V, 0 C at 10 nA and at ss, 1.62 V, 0 C with
+  resistors low at 1 nA. The long nA stacks on the unit lines and the gate bias's boost at the
+  end of the reset are the causes found (design notes, section Wake-up after a long power-down
+  and after power-up, run H). The wake-up after a supply ramp was not run at the crossings with
+  these netlists.
 - The ENC at 10 nA is 339.9 to 378.5 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
 

@@ -792,7 +792,7 @@ nA are (mV):
 The wake bench's margins before `ready` are 6.79 and 2.93 us at tt, 6.58 and 2.56 us at
 ss_cold and 5.64 and 3.28 us at ff_hot (5.51 and 2.45 us at ss_cold before).
 
-### The slow crossings and 0.9 MHz on the shared unit lines
+### What is left at the slow crossings and at 0.9 MHz
 
 The crossings configuration now has ss at 1.98 V and 0 C (ss_cold_high). With the mirrors
 charged, `signoff sim signoff/crossings/norsa_crossings.toml wake_sleep --corner
@@ -810,7 +810,7 @@ so that crossing was open before this change and no earlier crossing run had it.
 not run at the crossings. The wake bench at 0.9 MHz misses at ff_hot, 5.49 and 5.77 mV after
 `ready` and outside the band at the end of the run (57.68 us), and did so with the netlists of
 commit 25f4c60 (5.48 and 5.75 mV); the row wake_slow_clock ran at ss_cold alone until then. Both
-stood in `signoff/pending` until the change of the next section.
+stand in `signoff/pending`.
 
 Hand runs of the sleep channel at ss_cold_high, mid-period, 1 nA (8.05 mV after `ready`) found
 the lines behind it. Pulling one line of the woken channel to the reference's level from the
@@ -823,37 +823,41 @@ groups of its loads onto an ideal copy of `vbp` named the sources: the replica's
 core bias's feeds and the shaper's tails changed nothing. These long nA stacks settle for tens
 of us after a long power-down, and their channel charge moves with them. The holder's preset,
 boost and fast tail, which switch at the fall of `rst` and at `ready`, kicked `vbn` by -3.6 and
--1.4 mV in the same way. Attempts 9 to 15 below took these on.
+-1.4 mV in the same way. Attempts 9 to 23 below took these on, and none is kept.
 
-### Lines of their own for the slow and switched loads
+### Lines of their own, tried
 
-norsa_slowbias, the last block of the channel, makes two more unit lines from the beta
-multiplier's gates, each a unit diode at 1 uA with no filter: `vbps` for the long nA stacks (the
-replica's ten-pfet stack and its boost, the holder's tail and its limiter diode's pull-up) and
-`vbns` for the holder's switched sinks (the preset, the boost's feeds and the fast tail). `vbp`
-and `vbn` keep every other load and their filters. This is attempt 10, whose ENC rise of some
-0.5 e- at 10 nA was then the reason to set it aside. The lines draw 2 uA, 3.6 uW at 1.8 V. Being
-last, the block moves no earlier mismatch draw.
+Attempt 15 took up attempt 10 whole, after its ENC rise of some 0.5 e- at 10 nA was no longer a
+reason to set it aside. A block norsa_slowbias, last in the channel so that no earlier mismatch
+draw moved, made two more unit lines from the beta multiplier's gates, each a unit diode at 1 uA
+with no filter: `vbps` for the long nA stacks (the replica's ten-pfet stack and its boost, the
+holder's tail and its limiter diode's pull-up) and `vbns` for the holder's switched sinks (the
+preset, the boost's feeds and the fast tail). `vbp` and `vbn` kept every other load and their
+filters. The lines drew 2 uA, 3.6 uW at 1.8 V.
 
 Run X1 is that change alone: `signoff sim signoff/crossings/norsa_crossings.toml wake --corner`
 at the three corners and the twelve crossings `--samples 0 --at period=1e-6,1.111e-6`,
 wake_sleep at the twelve crossings `--at phase=0.1,0.5`, wake_ramp at ss_cold_high and
 ss_hot_low `--at ramp=1e-3,200e-6,1e-6`, and the noise bench at the three corners.
 
-- The ENC from .noise is 215.3, 218.3 and 217.8 e- at 1 nA and 358.3, 379.1 and 340.4 e- at
+- The ENC from .noise was 215.3, 218.3 and 217.8 e- at 1 nA and 358.3, 379.1 and 340.4 e- at
   10 nA (tt, ss_cold, ff_hot), against 214.7, 217.5 and 217.2 and 357.8, 378.5 and 339.9 e- in
   run T4: 0.6 to 0.8 e- more at 1 nA and 0.5 to 0.6 e- at 10 nA.
-- At ss_cold_high the output now stays within 1.92 and 2.66 mV of rest after `ready` after a long
+- At ss_cold_high the output stayed within 1.92 and 2.66 mV of rest after `ready` after a long
   power-down, 1.90 and 2.58 mV in the wake bench and 1.94 and 2.66 mV after the ramps (1 and
-  10 nA). At ss_hot_low the same cases give 2.86 and 2.18, 2.83 and 1.98, and 2.36 and 2.11 mV.
-- At 0.9 MHz at ff_hot the wake bench wakes in 19.89 us, within 3.24 and 3.08 mV after `ready`.
-- Four crossings that no earlier run had held misses, all at 10 nA: at ff_cold_low (ff, 1.62 V,
+  10 nA). At ss_hot_low the same cases gave 2.86 and 2.18, 2.83 and 1.98, and 2.36 and 2.11 mV.
+- At 0.9 MHz at ff_hot the wake bench woke in 19.89 us, within 3.24 and 3.08 mV after `ready`.
+- Four crossings that no earlier run had held missed, all at 10 nA: at ff_cold_low (ff, 1.62 V,
   0 C) the wake bench (6.89 mV after `ready`, outside the band at the end of the run) and the
   long power-down (7.22 and 7.18 mV at the two phases); at ss_hot_high (ss, 1.98 V, 70 C) the long
   power-down (5.13 and 5.27 mV) and the wake bench with VDDD at 1.42 V (5.15 mV); at tt_cold_low
-  the long power-down mid-period (5.09 mV). The wake bench on the netlists of commit 4a919f5,
-  before the lines, missed at both: 5.56 mV at 10 nA at ff_cold_low, and 8.44 and 10.27 mV at
-  ss_hot_high.
+  the long power-down mid-period (5.09 mV). The netlists of commit 4a919f5 miss there too (see
+  What is left below).
+- The wake bench over the 40 mismatch samples at ss_cold (`signoff sim signoff/norsa.toml wake
+  --corner ss_cold --samples 40`, stopped when 26 samples had run) missed in 6 of those 26, at
+  10 nA in five of them, the output up to 5.62 mV from its sample's rest after `ready`. At the
+  nominal corner the 10 nA channel's largest error after `ready` at ss_cold had grown from 2.81
+  to 3.74 mV. Run T4 had all 40 samples settled, 1.70 us before `ready` at least.
 
 ### The gate bias's boost release
 
@@ -869,14 +873,93 @@ rising by 1 mV/us at `ready`, and the shaper passed that slow step to the output
 1 nA `csa` moves less and within the holder's reach. The netlists of commit 4a919f5 give the
 same `vgf`.
 
-The boost's gate `ngb` now sits on `vbps` while `rst` is high, and from the fall of `rst` an RC of
-17 us (8.5 Mohm onto 2 pF, switched on at that fall) pulls it towards VDDA. Over its first
-150 mV it rises at some 55 to 65 mV/us, so the boost fades by a decade every 1.5 us or so and the
-loop follows it; the boost's current is gone some 6 us after `rst` falls. Attempts 16 to 22 below
-led there. They were hand runs on copies of run X1's folders; their figures are the largest
-errors after `ready` at 1 and 10 nA.
+Attempts 16 to 22 below let the boost fade instead, on top of the lines of attempt 15. They were
+hand runs on copies of run X1's folders, and their figures are the largest errors after `ready`
+at 1 and 10 nA. The last, attempt 22, kept the boost's gate `ngb` on `vbps` through a
+transmission gate while `rst` was high, and from the fall of `rst` pulled it towards VDDA through
+8.5 Mohm onto 2 pF, an RC of 17 us. Over its first 150 mV `ngb` rose at some 55 to 65 mV/us, so
+the boost faded by a decade every 1.5 us or so and the loop followed it.
 
-@@X2TABLE@@
+Run X2 is attempt 22 with the gate's nfet driven from `rst`: the three wake benches with the
+commands of run X1, wake_sleep at the three corners too. VDDD equals VDDA in all of them but the
+wake bench's low-VDDD variants. In those the nfet stayed off at the three crossings at 1.98 V and
+0 C with VDDD at 1.42 V, 0.56 V below VDDA and outside the datasheet's 0.2 V: `ngb` sat 0.2 V
+over `vbps`, `gd` never charged, and `vgf` was 1 V low at `ready`. Run X3 reran the wake bench
+with VDDD at 1.42 and 1.78 V at the three corners and the twelve crossings (`--at
+vddd=1.42,1.78`) with the nfet on `rst_a`, an inverter on VDDA: all 60 cases woke in 17.90 us, or
+19.89 us at 0.9 MHz, within 4.06 mV of rest after `ready` (ss_cold, VDDD 1.78 V, 1 nA).
+
+In run X2 every case woke in 17.90 us, 17.50 us mid-period and 19.89 us at 0.9 MHz, and the
+largest errors after `ready` at 1 and 10 nA were (mV):
+
+| corner or crossing | wake bench, 1 MHz | wake bench, 0.9 MHz | long power-down, 0.1 of a period | long power-down, mid-period |
+|---|---|---|---|---|
+| tt | 1.67, 1.00 | 1.89, 1.24 | 1.71, 0.94 | 1.87, 0.97 |
+| ss_cold | 3.98, 2.76 | 2.73, 1.82 | 4.20, 2.94 | 4.74, 3.17 |
+| ff_hot | 2.73, 2.06 | 3.24, 2.73 | 2.71, 2.04 | 2.76, 2.09 |
+| ss_cold_high | 0.98, 2.43 | 0.81, 1.82 | 0.56, 2.00 | 0.42, 1.84 |
+| ss_hot_low | 3.25, 1.16 | 1.78, 1.33 | 2.84, 0.90 | 3.55, 1.23 |
+| ff_hot_low | 3.05, 2.05 | 3.16, 2.31 | 3.00, 2.00 | 3.07, 2.06 |
+| ff_cold_high | 2.69, 2.36 | 3.01, 2.78 | 2.79, 2.46 | 2.84, 2.52 |
+| ss_cold_rc_low | 3.61, 1.27 | 2.88, 1.39 | 3.62, 1.27 | 3.83, 1.48 |
+| ff_hot_rc_high | 3.08, 3.60 | 1.84, 2.43 | 3.24, 3.76 | 3.11, 3.63 |
+| ss_hot_high | 1.77, 3.07 | 1.25, 1.94 | 2.07, 3.22 | 1.95, 3.10 |
+| ff_cold_low | 3.24, 2.48 | 3.14, 2.59 | 3.34, 2.59 | 3.41, 2.67 |
+| tt_cold_low | 2.91, 2.03 | 2.54, 1.81 | 3.17, 2.25 | 3.37, 2.44 |
+| tt_cold_high | 1.00, 0.84 | 1.49, 1.13 | 1.21, 0.67 | 1.38, 0.84 |
+| tt_hot_low | 2.04, 1.55 | 2.05, 1.19 | 1.86, 1.68 | 1.98, 1.48 |
+| tt_hot_high | 0.64, 1.76 | 1.37, 0.92 | 0.51, 1.86 | 0.59, 1.76 |
+
+After ramps of 1 us, 200 us and 1 ms the output stayed within 0.57 and 2.01 mV of rest at
+ss_cold_high and within 2.89 and 0.87 mV at ss_hot_low. But the fade moved error from 10 nA to
+1 nA at ss_cold: the wake bench there gave 3.98 and 2.76 mV against 2.80 and 3.74 mV in run X1,
+and at `ready` the 1 nA output was 3.66 mV low against 2.48 mV. The `.ci/run` of attempt 22 on a
+fresh clone of commit 9929251 with an empty HOME (run T5, 25.8 min, exit 2) failed wake_mismatch:
+10 of its 80 values were negative, nine of them at 1 nA, and the output came up to 7.09 and
+6.76 mV from its sample's rest after `ready` (1 and 10 nA), with many samples 4 to 5 mV low at
+`ready` at 1 nA. The same bench with the RC halved (4.25 Mohm)
+missed in 5 of the 26 samples that had run when it was stopped, four of them at 1 nA. Every
+other row of run T5 was met but enc_10na (379.14 e- at ss_cold), which is pending. Commit
+9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
+
+What is left. The wake over the mismatch samples at ss_cold is the binding case: its margin at
+10 nA shrinks when the stacks leave `vbp`, and at 1 nA when the boost fades after `rst`, so a
+mend must bring the nominal errors at ss_cold at `ready` near 2 mV at both leakages, where the
+40 samples spread by some 2.4 mV rms.
+
+### The crossings on the netlists of commit 4a919f5
+
+Run H is of the netlists in use, those of commit 4a919f5: `signoff sim
+signoff/crossings/norsa_crossings.toml wake --corner` at the twelve crossings `--samples 0`, which
+runs the wake bench at 1 MHz with its low-VDDD and 0.9 MHz variants, and wake_sleep at the same
+crossings `--at phase=0.1,0.5`. The largest errors after `ready` at 1 and 10 nA (mV), and the
+wake-up (us) where one of them misses 20 us:
+
+| crossing | wake bench | long power-down, 0.1 of a period | long power-down, mid-period |
+|---|---|---|---|
+| ss_hot_low | 2.18, 4.97 | 2.99, 5.54 | 3.95, 6.07; 17.50, 46.59 us |
+| ss_cold_high | 4.55, 6.28; 17.90, 20.05 us | 6.43, 6.89; 48.84, 44.37 us | 8.04, 7.76; 57.45, 52.80 us |
+| ff_hot_low | 3.25, 4.11 | 3.09, 3.81 | 2.98, 3.63 |
+| ff_cold_high | 3.18, 3.75 | 2.57, 2.99 | 2.49, 2.59 |
+| ss_cold_rc_low | 5.08, 4.18; 50.49, 17.90 us | 3.80, 3.16 | 3.45, 2.95 |
+| ff_hot_rc_high | 4.84, 6.34 | 5.13, 6.66; 17.90, 20.19 us | 5.33, 6.90; 17.50, 20.08 us |
+| ss_hot_high | 8.44, 10.27; 58.30, 58.30 us | 9.16, 11.02; 74.72, 77.52 us | 10.26, 12.28; 80.55, 80.90 us |
+| ff_cold_low | 2.54, 5.56; 17.90, 29.13 us | 2.66, 3.89 | 2.67, 3.66 |
+| tt_cold_low | 2.29, 3.54 | 2.74, 2.75 | 3.78, 2.59 |
+| tt_cold_high | 2.24, 3.34 | 2.45, 3.71 | 2.67, 3.94 |
+| tt_hot_low | 2.11, 2.69 | 1.97, 3.06 | 1.74, 3.32 |
+| tt_hot_high | 3.25, 5.31 | 3.51, 5.60 | 3.72, 5.86 |
+
+- Six crossings miss: ss_hot_high in every case, ss_cold_high and ss_hot_low after a long
+  power-down (ss_cold_high after the short one too), ff_hot_rc_high after a long power-down at
+  10 nA and in the wake bench with VDDD at 1.42 and 1.78 V (20.11 and 20.03 us), ff_cold_low in
+  the wake bench at 10 nA, and ss_cold_rc_low in the wake bench at 1 nA (50.49 us; 43.81 us at
+  0.9 MHz).
+- Where an error above 5 mV stands beside a wake-up within 20 us, the output left the band after
+  `ready` and came back before 20 us had passed, which the row allows.
+- The crossings table of section Crossings, run on the holder before its fast loop was zeroed,
+  gave ss_cold_rc_low 2.63 us of margin; the holder's changes since then were judged at the three
+  corners and at ss_cold_high and ss_hot_low alone.
 
 ### Attempts
 
@@ -891,6 +974,8 @@ bench at the three corners, and attempt 14 by hand at ss_cold and ff_hot too. At
 X1. Attempts 16 to 22 were hand runs of the wake bench at ff_cold_low with both channels, then at
 ss_cold, ss_hot_high and ff_hot_rc_high and of wake_sleep at ss_hot_high; attempts 16 and 21 were
 also run with `signoff sim` of the three wake benches at the crossings, stopped once they missed.
+Attempts 15, 22 and 23 were run on the wake bench over the mismatch samples at ss_cold, attempt 22
+in the whole `.ci/run` of run T5.
 
 | n | attempt | result | kept |
 |---|---|---|---|
@@ -908,19 +993,22 @@ also run with `signoff sim` of the three wake benches at the crossings, stopped 
 | 12 | the stacks on `vbp`'s diode node | 2.78 and 3.88 mV; ENC 218.2 and 379.0 e- | no |
 | 13 | the switched sinks' line of attempt 10 alone, and `vbp`'s filter at 250 kohm with four times the capacitance | 4.20 and 4.16 mV at ss_cold_high and ENC 217.2 and 378.5 e-; but the larger capacitance no longer settles within the reset, and the wake bench misses at every corner (58.3 us) | no |
 | 14 | the switched sinks' line alone | 8.73 and 8.31 mV at ss_cold_high; at ss_cold 4.79 mV after a long power-down mid-period, and the wake bench at ff_hot at 10 nA 5.06 mV: removing the kicks on `vbn` alone made these cases worse | no |
-| 15 | attempt 10 as it stood: the lines `vbps` and `vbns` of norsa_slowbias | run X1: ss_cold_high, ss_hot_low and 0.9 MHz at ff_hot met; ENC 0.5 to 0.8 e- up; misses at 10 nA at ff_cold_low, ss_hot_high and tt_cold_low | yes |
+| 15 | attempt 10 as it stood: the lines `vbps` and `vbns` of norsa_slowbias | run X1: ss_cold_high, ss_hot_low and 0.9 MHz at ff_hot met; ENC 0.5 to 0.8 e- up; misses at 10 nA at ff_cold_low, ss_hot_high and tt_cold_low, and in 6 of the first 26 mismatch samples at ss_cold | no |
 | 16 | the replica's 40-times boost ended with `rsw`, four clocks before `rst`, and a boost of about four times (w=0.42 l=20) kept until `rst` | ff_cold_low 3.10 and 3.19 mV; but at ss_cold, ss_cold_high and ss_hot_low `gd` had not charged from power-down by then, `vgf` was 330 mV low at `ready` at ss_cold, and the output 21 to 55 mV off at 10 nA | no |
 | 17 | the boost at about four times alone (w=0.42 l=20) | ff_cold_low 3.16 and 3.45 mV, with `vgf` still rising at the fall of `rst`; not run at ss, where attempt 16 shows `gd` too slow | no |
 | 18 | the boost at some eight times alone (w=0.42 l=8) | ff_cold_low 3.19 and 4.76 mV, `vgf` 90 mV low after the release | no |
 | 19 | 0.5 pF, then 1 pF, from `gd` to `vgf` | ff_cold_low 5.20 and 4.60 mV at 10 nA | no |
 | 20 | the boost's gate pulled up from the fall of `rst` by a pfet on `vbps`, w=0.42 l=6, onto 1 pF | ff_cold_low 3.37 and 3.49, ss_cold 3.44 and 3.24 mV, but ss_hot_high 4.56 mV at 10 nA | no |
 | 21 | the same pfet at l=12, then l=8 | l=12: ff_cold_low 3.22 and 2.89, ss_cold 3.24 and 1.72, ss_hot_high 2.16 and 3.14 mV; but at ff_hot_rc_high 5.52 (wake bench) and 5.64 mV (long power-down) at 10 nA, `vgf` still 18 mV high at `ready`. l=8: ff_hot_rc_high 4.61 and 4.94, ss_hot_high 4.35 and 4.72 mV at 10 nA | no |
-| 22 | the pull-up an 8.5 Mohm resistor onto 2 pF, switched on at the fall of `rst` | ff_cold_low 3.26 and 2.50, ff_hot_rc_high 3.08 and 3.59, ss_hot_high 1.78 and 3.08 (wake bench) and 1.96 and 3.11 mV (long power-down mid-period); run X2 | yes |
+| 22 | the pull-up an 8.5 Mohm resistor onto 2 pF, switched on at the fall of `rst` | ff_cold_low 3.26 and 2.50, ff_hot_rc_high 3.08 and 3.59, ss_hot_high 1.78 and 3.08 (wake bench) and 1.96 and 3.11 mV (long power-down mid-period); runs X2 and X3 met every wake case at the three corners and twelve crossings; but run T5 failed wake_mismatch (10 of 80 values) | no |
+| 23 | the same with 4.25 Mohm | wake bench over the mismatch samples at ss_cold: 5 of the first 26 samples miss, four at 1 nA | no |
 
 A current pull-up from `vbps` scales with the unit current and the capacitor with the corner, so
 the fade that suited ss at 1.98 V and 70 C was too slow for ff at 1.98 V and 70 C with resistors
-high. With the resistor the rate moves only with the corner's resistors and capacitors and with
-VDDA less `vbps`.
+high; with the resistor the rate moved only with the corner's resistors and capacitors and with
+VDDA less `vbps`. None of attempts 15 to 23 kept the wake over the mismatch samples, so none is
+kept, and the crossings and the 0.9 MHz wake at ff_hot stay in `signoff/pending`
+(wake_crossings, norsa:spec:wake_slow_clock).
 
 ## Simulation cost
 
@@ -1549,10 +1637,14 @@ core). The table holds the worst value of each row at each crossing.
 | ss_cold_rc_low | ss | 1.62 V | 0 C | low |
 | ff_hot_rc_high | ff | 1.98 V | 70 C | high |
 | ss_cold_high | ss | 1.98 V | 0 C | high |
+| ss_hot_high | ss | 1.98 V | 70 C | high |
+| ff_cold_low | ff | 1.62 V | 0 C | low |
+| tt_cold_low, tt_cold_high, tt_hot_low, tt_hot_high | tt | 1.62 and 1.98 V | 0 and 70 C | typical |
 
-ss_cold_high joined the configuration after the run of the table below, and the table has no
-column for it; only the wake bench and wake_sleep have run there (section Wake-up after a long
-power-down and after power-up).
+ss_cold_high and the crossings after it joined the configuration after the run of the table
+below, and the table has no column for them; only the wake benches have run there (section
+Wake-up after a long power-down and after power-up). `make crossings` runs the wake bench and
+wake_sleep at all twelve crossings, and the other benches at the first six of the list.
 
 | row (unit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
@@ -2046,12 +2138,13 @@ names the row that must fail.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
-- At the crossing ss_cold_high the wake-up misses after a long power-down and after a short one,
-  and at ss_hot_low after a long power-down at 10 nA; at 0.9 MHz it misses at ff_hot (section
-  Wake-up after a long power-down and after power-up).
-- `make crossings` has not been run whole since ss_cold_high joined it: only the wake bench and
-  wake_sleep ran there and at ss_hot_low, so the crossings table has no ss_cold_high column, and
-  wake_ramp has not run at any crossing.
+- The wake-up misses 20 us at the crossings ss_cold_high, ss_hot_low, ss_hot_high, ff_cold_low
+  and tt_cold_low, and at 0.9 MHz at ff_hot (section Wake-up after a long power-down and after
+  power-up). The lines of their own and the fading boost that met them failed the wake over the
+  mismatch samples and were reverted.
+- `make crossings` has not been run whole since ss_cold_high joined it: the wake bench and
+  wake_sleep ran at the twelve crossings, wake_ramp at ss_cold_high and ss_hot_low alone (with
+  attempt 15's lines), and the crossings table has no column for the crossings added since.
 - `make curves` and `make records` were not rerun on the holder of section Wake-up over mismatch,
   on the preset of its stored gates or on the charge of its mirrors, so the datasheet's curves
   and the model's records are of the holder before them, and so is the crossings table.
