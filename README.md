@@ -98,6 +98,12 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capac
   stand in `signoff/pending`. The sequencer's and the flow's rows passed in the same run, and
   norsa_core gave SIGNOFF PASS. The whole `.ci/run` took 16.7 min on 8 cores with 120 min of user
   time; the sign-off's spec check took 873 s and its faults 84 s.
+- Run T6, the `.ci/run` of commit 82de762 on a fresh clone with an empty HOME, has the netlists
+  of run T4 and gave the same verdicts (exit 0). The figures compared (ENC, active power,
+  power-down current, wake, ready_after_settle, wake_mismatch, the undershoot over mismatch,
+  baseline_sigma and model_gain) agree with the tables to their last digit. On the machine of
+  that run it took 31.3 min on 8 cores, over the aim of 30, with the spec check at 1580 s and the
+  faults at 223 s.
 - wake_sleep and wake_sleep_mid wake the channel from the operating point of power-down, the
   state that a long sleep leaves, and the wake_powerup rows after both rails ramp from 0 V with
   `pd` high; each is judged against an enabled channel's rest level for some 60 us after `ready`
@@ -179,8 +185,8 @@ nonlinearity at each corner of `LINEARITY_CORNERS` (tt by default). It stays out
 its configuration is `benches/linearity.toml`, and the design notes record its results.
 `make crossings` runs every bench but the mismatch runs at six crossings of the specified ranges,
 and the wake bench and wake_sleep at all twelve crossings of the supply and temperature ends with
-tt, ss and ff transistors, also outside CI. `make gds` draws the core into build/gds/norsa_core.gds, which every
-sign-off run extracts.
+tt, ss and ff transistors, also outside CI. `make gds` draws the core into
+build/gds/norsa_core.gds, which every sign-off run extracts.
 
 The datasheet (doc/datasheet.md) takes its curves from `make curves`, which runs the decks of
 `benches/curves.toml` outside CI and draws doc/figures/curves_*.png with `benches/curves.py`.

@@ -847,12 +847,12 @@ ss_hot_low `--at ramp=1e-3,200e-6,1e-6`, and the noise bench at the three corner
   power-down, 1.90 and 2.58 mV in the wake bench and 1.94 and 2.66 mV after the ramps (1 and
   10 nA). At ss_hot_low the same cases gave 2.86 and 2.18, 2.83 and 1.98, and 2.36 and 2.11 mV.
 - At 0.9 MHz at ff_hot the wake bench woke in 19.89 us, within 3.24 and 3.08 mV after `ready`.
-- Four crossings that no earlier run had held missed, all at 10 nA: at ff_cold_low (ff, 1.62 V,
+- Three crossings that no earlier run had included missed, all at 10 nA: at ff_cold_low (ff, 1.62 V,
   0 C) the wake bench (6.89 mV after `ready`, outside the band at the end of the run) and the
   long power-down (7.22 and 7.18 mV at the two phases); at ss_hot_high (ss, 1.98 V, 70 C) the long
   power-down (5.13 and 5.27 mV) and the wake bench with VDDD at 1.42 V (5.15 mV); at tt_cold_low
-  the long power-down mid-period (5.09 mV). The netlists of commit 4a919f5 miss there too (see
-  What is left below).
+  the long power-down mid-period (5.09 mV). The netlists of commit 4a919f5 miss at ff_cold_low
+  and ss_hot_high too, and meet at tt_cold_low (run H below).
 - The wake bench over the 40 mismatch samples at ss_cold (`signoff sim signoff/norsa.toml wake
   --corner ss_cold --samples 40`, stopped when 26 samples had run) missed in 6 of those 26, at
   10 nA in five of them, the output up to 5.62 mV from its sample's rest after `ready`. At the
@@ -917,10 +917,10 @@ and at `ready` the 1 nA output was 3.66 mV low against 2.48 mV. The `.ci/run` of
 fresh clone of commit 9929251 with an empty HOME (run T5, 25.8 min, exit 2) failed wake_mismatch:
 10 of its 80 values were negative, nine of them at 1 nA, and the output came up to 7.09 and
 6.76 mV from its sample's rest after `ready` (1 and 10 nA), with many samples 4 to 5 mV low at
-`ready` at 1 nA. The same bench with the RC halved (4.25 Mohm)
-missed in 5 of the 26 samples that had run when it was stopped, four of them at 1 nA. Every
-other row of run T5 was met but enc_10na (379.14 e- at ss_cold), which is pending. Commit
-9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
+`ready` at 1 nA; other runs shared the machine for its last minutes. The same bench with the RC
+halved (4.25 Mohm) missed in 5 of the 26 samples that had run when it was stopped, four of them
+at 1 nA. Every other row of run T5 was met but enc_10na (379.14 e- at ss_cold), which is
+pending. Commit 9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
 
 What is left. The wake over the mismatch samples at ss_cold is the binding case: its margin at
 10 nA shrinks when the stacks leave `vbp`, and at 1 nA when the boost fades after `rst`, so a
@@ -2138,9 +2138,9 @@ names the row that must fail.
 - The ENC at 10 nA misses 350 e- at tt and ss_cold (see Noise at 10 nA).
 - rate_baseline keeps 0.6 mV of margin at ss_cold, and its cause is not yet found (Model,
   section Baseline holder).
-- The wake-up misses 20 us at the crossings ss_cold_high, ss_hot_low, ss_hot_high, ff_cold_low
-  and tt_cold_low, and at 0.9 MHz at ff_hot (section Wake-up after a long power-down and after
-  power-up). The lines of their own and the fading boost that met them failed the wake over the
+- The wake-up misses 20 us at the crossings ss_cold_high, ss_hot_low, ss_hot_high, ff_cold_low,
+  ff_hot_rc_high and ss_cold_rc_low, and at 0.9 MHz at ff_hot (section Wake-up after a long
+  power-down and after power-up, run H). The lines of their own and the fading boost that met them failed the wake over the
   mismatch samples and were reverted.
 - `make crossings` has not been run whole since ss_cold_high joined it: the wake bench and
   wake_sleep ran at the twelve crossings, wake_ramp at ss_cold_high and ss_hot_low alone (with
@@ -2148,4 +2148,8 @@ names the row that must fail.
 - `make curves` and `make records` were not rerun on the holder of section Wake-up over mismatch,
   on the preset of its stored gates or on the charge of its mirrors, so the datasheet's curves
   and the model's records are of the holder before them, and so is the crossings table.
+- The `.ci/run` of commit 82de762 (run T6 of the README) took 31.3 min on 8 cores, over the aim
+  of 30, with the netlists and benches that took 16.7 min in run T4 on the machine of that
+  change: its spec check took 1.8 times as long (1580 s against 873 s) and its faults 2.7 times
+  (223 s against 84 s). The wake samples are the largest share (section Simulation cost).
 - The items of `signoff/pending` are open.
