@@ -919,8 +919,9 @@ fresh clone of commit 9929251 with an empty HOME (run T5, 25.8 min, exit 2) fail
 6.76 mV from its sample's rest after `ready` (1 and 10 nA), with many samples 4 to 5 mV low at
 `ready` at 1 nA; other runs shared the machine for its last minutes. The same bench with the RC
 halved (4.25 Mohm) missed in 5 of the 26 samples that had run when it was stopped, four of them
-at 1 nA. Every other row of run T5 was met but enc_10na (379.14 e- at ss_cold), which is
-pending. Commit 9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
+at 1 nA. Every other spec row of run T5 was met, wake_slow_clock at ff_hot among them, but
+enc_10na (379.14 e- at ss_cold), which is pending; its faults part was not read before the log
+was overwritten. Commit 9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
 
 What is left. The wake over the mismatch samples at ss_cold is the binding case: its margin at
 10 nA shrinks when the stacks leave `vbp`, and at 1 nA when the boost fades after `rst`, so a
