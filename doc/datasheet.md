@@ -255,9 +255,9 @@ closely by a fraction of a percent.
   70 C after a long power-down, at ff, 1.98 V, 70 C with resistors high after a long power-down
   at 10 nA, and in the wake bench at ff, 1.62 V, 0 C at 10 nA and at ss, 1.62 V, 0 C with
   resistors low at 1 nA. The long nA stacks on the unit lines and the gate bias's boost at the
-  end of the reset are the causes traced so far (design notes, section Wake-up after a long power-down
-  and after power-up, run H). The wake-up after a supply ramp was not run at the crossings with
-  these netlists.
+  end of the reset are the causes traced so far (design notes, section Wake-up after a long
+  power-down and after power-up, run H). The wake-up after a supply ramp was not run at the
+  crossings with these netlists.
 - The ENC at 10 nA is 339.9 to 378.5 e- against the project's own 350 e-; the feedback device's
   noise in the kit model is 1.7 times 2qI at 10 nA.
 

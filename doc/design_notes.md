@@ -847,8 +847,8 @@ ss_hot_low `--at ramp=1e-3,200e-6,1e-6`, and the noise bench at the three corner
   power-down, 1.90 and 2.58 mV in the wake bench and 1.94 and 2.66 mV after the ramps (1 and
   10 nA). At ss_hot_low the same cases gave 2.86 and 2.18, 2.83 and 1.98, and 2.36 and 2.11 mV.
 - At 0.9 MHz at ff_hot the wake bench woke in 19.89 us, within 3.24 and 3.08 mV after `ready`.
-- Three crossings that no earlier run had included missed, all at 10 nA: at ff_cold_low (ff, 1.62 V,
-  0 C) the wake bench (6.89 mV after `ready`, outside the band at the end of the run) and the
+- Three crossings that no earlier run had included missed, all at 10 nA: at ff_cold_low (ff,
+  1.62 V, 0 C) the wake bench (6.89 mV after `ready`, outside the band at the end of the run) and the
   long power-down (7.22 and 7.18 mV at the two phases); at ss_hot_high (ss, 1.98 V, 70 C) the long
   power-down (5.13 and 5.27 mV) and the wake bench with VDDD at 1.42 V (5.15 mV); at tt_cold_low
   the long power-down mid-period (5.09 mV). The netlists of commit 4a919f5 miss at ff_cold_low
@@ -921,7 +921,8 @@ fresh clone of commit 9929251 with an empty HOME (run T5, 25.8 min, exit 2) fail
 halved (4.25 Mohm) missed in 5 of the 26 samples that had run when it was stopped, four of them
 at 1 nA. Every other spec row of run T5 was met, wake_slow_clock at ff_hot among them, but
 enc_10na (379.14 e- at ss_cold), which is pending; its faults part was not read before the log
-was overwritten. Commit 9929251 was therefore reverted: the netlists are those of commit 4a919f5 again.
+was overwritten. Commit 9929251 was therefore reverted: the netlists are those of commit 4a919f5
+again.
 
 What is left. The wake over the mismatch samples at ss_cold is the binding case: its margin at
 10 nA shrinks when the stacks leave `vbp`, and at 1 nA when the boost fades after `rst`, so a
@@ -2141,8 +2142,8 @@ names the row that must fail.
   section Baseline holder).
 - The wake-up misses 20 us at the crossings ss_cold_high, ss_hot_low, ss_hot_high, ff_cold_low,
   ff_hot_rc_high and ss_cold_rc_low, and at 0.9 MHz at ff_hot (section Wake-up after a long
-  power-down and after power-up, run H). The lines of their own and the fading boost that met them failed the wake over the
-  mismatch samples and were reverted.
+  power-down and after power-up, run H). The lines of their own and the fading boost that met
+  them failed the wake over the mismatch samples and were reverted.
 - `make crossings` has not been run whole since ss_cold_high joined it: the wake bench and
   wake_sleep ran at the twelve crossings, wake_ramp at ss_cold_high and ss_hot_low alone (with
   attempt 15's lines), and the crossings table has no column for the crossings added since.
