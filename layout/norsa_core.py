@@ -260,7 +260,27 @@ def band(x0, y0, devices, body, channel, body_net):
     return columns, tops
 
 
+def implant_misses(enc=0.125):
+    """Where nsdm or psdm encloses a diffusion or tap by less than enc (n/psdm.5a and 5b of
+    the kit's rules), or leaves part of one bare. A diffusion and a tap may butt, so the
+    ring of enc around the other one is exempt. Magic redraws the implants on output and
+    does not check the drawn ones, so this is the only check of them in the build."""
+    def merged(name):
+        return db.Region(top.begin_shapes_rec(_index[name])).merged()
+    diff, tap, nsdm, psdm = (merged(name) for name in ("diff", "tap", "nsdm", "psdm"))
+    d = nm(enc)
+    misses = (diff + tap) - (nsdm + psdm)
+    for implant in (nsdm, psdm):
+        for shapes, butting in ((diff, tap), (tap, diff)):
+            misses += ((shapes & implant).sized(d) - implant) - butting.sized(d)
+    return [p.bbox().to_dtype(layout.dbu) for p in misses.merged().each()]
+
+
 def write(path):
+    misses = implant_misses()
+    if misses:
+        sys.exit("n/psdm.5a/5b, implant enclosure of diffusion or tap under 0.125 um at: "
+                 + ", ".join(str(box) for box in misses))
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
 
@@ -371,6 +391,7 @@ def main():
         y0 = yb + ROW_DIFF
         if r < 0:
             first = last = None
+            diffs = []
             for k in range(-MC_N // 2, MC_N // 2 + 1):
                 x0 = snap(centre + k * SW_P - (SW_L + 2 * SD) / 2)
                 d_net = "vfb" if k == 0 else "xl" if k < 0 else "xr"
@@ -378,7 +399,9 @@ def main():
                                           implant=False)
                 first = first or bar_li
                 last = bar_li
-            rect("nsdm", first[0] - 0.4, y0 - 0.13, last[2] + 0.4, y0 + w + 0.13)
+                diffs.append(diff)
+            # one nsdm over the row, 0.13 past the end diffusions (n/psdm.5a asks 0.125)
+            rect("nsdm", *grow((diffs[0][0], diffs[0][1], diffs[-1][2], diffs[-1][3]), 0.13))
             for x in (first[0] - 1.0, last[2] + 1.0):
                 rect("m1", x - STRIP_W / 2, yb + 0.2, x + STRIP_W / 2, chan.y["shield"][1])
                 via("via", x, chan.centre("shield"))

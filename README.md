@@ -186,7 +186,10 @@ its configuration is `benches/linearity.toml`, and the design notes record its r
 `make crossings` runs every bench but the mismatch runs at six crossings of the specified ranges,
 and the wake bench and wake_sleep at all twelve crossings of the supply and temperature ends with
 tt, ss and ff transistors, also outside CI. `make gds` draws the core into
-build/gds/norsa_core.gds, which every sign-off run extracts.
+build/gds/norsa_core.gds, which every sign-off run extracts. It stops instead, and names the
+places, where nsdm or psdm encloses a diffusion or tap by less than the kit's 0.125 um (rules
+n/psdm.5a and 5b): Magic, which runs the core's DRC in signoff, does not check the drawn
+implants.
 
 The datasheet (doc/datasheet.md) takes its curves from `make curves`, which runs the decks of
 `benches/curves.toml` outside CI and draws doc/figures/curves_*.png with `benches/curves.py`.

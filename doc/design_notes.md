@@ -1223,7 +1223,11 @@ the holder is not the cause.
   LVS reads that name as res_high_po with w = 0.35, so the schematic keeps
   `sky130_fd_pr__res_high_po w=0.35 l=22`. The same run passes DRC, LVS and core_stability,
   with the 2 pF detector and the project's bias, replica and shaper leaves around the
-  extraction, and reads 13 to 14 fF from csa to x outside Cc (coupling bench).
+  extraction, and reads 13 to 14 fF from csa to x outside Cc (coupling bench). Magic does not
+  check the drawn implants, so the script checks them before it writes the GDS: nsdm or psdm
+  must enclose every diffusion and tap by 0.125 um (n/psdm.5a and 5b), except beside a butting
+  tap or diffusion. The implant of each diffusion and tap is drawn at least 0.13 um past it,
+  and the switch row's one nsdm runs 0.13 um past the end switches.
 - **Switch pitch.** With 3/3.75 um units the Mf/Mc array narrowed under the seventeen reset
   switches, whose rsw bar then reached the vssa spine, and LVS found vssa and rsw shorted. The
   switch pitch is 2.75 um. A trial with 5/6.25 um units shorted vfb to x in the array and was
