@@ -104,6 +104,11 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capac
   baseline_sigma and model_gain) agree with the tables to their last digit. On the machine of
   that run it took 31.3 min on 8 cores, over the aim of 30, with the spec check at 1580 s and the
   faults at 223 s.
+- Run T7, the `.ci/run` of commit 1fc3fad on a fresh clone with an empty HOME, has the core
+  with the switch row's nsdm redrawn and the netlists of run T4, and gave the same verdicts
+  (exit 0). Every figure of the two tables above agrees with it to the digits printed, and
+  norsa_core gave SIGNOFF PASS at 17,519 um2. It took 33.3 min on 8 cores, over the aim of 30,
+  with the spec check at 1688 s and the faults at 226 s.
 - wake_sleep and wake_sleep_mid wake the channel from the operating point of power-down, the
   state that a long sleep leaves, and the wake_powerup rows after both rails ramp from 0 V with
   `pd` high; each is judged against an enabled channel's rest level for some 60 us after `ready`
