@@ -260,7 +260,7 @@ def band(x0, y0, devices, body, channel, body_net):
     return columns, tops
 
 
-def implant_misses(enc=0.125):
+def implant_misses(enc):
     """Where nsdm or psdm encloses a diffusion or tap by less than enc (n/psdm.5a and 5b of
     the kit's rules), or leaves part of one bare. A diffusion and a tap may butt, so the
     ring of enc around the other one is exempt. Magic redraws the implants on output and
@@ -276,10 +276,10 @@ def implant_misses(enc=0.125):
     return [p.bbox().to_dtype(layout.dbu) for p in misses.merged().each()]
 
 
-def write(path):
-    misses = implant_misses()
+def write(path, enc=0.125):
+    misses = implant_misses(enc)
     if misses:
-        sys.exit("n/psdm.5a/5b, implant enclosure of diffusion or tap under 0.125 um at: "
+        sys.exit(f"n/psdm.5a/5b, implant enclosure of diffusion or tap under {enc} um at: "
                  + ", ".join(str(box) for box in misses))
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
